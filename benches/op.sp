@@ -1,0 +1,37 @@
+* op: the core's operating point, its bench body (lipsa/op.py adds the models, the blocks, the
+* core and the probes, and runs it: the `op` command bench of signoff/lipsa.toml)
+* Supplies, the reference current and the ports as in every RF bench (benches/rfcore.spice), the
+* test-mux selects held off by kit tie cells; no signal. The core is lipsa_core_op: the same
+* netlist as cells/lipsa_core.spice, built from the blocks' schematics.
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Iref vdd iref 50u
+Rref vdd iref 1meg
+Xcore vdd 0 vddd rfin rfout iref tmon seln selnb selp selpb lipsa_core_op
+Xlo_n  seln  vddd 0 sg13g2_tielo
+Xhi_nb selnb vddd 0 sg13g2_tiehi
+Xlo_p  selp  vddd 0 sg13g2_tielo
+Xhi_pb selpb vddd 0 sg13g2_tiehi
+Rtmon tmon 0 10meg
+* ports: the input choke's DC return (157 ohm through 1 uH) and the blocked output
+Rch rfin_ch 0 157
+Lch rfin_ch rfin_l 1u
+Cblk rfin_l rfin 2.2n
+Rl rfout_l 0 50
+Cblko rfout rfout_l 1n
+.control
+set num_threads=1
+op
+* a failed operating point leaves no plot, or one from a transient: refuse both
+if length(v(rfout)) ne 1
+  echo "op: error: no operating point"
+  quit 1
+end
+if v(rfout) < 0.3
+  echo "op: error: RFOUT at $&v(rfout) V, the core did not bias"
+  quit 1
+end
+* @PROBES@
+echo "OP_DONE"
+.endc
+.end
