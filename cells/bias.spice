@@ -18,11 +18,11 @@
 * reference diode: 80u/4u NMOS, long L for mirror accuracy, wide for a low Vdsat (XMnbp's drain,
 * vbp, falls to 0.23 V at fs, -40 C)
 XMnr iref iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-* NMOS mirror outputs: 50 uA to the PMOS reference, 50 uA for vcp, 170 uA for vbp2 (I2 ~13 mA),
-* 25 uA out of vbp
+* NMOS mirror outputs, all of 20u fingers: 50 uA to the PMOS reference, 50 uA for vcp, 175 uA for
+* vbp2 (I2 ~13.5 mA), 25 uA out of vbp
 XMnba pb iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 XMnbc vcp iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-XMnbe vbp2 iref vss vss sg13_hv_nmos w=272u l=4u ng=16 as=56.78p ad=51.68p ps=312.7u pd=278.1u
+XMnbe vbp2 iref vss vss sg13_hv_nmos w=280u l=4u ng=14 as=59.2p ad=53.2p ps=325.9u pd=285.3u
 XMnbp vbp iref vss vss sg13_hv_nmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 * PMOS reference diode and 50 uA sources for the vbn replica and vcn: 160u/1u, Vdsat ~0.17 V,
 * because vbn sits within ~0.45 V of VDD at 3.0 V, 105 C (an 80u source was in triode there, 41 of
@@ -47,13 +47,16 @@ XRcn cnr vss vss rppd w=1u l=40u
 * at 3.0 V, -40 C (two PMOS diodes stacked from VDD)
 XMp3r cpr cpr vdd vdd sg13_hv_pmos w=5.1u l=0.4u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u
 XMp5r vcp vcp cpr vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* vbp2: Mp2 replica 10u/0.4u at 170 uA (Mp2 720u): I2 ~13 mA; more I2 buys gain and NF at the hot
+* vbp2: Mp2 replica 10u/0.4u at 175 uA (Mp2 720u): I2 ~13 mA; more I2 buys gain and NF at the hot
 * corners but 108u here put the macro at 59.8 mW against the 60 mW row
 XMp2r vbp2 vbp2 vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * bypass: CG gates 10 pF each (gate swing = v(in) x Cgs/(Cgs+Cbyp) < 3%), cascode gates 5 pF,
 * vbp2 5 pF to vdd (Mp2's source)
-XCbn vbn vss cap_cmim w=82u l=82u
-XCbp vbp vss cap_cmim w=82u l=82u
+* (the 10 pF caps as two 82u x 41u halves each: one MIM may cover at most 5625 um2, rule MIM.g)
+XCbna vbn vss cap_cmim w=82u l=41u
+XCbnb vbn vss cap_cmim w=82u l=41u
+XCbpa vbp vss cap_cmim w=82u l=41u
+XCbpb vbp vss cap_cmim w=82u l=41u
 XCcn vcn vss cap_cmim w=58u l=58u
 XCcp vcp vdd cap_cmim w=58u l=58u
 XCb2 vbp2 vdd cap_cmim w=58u l=58u

@@ -40,18 +40,25 @@ XMp2i out gp2 vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u
 XMp2j out gp2 vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMp2k out gp2 vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMp2l out gp2 vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-* C1 in -> x: 2 x 25 pF cmim (C1 = 50 pF), top plate (PLUS) on the input side. Its Metal5 bottom
+* C1 in -> x: 6 x 8.2 pF cmim (C1 = 49 pF; one MIM may cover at most 5625 um2, rule MIM.g), top
+* plate (PLUS) on the input side. Its Metal5 bottom
 * plate (0.24 pF to substrate) loads x, i.e. the input: 100 pF cost 0.5 dB of S11 at ss_hot
 * (-7.02 against -7.55 dB). RF*C1 = 55 ns, short of the plan's 100 ns; a recorded run shows the
 * 50 MHz edge unharmed where it matters: NF max over the band unchanged at the hot corners (4.74
 * and 4.80 dB with 50 pF, 4.74 and 4.80 with 100 pF, ss_hot and fs_hot), NF at 50 MHz +0.25 dB
 * (tt 4.15 against 3.90 dB, still under the band's max elsewhere), gain within 0.02 dB, IIP2 at
 * the 50 MHz product 33.5-40 dBm (notes/failures.md, 11).
-XC1a in x cap_cmim w=129u l=129u
-XC1b in x cap_cmim w=129u l=129u
-* C2 x -> gp2: 20 pF, >> Mp2's gate capacitance with Miller (~2 pF), so Mp2 sees ~90% of v(x).
-XC2a x gp2 cap_cmim w=82u l=82u
-XC2b x gp2 cap_cmim w=82u l=82u
+XC1a in x cap_cmim w=74u l=74u
+XC1b in x cap_cmim w=74u l=74u
+XC1c in x cap_cmim w=74u l=74u
+XC1d in x cap_cmim w=74u l=74u
+XC1e in x cap_cmim w=74u l=74u
+XC1f in x cap_cmim w=74u l=74u
+* C2 x -> gp2: 3 x 6.5 pF = 19.6 pF (MIM.g), >> Mp2's gate capacitance with Miller (~2 pF), so Mp2
+* sees ~90% of v(x).
+XC2a x gp2 cap_cmim w=66u l=66u
+XC2b x gp2 cap_cmim w=66u l=66u
+XC2c x gp2 cap_cmim w=66u l=66u
 * RF: 1.1 kohm rppd (+-10%, never rhigh): 2u wide, 8.2u long. 1.1k rather than 1k: +0.1 dB of gain
 * and less of its noise, for a lower (1+A)/RF term in the input match, which the wider Mn1 supplies.
 XRF out x vss rppd w=2u l=8.2u
@@ -68,9 +75,9 @@ XCsn sn1 vss cap_cmim w=15.5u l=15.5u
 * estimated wire loads: x bus between C1, C2, RF and Mn2; gp2 strap; output bus
 Cw_x x vss 60f
 * MIM bottom plates, Metal5 to substrate at 7.1 aF/um2 (the cap_cmim model has no substrate node):
-* C1's 2 x 129u x 129u on x, C2's 2 x 82u x 82u on gp2
-Cpl_c1 x vss 0.236p
-Cpl_c2 gp2 vss 0.095p
+* C1's 6 x 74u x 74u on x, C2's 3 x 66u x 66u on gp2
+Cpl_c1 x vss 0.233p
+Cpl_c2 gp2 vss 0.093p
 Cw_gp2 gp2 vss 30f
 Cw_out out vss 60f
 .ends cs_inv

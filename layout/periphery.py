@@ -1,0 +1,724 @@
+"""Periphery of the Lipsa core, drawn from the IHP SG13G2 kit's PCells (library SG13_dev).
+
+draw_bias(layout) -> (cell, pins)   cells/bias.spice: the bias network, as a subcell named "bias"
+draw_tmux(layout) -> (cell, pins)   cells/tmux.spice: the DC test mux and its two level shifters,
+                                    as a subcell named "tmux"
+
+pins maps each port of the subcircuit to (layer, pya.DBox): Metal2 or Metal3 at the block's edge, in the
+subcell's own coordinates (origin at its lower left), large enough to land a via stack on. The subcells
+hold no labels; the level above labels its own ports.
+
+Stand-alone, for checks of one block:  $PYTHON_EXE layout/periphery.py {bias|tmux} OUT.gds
+writes the block as the top cell with its port labels.
+
+Every device is its own PCell with the schematic's w, l, ng (b for resistors). The MOS PCells draw no
+gate contact and no straps: each unit's Metal1 source/drain columns and poly fingers are found in the
+PCell and strapped here. Placement and wires are plain coordinates in um. A cmim larger than the kit
+allows for one MIM (MIM.g, 5625 um2) is drawn as equal parts in parallel, which LVS merges.
+"""
+import os
+import sys
+
+import pya
+
+_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(_TECH, "python"))
+sys.path.append(os.path.join(_TECH, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+# GDS layers (layer, datatype)
+GATPOLY = (5, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+MIM = (36, 0)
+MIM_MAX_UM2 = 5625.0   # MIM.g: largest MIM device
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+
+class Sketch:
+    """One cell being drawn: rectangles, PCells, vias and strapped MOS units, in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pins = {}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+        return box
+
+    def pin(self, name, layer, x1, y1, x2, y2):
+        self.pins[name] = (layer, self.rect(layer, x1, y1, x2, y2))
+
+    def pcell(self, name, **params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"no PCell {name} in SG13_dev")
+        # A PCell that raises inside KLayout still returns a partial cell: count what it drew.
+        ng = int(params.get("ng", 1))
+        wanted = {"nmosHV": ng + 1, "pmosHV": ng + 1, "rppd": 2, "ptap1": 1, "ntap1": 1}.get(name)
+        if wanted is not None:
+            drawn = self._boxes(cell, METAL1, pya.DTrans())
+            if len(drawn) != wanted:
+                raise RuntimeError(f"{name} {params} drew {len(drawn)} Metal1 terminals, not {wanted}")
+        if name == "cmim" and not self._boxes(cell, MIM, pya.DTrans()):
+            raise RuntimeError(f"cmim {params} drew no MIM")
+        return cell
+
+    def place(self, name, x, y, rot=0, **params):
+        """A PCell with its origin (a MOS unit's Activ lower left) at (x, y), turned rot x 90 degrees."""
+        cell = self.pcell(name, **params)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rot, False, x, y)))
+        return cell
+
+    def resistor(self, x, y, w, l, b, rot=0):
+        """An rppd with its body's origin at (x, y); returns its two contact heads (Metal1), in order
+        of (x, y)."""
+        cell = self.place("rppd", x, y, rot=rot, w=f"{w:g}u", l=f"{l:g}u", b=b)
+        return self._boxes(cell, METAL1, pya.DTrans(rot, False, x, y))
+
+    def via(self, bottom, top, x, y, columns=1, rows=1, **params):
+        """Via stack from layer name `bottom` to `top` centred on (x, y)."""
+        self.place("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows, **params)
+
+    def via_pad(self, bottom, top, x, y):
+        """One-cut via stack with 0.4 um square pads on its metals (a lone cut's pads miss the area rules)."""
+        self.via(bottom, top, x, y)
+        names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        for layer in (METAL1, METAL2, METAL3, METAL4, METAL5)[names.index(bottom):names.index(top) + 1]:
+            self.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def cmim(self, x, y, w, l):
+        """A cap_cmim of w x l um with its MIM's lower left at (x, y); returns the MIM outline. The kit
+        allows 5625 um2 per MIM (MIM.g): a larger one is drawn as equal parts stacked in y, 2.2 um
+        apart, in parallel (plates joined on TopMetal1 and Metal5)."""
+        parts = -(-w * l // MIM_MAX_UM2)
+        part = round(l / parts, 2)
+        for k in range(int(parts)):
+            self.place("cmim", x, y + k * (part + 2.2), w=f"{w:g}u", l=f"{part:g}u")
+            if k:
+                self.rect(TOPMETAL1, x + 0.5, y + k * (part + 2.2) - 2.7, x + w - 0.5, y + k * (part + 2.2) + 0.5)
+        top = y + parts * part + (parts - 1) * 2.2
+        self.rect(METAL5, x - 0.6, y - 0.6, x + w + 0.6, top + 0.6)
+        return pya.DBox(x, y, x + w, top)
+
+    def gate_contact(self, x, y, top):
+        """Poly contact stacked up to layer name `top`, with metal pads large enough for the area rules."""
+        self.via("GatPoly", top, x, y)
+        self.rect(METAL1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)       # M1.d: 0.09 um2
+        if top == "Metal3":
+            self.rect(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)       # M2.d: 0.144 um2
+
+    def _boxes(self, cell, layer, trans):
+        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        return sorted((trans * b.to_dtype(self.layout.dbu) for b in (p.bbox() for p in region.each())),
+                      key=lambda b: (b.left, b.bottom))
+
+    def mos(self, kind, x, y, w, l, ng, up):
+        """One MOS unit with its Activ's lower left at (x, y); `up`: its gap side (drain, gate) is above."""
+        cell = self.place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        return Mos(self, x, y, w / ng, self._boxes(cell, METAL1, pya.DTrans(x, y)),
+                   self._boxes(cell, GATPOLY, pya.DTrans(x, y)), up)
+
+    def finish(self):
+        """Move the drawing so that its bounding box starts at (0, 0); the pins move with it."""
+        box = self.cell.dbbox()
+        shift = pya.DTrans(-box.left, -box.bottom)
+        self.cell.transform(shift)
+        self.pins = {name: (layer, shift * b) for name, (layer, b) in self.pins.items()}
+        return self.cell, self.pins
+
+
+class Mos:
+    """A placed MOS unit. Columns alternate source, drain, source... from the left, as the PCell draws them.
+
+    The gap side (drain straps, gate bar) faces the other row; sources leave on the outer side."""
+
+    DRAIN = (0.35, 0.75)  # drain bar, from the Activ's gap-side edge
+    GATE = (1.05, 1.45)   # gate bar, from the same edge, beyond the drain bar
+
+    def __init__(self, sketch, x, y, height, columns, fingers, up):
+        self.s, self.x, self.up = sketch, x, up
+        self.sources, self.drains = columns[0::2], columns[1::2]
+        self.fingers = fingers
+        self.edge = y + height if up else y    # Activ edge that faces the gap
+        self.outer = y if up else y + height   # Activ edge on the supply side
+        self.sign = 1 if up else -1
+        self.right = max(c.right for c in columns)
+
+    def at(self, d):
+        """y at distance d from the gap-side edge, into the gap."""
+        return self.edge + self.sign * d
+
+    def drain_strap(self, left=None, right=None):
+        """Drain columns into the gap and a bar over them; returns the bar."""
+        for c in self.drains:
+            self.s.rect(METAL1, c.left, self.edge, c.right, self.at(self.DRAIN[1]))
+        x1 = self.drains[0].left if left is None else left
+        x2 = self.drains[-1].right if right is None else right
+        return self.s.rect(METAL1, x1, self.at(self.DRAIN[0]), x2, self.at(self.DRAIN[1]))
+
+    def gate_bar(self, left, right=None):
+        """Poly fingers into the gap, joined by a bar that runs from x=left to the last finger (or right)."""
+        for f in self.fingers:
+            self.s.rect(GATPOLY, f.left, self.edge, f.right, self.at(self.GATE[1]))
+        x2 = self.fingers[-1].right if right is None else right
+        return self.s.rect(GATPOLY, left, self.at(self.GATE[0]), x2, self.at(self.GATE[1]))
+
+    def gate_y(self):
+        return self.at(sum(self.GATE) / 2)
+
+    def source_strap(self, to, left=None, right=None, bar=0.4):
+        """Source columns out to y=to on the supply side, with a bar of height `bar` there; returns it."""
+        for c in self.sources:
+            self.s.rect(METAL1, c.left, self.outer, c.right, to)
+        if bar:
+            x1 = self.sources[0].left if left is None else left
+            x2 = self.sources[-1].right if right is None else right
+            return self.s.rect(METAL1, x1, to, x2, to - self.sign * bar)
+
+
+# ----------------------------------------------------------------------------------------------------
+# tmux: two identical channels (R_iso, level shifter, thick-oxide TG), mirror images about the centre
+# line, tmon at the top edge on that line. Each channel, bottom to top: tn wire, vdd rail over the
+# n-tap row, PMOS row in one NWell, a routing gap (Metal2 tracks), NMOS row, vss rail over the p-tap
+# row, the power-up cmim; R_iso runs the full height on the outer edge.
+# ----------------------------------------------------------------------------------------------------
+
+def _tmux_channel(layout):
+    """One channel (drawn as channel N, at the left of the centre line x = WC)."""
+    # sizes, as in cells/tmux.spice
+    R_ISO = dict(w=1.0, l=24.0, b=0)            # XRn / XRp, rppd
+    N_PULL = dict(w=3.0, l=0.45, ng=1)          # XMnx, XMny
+    P_LATCH = dict(w=0.3, l=2.0, ng=1)          # XMpx, XMpy
+    N_BUF = dict(w=1.0, l=0.45, ng=1)           # XMnb1, XMnb2
+    P_BUF = dict(w=2.0, l=0.4, ng=1)            # XMpb1, XMpb2
+    N_TG = dict(w=4.0, l=0.45, ng=2)            # XMTn1, XMTn2
+    P_TG = dict(w=8.0, l=0.4, ng=2)             # XMTp1, XMTp2
+    C_PU = dict(w=6.0, l=6.0)                   # XCpu, cmim
+
+    s = Sketch(layout, "tmux_channel")
+    # columns, outer edge to centre: R_iso | buffer 1 | latch x | latch y | buffer 2 | TG | centre
+    XR, XC, XA, XB, XD, XE = 0.6, 3.5, 5.7, 9.4, 13.1, 15.5
+    WC = XE + 3.4                               # centre line of the tmux
+    YP, YN = 8.0, 13.0                          # gap-side Activ edges of the PMOS and NMOS rows
+    Y_VDD, Y_VSS = (1.9, 3.1), (16.8, 18.0)     # Metal2 rails over the n-tap and p-tap rows
+    Y_TOP = 26.2                                # top edge: R_iso's far head and the pins
+    # Metal2 tracks in the gap (centres); 0.3 um wide
+    T_X, T_Y, T_ON, T_ONB, T_TMON = 9.25, 9.95, 10.65, 11.35, 12.05
+
+    def track(y, x1, x2):
+        s.rect(METAL2, x1, y - 0.15, x2, y + 0.15)
+
+    # PMOS row: Activ tops on YP, sources down to the n-tap row
+    pc = s.mos("pmosHV", XC, YP - P_BUF["w"], **P_BUF, up=True)      # XMpb1: on  = not x
+    pa = s.mos("pmosHV", XA, YP - P_LATCH["w"], **P_LATCH, up=True)  # XMpx:  x, gate y
+    pb = s.mos("pmosHV", XB, YP - P_LATCH["w"], **P_LATCH, up=True)  # XMpy:  y, gate x
+    pd = s.mos("pmosHV", XD, YP - P_BUF["w"], **P_BUF, up=True)      # XMpb2: onb = not y
+    pe = s.mos("pmosHV", XE, YP - P_TG["w"] / P_TG["ng"], **P_TG, up=True)  # XMTp1: tn-tmon, gate onb
+    # NMOS row: Activ bottoms on YN, sources up to the p-tap row
+    nc = s.mos("nmosHV", XC, YN, **N_BUF, up=False)                  # XMnb1
+    na = s.mos("nmosHV", XA, YN, **N_PULL, up=False)                 # XMnx: x, gate in (sel)
+    nb = s.mos("nmosHV", XB, YN, **N_PULL, up=False)                 # XMny: y, gate inb (selb)
+    nd = s.mos("nmosHV", XD, YN, **N_BUF, up=False)                  # XMnb2
+    ne = s.mos("nmosHV", XE, YN, **N_TG, up=False)                   # XMTn1: tn-tmon, gate on
+
+    # taps and rails: n-tap row (vdd) under the PMOS row, p-tap row (vss) over the NMOS row,
+    # each under a Metal2 rail that runs to the centre line
+    y_ntap, y_ptap = Y_VDD[0] + 0.1, Y_VSS[0] + 0.1
+    tap_w = (XD + 1.43) - (XC - 0.3)
+    s.place("ntap1", XC - 0.3, y_ntap, w=f"{tap_w:.2f}u", l="1u")
+    s.place("ptap1", XC - 0.3, y_ptap, w=f"{tap_w:.2f}u", l="1u")
+    s.rect(METAL2, 0.0, Y_VDD[0], WC, Y_VDD[1])   # vdd
+    s.rect(METAL2, 0.0, Y_VSS[0], WC, Y_VSS[1])   # vss
+    for x in (XC + 1.2, XA + 1.9, XB + 1.9, XD + 0.7):
+        s.via("Metal1", "Metal2", x, y_ntap + 0.5, columns=3, rows=2)
+        s.via("Metal1", "Metal2", x, y_ptap + 0.5, columns=3, rows=2)
+    for m in (pc, pa, pb, pd):
+        m.source_strap(y_ntap + 0.9, bar=0)     # vdd: columns land on the n-tap's Metal1
+    for m in (nc, na, nb, nd):
+        m.source_strap(y_ptap + 0.1, bar=0)     # vss: columns land on the p-tap's Metal1
+
+    # one NWell over the PMOS row and the n-tap row (TG PMOS bulk at vdd too); one thick-oxide
+    # marker over both rows and their gate bars; both run to the centre line and merge with the
+    # mirrored channel's
+    s.rect(NWELL, XC - 0.8, y_ntap - 0.4, WC, YP + 0.7)
+    s.rect(THICK_OXIDE, XC - 0.8, YP - P_TG["w"] / P_TG["ng"] - 0.62, WC, YN + N_PULL["w"] + 0.52)
+
+    # buffer 1 (C): inverter x -> on; gates joined by a poly strip left of the pair, drains by Metal1
+    pc.gate_bar(XC - 0.35)
+    nc.gate_bar(XC - 0.35)
+    s.rect(GATPOLY, XC - 0.35, pc.at(1.05), XC - 0.05, nc.at(1.05))
+    s.gate_contact(XC - 0.2, T_X, "Metal2")                           # x
+    pc.drain_strap()
+    nc.drain_strap()
+    s.rect(METAL1, XC + 0.85, YP, XC + 1.06, YN)                       # on
+    s.via("Metal1", "Metal2", XC + 0.955, T_ON)
+    # buffer 2 (D): inverter y -> onb
+    pd.gate_bar(XD - 0.35)
+    nd.gate_bar(XD - 0.35)
+    s.rect(GATPOLY, XD - 0.35, pd.at(1.05), XD - 0.05, nd.at(1.05))
+    s.gate_contact(XD - 0.2, T_Y, "Metal2")                           # y
+    pd.drain_strap()
+    nd.drain_strap()
+    s.rect(METAL1, XD + 0.85, YP, XD + 1.06, YN)                       # onb
+    s.via("Metal1", "Metal2", XD + 0.955, T_ONB)
+
+    # latch side x (A): XMnx drain and XMpx drain, gate of XMpx on y
+    pa.drain_strap()
+    na.drain_strap()
+    s.rect(METAL1, pa.drains[0].left, YP, pa.drains[0].right, T_X + 0.15)
+    s.rect(METAL1, na.drains[0].left, T_X - 0.15, pa.drains[0].right, T_X + 0.15)
+    s.rect(METAL1, na.drains[0].left, T_X - 0.15, na.drains[0].right, YN)
+    s.via("Metal1", "Metal2", XA + 1.7, T_X)                           # x
+    pa.gate_bar(XA - 0.35)
+    s.gate_contact(XA - 0.2, pa.gate_y(), "Metal1")
+    s.rect(METAL1, XA - 0.28, pa.gate_y(), XA - 0.12, T_Y)
+    s.via("Metal1", "Metal2", XA - 0.2, T_Y)                           # y
+    na.gate_bar(XA - 0.35)
+    s.gate_contact(XA - 0.2, na.gate_y(), "Metal3")                   # sel, from the bottom edge
+    # latch side y (B): XMny drain and XMpy drain, gate of XMpy on x
+    pb.drain_strap()
+    nb.drain_strap()
+    s.rect(METAL1, pb.drains[0].left, YP, pb.drains[0].right, T_Y + 0.15)
+    s.rect(METAL1, nb.drains[0].left, T_Y - 0.15, pb.drains[0].right, T_Y + 0.15)
+    s.rect(METAL1, nb.drains[0].left, T_Y - 0.15, nb.drains[0].right, YN)
+    s.via("Metal1", "Metal2", XB + 1.4, T_Y)                           # y
+    pb.gate_bar(XB - 0.35)
+    s.gate_contact(XB - 0.2, T_X, "Metal2")                           # x (the bar is on T_X)
+    nb.gate_bar(XB - 0.35)
+    s.gate_contact(XB - 0.2, nb.gate_y(), "Metal3")                   # selb, from the bottom edge
+
+    # TG (E): drains (middle column) on tmon, sources on tn
+    pe.drain_strap()
+    ne.drain_strap()
+    s.rect(METAL1, XE + 0.85, YP, XE + 1.06, YN)                       # tmon
+    s.via("Metal1", "Metal2", XE + 0.955, T_TMON)
+    pe.gate_bar(XE - 0.9)
+    s.gate_contact(XE - 0.75, pe.gate_y(), "Metal1")
+    s.rect(METAL1, XE - 0.83, pe.gate_y(), XE - 0.67, T_ONB)
+    s.via("Metal1", "Metal2", XE - 0.75, T_ONB)                        # onb
+    ne.gate_bar(XE - 0.35)
+    s.gate_contact(XE - 0.2, ne.gate_y(), "Metal1")
+    s.rect(METAL1, XE - 0.28, T_ON, XE - 0.12, ne.gate_y())
+    s.via("Metal1", "Metal2", XE - 0.2, T_ON)                          # on
+    x_tn = XE + 2.26                                                   # tn: Metal1 up the TG's right side
+    pe.source_strap(pe.outer - 0.35, right=x_tn + 0.3)
+    ne.source_strap(ne.outer + 0.35, right=x_tn + 0.3)
+    s.rect(METAL1, x_tn, 0.77, x_tn + 0.3, ne.outer + 0.75)
+
+    # Metal2 tracks in the gap
+    track(T_X, XC - 0.35, XB)
+    track(T_Y, XA - 0.35, XD)
+    track(T_ON, XC + 0.8, XE - 0.05)
+    track(T_ONB, XD + 0.8, XE - 0.6)
+    track(T_TMON, XE + 0.8, WC)
+
+    # R_iso: bottom end tn, top end sn (pin at the top edge)
+    y_r = 1.2
+    s.place("rppd", XR, y_r, w=f"{R_ISO['w']:g}u", l=f"{R_ISO['l']:g}u", b=R_ISO["b"])
+    s.via("Metal1", "Metal2", XR + 0.5, y_r - 0.28, columns=2)
+    s.rect(METAL2, XR, y_r - 0.43, x_tn + 0.3, y_r - 0.13)             # tn, under the rows
+    s.via("Metal1", "Metal2", x_tn + 0.15, y_r - 0.28)
+    y_sn = y_r + R_ISO["l"] + 0.28
+    s.via("Metal1", "Metal2", XR + 0.5, y_sn, columns=2)
+    s.rect(METAL2, XR, y_sn - 0.25, XR + 1.0, Y_TOP)                   # sn pin
+
+    # power-up cap over the NMOS row's rail, beside R_iso: bottom plate (Metal5) down to the vss
+    # rail, top plate (TopMetal1) across to a stack and Metal3 down to the y track
+    x_cap, y_cap = 3.2, Y_VSS[1] + 1.2
+    s.cmim(x_cap, y_cap, C_PU["w"], C_PU["l"])
+    s.rect(METAL5, x_cap - 0.2, Y_VSS[0] + 0.2, x_cap + C_PU["w"] + 0.2, y_cap)
+    for x in (x_cap + 1.0, x_cap + 3.0, x_cap + 5.0):
+        s.via("Metal2", "Metal5", x, Y_VSS[0] + 0.6, columns=2, rows=2)
+    x_top, y_stack = 11.5, y_cap + C_PU["l"] / 2
+    s.rect(TOPMETAL1, x_cap + C_PU["w"] - 1.2, y_stack - 0.9, x_top + 1.05, y_stack + 0.95)
+    s.via("Metal3", "TopMetal1", x_top, y_stack, columns=2, rows=2, vt1_columns=2, vt1_rows=2)
+    s.rect(METAL3, x_top - 0.2, T_Y - 0.15, x_top + 0.2, y_stack)
+    s.via("Metal2", "Metal3", x_top, T_Y)
+
+    # sel and selb: Metal3 from the bottom edge up to the pull-down gates
+    s.rect(METAL3, XA - 0.4, 0.0, XA, na.gate_y())
+    s.rect(METAL3, XB - 0.4, 0.0, XB, nb.gate_y())
+    return s.cell, dict(WC=WC, T_TMON=T_TMON, sel=XA - 0.2, selb=XB - 0.2, sn=XR + 0.5, top=Y_TOP,
+                        vdd=Y_VDD, vss=Y_VSS)
+
+
+def draw_tmux(layout):
+    """cells/tmux.spice drawn as the subcell "tmux"; returns (cell, pins)."""
+    channel, at = _tmux_channel(layout)
+    s = Sketch(layout, "tmux")
+    wc, top = at["WC"], at["top"]
+    s.cell.insert(pya.DCellInstArray(channel.cell_index(), pya.DTrans(0, 0)))                 # N
+    s.cell.insert(pya.DCellInstArray(channel.cell_index(), pya.DTrans(pya.DTrans.M90, 2 * wc, 0)))  # P
+    # tmon: both TG drains meet on the centre line, then Metal3 up to the top edge
+    s.via("Metal2", "Metal3", wc, at["T_TMON"], columns=2)
+    s.rect(METAL3, wc - 0.4, at["T_TMON"] - 0.2, wc + 0.4, top)
+    s.pin("tmon", METAL3, wc - 0.4, top - 0.8, wc + 0.4, top)
+    s.pin("vddd", METAL2, wc - 0.4, 0.0, wc + 0.4, 0.8)   # no device uses vddd (see cells/tmux.spice)
+    s.pin("vdd", METAL2, 0.0, at["vdd"][0], 2 * wc, at["vdd"][1])   # the channels' rails, joined
+    s.pin("vss", METAL2, 0.0, at["vss"][0], 2 * wc, at["vss"][1])
+    for name, x in (("seln", at["sel"]), ("selnb", at["selb"]),
+                    ("selp", 2 * wc - at["sel"]), ("selpb", 2 * wc - at["selb"])):
+        s.pin(name, METAL3, x - 0.4, 0.0, x + 0.4, 0.8)
+    s.pin("sn", METAL2, at["sn"] - 0.5, top - 0.8, at["sn"] + 0.5, top)
+    s.pin("sp", METAL2, 2 * wc - at["sn"] - 0.5, top - 0.8, 2 * wc - at["sn"] + 0.5, top)
+    return s.finish()
+
+
+# ----------------------------------------------------------------------------------------------------
+# bias: the five bypass cmims as a bank along the bottom edge (bottom plates on vdd: XCcp, XCb2; on
+# vss: XCcn, XCbn, XCbp); above the three 58 um caps, a band of devices: NMOS row (vss rail and p-taps
+# below it), a gap of Metal2 tracks (one per bias line), PMOS row (n-taps and vdd rail above it).
+# The mirrors sit side by side with one orientation, each diode between its outputs, on one poly gate
+# bar each; the replicas at the band's right end under their PMOS partners; the rppd together, lying
+# above the 82 um caps. The bias lines leave on Metal3 at the top edge.
+# ----------------------------------------------------------------------------------------------------
+
+def mos_width(l, ng):
+    """Activ width of an hv MOS PCell: a contacted column (0.38 um with its spacing) per finger, plus one."""
+    return ng * (l + 0.38) + 0.3
+
+
+def draw_bias(layout):
+    """cells/bias.spice drawn as the subcell "bias"; returns (cell, pins)."""
+    # sizes, as in cells/bias.spice
+    N_REF = dict(w=80.0, l=4.0, ng=4)       # XMnr, reference diode (iref)
+    N_PB = dict(w=80.0, l=4.0, ng=4)        # XMnba -> pb
+    N_VCP = dict(w=80.0, l=4.0, ng=4)       # XMnbc -> vcp
+    N_VBP2 = dict(w=280.0, l=4.0, ng=14)    # XMnbe -> vbp2
+    N_VBP = dict(w=40.0, l=4.0, ng=2)       # XMnbp -> vbp
+    P_REF = dict(w=160.0, l=1.0, ng=16)     # XMpbd, PMOS reference diode (pb)
+    P_VBN = dict(w=160.0, l=1.0, ng=16)     # XMpbr -> vbn
+    P_VCN = dict(w=160.0, l=1.0, ng=16)     # XMpbc -> vcn
+    N_1R = dict(w=2.25, l=0.45, ng=1)       # XMn1r, vbn diode over inr
+    P_1R = dict(w=4.3, l=0.4, ng=1)         # XMp1r, vbp diode from inr, bulk inr
+    N_3R = dict(w=2.1, l=0.45, ng=1)        # XMn3r, gnr diode to vss
+    N_5R = dict(w=5.0, l=0.45, ng=1)        # XMn5r, vcn diode over cnr
+    P_3R = dict(w=5.1, l=0.4, ng=1)         # XMp3r, cpr diode from vdd
+    P_5R = dict(w=10.0, l=0.4, ng=1)        # XMp5r, vcp diode from cpr
+    P_2R = dict(w=10.0, l=0.4, ng=2)        # XMp2r, vbp2 diode
+    R_IN = dict(w=1.0, l=64.0, b=0)         # XRin, inr to gnr
+    R_CN = dict(w=1.0, l=40.0, b=0)         # XRcn, cnr to vss
+    C_BN = dict(w=82.0, l=82.0)             # XCbn, vbn to vss
+    C_BP = dict(w=82.0, l=82.0)             # XCbp, vbp to vss
+    C_CN = dict(w=58.0, l=58.0)             # XCcn, vcn to vss
+    C_CP = dict(w=58.0, l=58.0)             # XCcp, vcp to vdd
+    C_B2 = dict(w=58.0, l=58.0)             # XCb2, vbp2 to vdd
+
+    s = Sketch(layout, "bias")
+
+    # ---- cap bank, left to right: the vdd-plate pair, then the vss-plate three; plates of one net
+    # share their Metal5 (2.2 um between MIMs), the two nets' plates stand 2 um apart
+    caps = {}
+    x = 0.0
+    for name, size, gap in (("vcp", C_CP, 0), ("vbp2", C_B2, 1.0), ("vcn", C_CN, 2.0),
+                            ("vbn", C_BN, 1.0), ("vbp", C_BP, 1.0)):
+        x += gap
+        caps[name] = s.cmim(x + 0.6, 0.6, size["w"], size["l"])   # the MIM's outline
+        x += size["w"] + 1.2
+    for a, b in (("vcp", "vbp2"), ("vcn", "vbn"), ("vbn", "vbp")):             # shared bottom plates
+        s.rect(METAL5, caps[a].right, 0.0, caps[b].left, min(caps[a].top, caps[b].top) + 0.6)
+    band_right = caps["vcn"].right + 0.6    # the device band stands over the three 58 um caps
+
+    # ---- band rows (y)
+    Y_VSS = (60.6, 62.6)                    # vss rail (Metal2), 1.4 um above the 58 um plates
+    Y_PTAP = 61.1
+    n_units = (N_VBP2, N_PB, N_REF, N_VCP, N_VBP)                 # XMnbe XMnba XMnr XMnbc XMnbp
+    p_all = (P_REF, P_VBN, P_VCN, P_1R, P_3R, P_5R, P_2R)
+    h_n = max(d["w"] / d["ng"] for d in n_units)
+    h_p = max(d["w"] / d["ng"] for d in p_all)
+    # the NMOS mirror stands on a common bottom 0.9 um over the p-tap row, so each unit's far end is
+    # as close to the taps as its length allows; the replicas hang from the row's top edge
+    Y_B = Y_PTAP + 1.9
+    YN = max(Y_B + h_n, 82.0)               # gap-side Activ edges: NMOS row's top ...
+    YP = YN + 7.0                           # ... and PMOS bottoms
+    # six Metal2 tracks between the two rows' diode blocks (1.45 um into the gap from each row):
+    # a drop to a track never reaches the other row's straps
+    T_PB, T_VCP, T_VBP2, T_VCN, T_VBN, T_VBP = (YN + 1.75 + 0.7 * k for k in range(6))
+    y_ntap = YP + h_p + 1.0                 # n-tap row over the PMOS row, under the vdd rail
+    y_top = y_ntap + 1.7                    # top edge: NWell 0.7 um over the n-taps
+
+    def track(y, *xs):
+        """A Metal2 track at y through the drops at xs."""
+        s.rect(METAL2, min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+
+    stubs = []                              # (x, y1, y2, net): Metal1 drops from straps to tracks
+
+    def stub(x, y1, y2, net):
+        """Metal1 from a strap at y1 to a track at y2, with its via."""
+        s.rect(METAL1, x - 0.1, y1, x + 0.1, y2)
+        s.via("Metal1", "Metal2", x, y2)
+        stubs.append((x, min(y1, y2) - 0.1, max(y1, y2) + 0.1, net))
+
+    def diode(m):
+        """Drain to gate: a Metal1 block over the drain bar and the gate bar, poly contacts under it."""
+        s.rect(METAL1, m.x, m.at(Mos.DRAIN[0]), m.right + 0.07, m.at(Mos.GATE[1]))
+        for f in m.fingers:
+            s.via("GatPoly", "Metal1", (f.left + f.right) / 2, m.gate_y())
+
+    def width(d):
+        return mos_width(d["l"], d["ng"])
+
+    # ---- x positions. PMOS row from the band's right end leftwards: XMp1r alone in its NWell (inr),
+    # 3 um of PWell, then in the vdd NWell the replicas XMp3r, XMp5r, XMp2r and the mirror XMpbc,
+    # XMpbd (diode), XMpbr. NMOS row: the replicas XMn5r, XMn3r, XMn1r under their PMOS partners, then
+    # the mirror leftwards, XMnr between its 1:1 outputs (XMnbe, XMnba | XMnbc, XMnbp).
+    x_p1 = band_right - 10.4
+    x_p3 = x_p1 - 4.6 - width(P_3R)
+    x_p5 = x_p3 - 2.6 - width(P_5R)
+    x_p2 = x_p5 - 2.6 - width(P_2R)
+    x_pc = x_p2 - 2.5 - width(P_VCN)
+    x_pd = x_pc - 2.0 - width(P_REF)
+    x_pr = x_pd - 2.0 - width(P_VBN)
+    n_width = sum(width(d) for d in n_units) + 1.5 * (len(n_units) - 1)
+    x_n = x_p5 - 3.0 - n_width
+    if min(x_n, x_pr) < 3.0:
+        raise RuntimeError(f"bias: the mirrors no longer fit the band ({x_n:.1f}, {x_pr:.1f})")
+
+    def pmos(x, d):                         # gap side down, sources up to the n-taps
+        return s.mos("pmosHV", x, YP, d["w"], d["l"], d["ng"], up=False)
+
+    def nmos(x, d, y=None):                 # gap side up, sources down to the p-taps
+        return s.mos("nmosHV", x, YN - d["w"] / d["ng"] if y is None else y, d["w"], d["l"], d["ng"], up=True)
+
+    p_vbn, p_ref, p_vcn = pmos(x_pr, P_VBN), pmos(x_pd, P_REF), pmos(x_pc, P_VCN)
+    p_2r, p_5r, p_3r, p_1r = pmos(x_p2, P_2R), pmos(x_p5, P_5R), pmos(x_p3, P_3R), pmos(x_p1, P_1R)
+    n_mirror = []
+    for d in n_units:
+        n_mirror.append(nmos(x_n, d, Y_B))
+        x_n += width(d) + 1.5
+    n_vbp2, n_pb, n_ref, n_vcp, n_vbp = n_mirror
+    n_5r, n_3r, n_1r = nmos(x_p5, N_5R), nmos(x_p3, N_3R), nmos(x_p1, N_1R)
+    for m, d in ((p_vbn, P_VBN), (n_vbp2, N_VBP2), (p_1r, P_1R), (n_1r, N_1R)):
+        if abs(m.right + 0.07 - m.x - width(d)) > 0.01:   # the width formula placed the rest
+            raise RuntimeError("bias: MOS PCell width differs from mos_width()")
+
+    # ---- taps and rails
+    x_tap = n_mirror[0].x - 0.5
+    s.place("ptap1", x_tap, Y_PTAP, w=f"{x_p1 + 1.5 - x_tap:.2f}u", l="1u")
+    s.rect(METAL2, 0.0, Y_VSS[0], band_right, Y_VSS[1])                       # vss rail
+    for xv in range(int(x_tap) + 2, int(x_p1), 6):
+        s.via("Metal1", "Metal2", xv, Y_PTAP + 0.5, columns=3, rows=2)
+    s.place("ntap1", x_pr - 0.3, y_ntap, w=f"{x_p3 + 1.08 - (x_pr - 0.3):.2f}u", l="1u")
+    s.place("ntap1", x_p1, y_ntap, w="2u", l="1u")                             # inr well's tap
+    s.rect(METAL2, 0.0, y_ntap - 0.4, band_right, y_top)                       # vdd rail
+    for xv in range(int(x_pr) + 1, int(x_p3), 6):
+        s.via("Metal1", "Metal2", xv, y_ntap + 0.5, columns=3, rows=2)
+    # wells and thick oxide: one NWell (vdd) over the mirror and the vdd-bulk replicas; XMp1r in its
+    # own NWell on inr (its bulk), 3 um away; one ThickGateOx over the whole band, taps included
+    s.rect(NWELL, x_pr - 1.0, YP - 0.8, x_p3 + 1.88, y_top)
+    s.rect(NWELL, x_p1 - 0.8, YP - 0.8, x_p1 + 2.8, y_top)
+    s.rect(THICK_OXIDE, min(x_pr, x_tap) - 1.2, Y_PTAP - 0.3, x_p1 + 2.9, y_ntap + 1.4)
+
+    # ---- sources
+    for m in n_mirror:
+        m.source_strap(Y_PTAP + 0.9, bar=0)                                    # vss, onto the p-taps
+    for m in (p_vbn, p_ref, p_vcn, p_2r, p_3r):
+        m.source_strap(y_ntap + 0.1, bar=0)                                    # vdd, onto the n-taps
+    cnr_bar = n_5r.source_strap(n_5r.outer - 0.35, right=x_p5 + 1.1)           # cnr
+    n_1r.source_strap(n_1r.outer - 0.35, right=x_p1 + 1.8)                     # inr
+    cpr_bar = p_5r.source_strap(p_5r.outer + 0.35, right=x_p5 + 2.6)           # cpr
+    p_1r.source_strap(p_1r.outer + 0.35, right=x_p1 + 1.8)                     # inr
+    x_inr = x_p1 + 1.65                                                        # inr: Metal1 riser
+    s.rect(METAL1, x_inr - 0.15, n_1r.outer - 0.75, x_inr + 0.15, y_ntap + 0.5)
+    # latch-up (LU.b: every part of an N+ Activ within 20 um of a p-tie): a p-tap strip in each space
+    # between the mirror's units, tied to the p-tap row below
+    for m_l, m_r in zip(n_mirror, n_mirror[1:]):
+        xc = (m_l.right + 0.07 + m_r.x) / 2
+        s.place("ptap1", xc - 0.39, Y_PTAP + 1.5, w="0.78u", l=f"{YN - 0.3 - (Y_PTAP + 1.5):.2f}u")
+        s.rect(METAL1, xc - 0.31, Y_PTAP + 0.9, xc + 0.31, Y_PTAP + 1.6)
+    # local p-tap under the replicas, tied to the p-tap row;
+    # XMn3r's source lands on it
+    y_lt = cnr_bar.bottom - 1.5
+    s.place("ptap1", x_p5 - 0.3, y_lt, w=f"{x_p1 + 1.3 - x_p5:.2f}u", l="1u")
+    s.rect(METAL1, x_p5 + 2.4, Y_PTAP + 0.5, x_p5 + 2.8, y_lt + 0.5)
+    n_3r.source_strap(y_lt + 0.9, bar=0)
+
+    # ---- gates: one poly bar along each mirror; the replicas' own bars
+    devices = n_mirror + [p_vbn, p_ref, p_vcn, p_2r, p_5r, p_3r, p_1r, n_5r, n_3r, n_1r]
+    for m in devices[len(n_mirror):]:
+        m.gate_bar(m.fingers[0].left)
+    for m in n_mirror:                      # fingers of the shorter units reach up to the common bar
+        for f in m.fingers:
+            s.rect(GATPOLY, f.left, m.edge, f.right, YN + Mos.GATE[1])
+    s.rect(GATPOLY, n_mirror[0].fingers[0].left, YN + Mos.GATE[0], n_mirror[-1].fingers[-1].right, YN + Mos.GATE[1])
+    s.rect(GATPOLY, p_vbn.fingers[0].left, YP - Mos.GATE[1], p_vcn.fingers[-1].right, YP - Mos.GATE[0])
+
+    # ---- drains, diodes, and the lines' tracks
+    for m in devices:
+        m.drain_strap()
+    diodes = (n_ref, p_ref, p_2r, p_5r, p_3r, p_1r, n_5r, n_3r, n_1r)
+    for m in diodes:
+        diode(m)
+
+    def mid(m):
+        c = m.drains[len(m.drains) // 2]
+        return (c.left + c.right) / 2
+
+    stub(mid(n_pb), n_pb.at(0.75), T_PB, "pb")            # XMnba
+    stub(mid(p_ref), YP - 0.35, T_PB, "pb")               # XMpbd's block
+    stub(mid(n_vcp), n_vcp.at(0.75), T_VCP, "vcp")        # XMnbc
+    stub(mid(n_vbp2), n_vbp2.at(0.75), T_VBP2, "vbp2")    # XMnbe
+    stub(mid(n_vbp), n_vbp.at(0.75), T_VBP, "vbp")        # XMnbp
+    stub(x_p5 + 0.95, YN + 0.35, T_VCN, "vcn")            # XMn5r's block
+    stub(x_p1 + 0.2, YN + 0.35, T_VBN, "vbn")             # XMn1r's block
+    stub(x_p5 + 0.2, YP - 0.35, T_VCP, "vcp")             # XMp5r's block
+    x_2r = (p_2r.x + p_2r.right) / 2
+    stub(x_2r, YP - 0.35, T_VBP2, "vbp2")                 # XMp2r's block
+    stub(x_p1 + 0.6, YP - 0.35, T_VBP, "vbp")             # XMp1r's block
+
+    def clear(cols, net, y1, y2):
+        """The drain column farthest from other nets' drops in the same span of y."""
+        others = [x for x, a, b, n in stubs if n != net and a < y2 and b > y1] or [-1e9]
+        return max(((c.left + c.right) / 2 for c in cols), key=lambda xc: min(abs(xc - o) for o in others))
+
+    x_vcn = clear(p_vcn.drains, "vcn", T_VCN, YP)
+    stub(x_vcn, YP - 0.35, T_VCN, "vcn")                  # XMpbc
+    x_vbn_d = clear(p_vbn.drains, "vbn", T_VBN, YP)
+    stub(x_vbn_d, YP - 0.35, T_VBN, "vbn")                # XMpbr
+    # no drop may touch another net's drop, nor reach into another net's diode block
+    blocks = ((p_ref, "pb"), (p_2r, "vbp2"), (p_5r, "vcp"), (p_3r, "cpr"), (p_1r, "vbp"),
+              (n_ref, "iref"), (n_5r, "vcn"), (n_3r, "gnr"), (n_1r, "vbn"))
+    for i, (xa, a1, a2, na) in enumerate(stubs):
+        for xb, b1, b2, nb in stubs[i + 1:]:
+            if na != nb and abs(xa - xb) < 0.5 and a1 < b2 and b1 < a2:
+                raise RuntimeError(f"bias: drops of {na} and {nb} meet at x = {xa:.2f}")
+        for m, nb in blocks:
+            y1, y2 = sorted((m.at(Mos.DRAIN[0]), m.at(Mos.GATE[1])))
+            if na != nb and m.x - 0.3 < xa < m.right + 0.4 and a1 < y2 + 0.2 and y1 - 0.2 < a2:
+                raise RuntimeError(f"bias: the {na} drop at x = {xa:.2f} runs into the {nb} diode")
+
+    track(T_PB, mid(n_pb), mid(p_ref))
+    # cpr: XMp5r's source bar over to XMp3r's diode block, Metal1 down between them
+    x_cpr = x_p5 + width(P_5R) + 1.3
+    s.rect(METAL1, x_cpr - 0.2, YP - 0.75, x_cpr + 0.2, cpr_bar.top)
+    s.rect(METAL1, x_cpr - 0.2, YP - 0.75, x_p3 + 0.5, YP - 0.35)
+
+    # ---- the 58 um caps' top plates: TopMetal1 up past the plate's edge to a stack down to Metal3,
+    # then Metal3 up to the line's track and on to the top edge (the line's pin)
+    y_stack = Y_VSS[0] + 1.0
+    x_cap_line = {"vcp": caps["vcp"].right - 2.0, "vbp2": caps["vbp2"].left + 2.0,
+                  "vcn": caps["vcn"].left + 2.0}
+    for name, xl in x_cap_line.items():
+        s.rect(TOPMETAL1, xl - 1.05, caps[name].top - 1.0, xl + 1.05, y_stack)
+        s.via("Metal3", "TopMetal1", xl, y_stack, columns=2, rows=2, vt1_columns=2, vt1_rows=2)
+        s.rect(METAL3, xl - 0.2, y_stack, xl + 0.2, y_top)
+    s.via("Metal2", "Metal3", x_cap_line["vcp"], T_VCP)
+    track(T_VCP, x_cap_line["vcp"], mid(n_vcp), x_p5 + 0.2)
+    s.via("Metal2", "Metal3", x_cap_line["vbp2"], T_VBP2)
+    track(T_VBP2, x_cap_line["vbp2"], mid(n_vbp2), x_2r)
+    s.via("Metal2", "Metal3", x_cap_line["vcn"], T_VCN)
+    track(T_VCN, x_cap_line["vcn"], x_vcn, x_p5 + 0.95)
+
+    # ---- bottom plates: vdd by a Metal3 strap from the vdd rail down to the vdd pair's Metal5;
+    # vss by stacks from the vss rail onto the vss three's Metal5
+    x_vdd = caps["vbp2"].right - 8.0
+    s.rect(METAL5, x_vdd - 1.4, caps["vbp2"].top, x_vdd + 1.4, Y_VSS[0] + 0.4)
+    s.via("Metal3", "Metal5", x_vdd, Y_VSS[0], columns=2, rows=2)
+    s.rect(METAL3, x_vdd - 0.6, Y_VSS[0] - 0.3, x_vdd + 0.6, y_top)
+    s.via("Metal2", "Metal3", x_vdd, y_top - 1.0, columns=2, rows=2)
+    x_vss = x_p5 - 8.0
+    s.rect(METAL5, x_vss - 1.0, caps["vcn"].top, x_p1, Y_VSS[1] - 0.2)
+    for xv in (x_vss, x_vss + 4.0, x_vss + 8.0, x_vss + 12.0):
+        s.via("Metal2", "Metal5", xv, (Y_VSS[0] + Y_VSS[1]) / 2, columns=2, rows=2)
+
+    # ---- resistors: together, lying above the 82 um caps at a 2 um pitch. XRcn: cnr at the left head,
+    # vss at the right (a Metal5 tongue of the 82 um plates). XRin: inr at the left head, gnr at the
+    # right, which a Metal2 line above the rows brings back to XMn3r.
+    XR0 = caps["vbn"].left + 8.0
+    rows = {}
+    for name, d, yb in (("cnr", R_CN, T_VBP + 1.5), ("inr", R_IN, T_VBP + 3.5)):
+        rows[name] = s.resistor(XR0, yb + d["w"], d["w"], d["l"], d["b"], rot=3)   # [left, right]
+    left = {k: v[0] for k, v in rows.items()}
+    right = {k: v[1] for k, v in rows.items()}
+    x_cnr, x_gnr = band_right - 3.4, (n_3r.x + n_3r.right) / 2
+    # cnr: XMn5r's source bar -> Metal3 east past the band, up -> Metal2 to the head
+    y_c, y_hc = cnr_bar.center().y, left["cnr"].center().y
+    s.via_pad("Metal1", "Metal3", x_p5 + 0.6, y_c)
+    s.rect(METAL3, x_p5 + 0.3, y_c - 0.2, x_cnr + 0.2, y_c + 0.2)
+    s.rect(METAL3, x_cnr - 0.2, y_c - 0.2, x_cnr + 0.2, y_hc)
+    s.via("Metal2", "Metal3", x_cnr, y_hc)
+    s.rect(METAL2, x_cnr, y_hc - 0.15, left["cnr"].right, y_hc + 0.15)
+    s.via("Metal1", "Metal2", left["cnr"].center().x, y_hc, rows=2)
+    # inr: the riser -> Metal2 east to the head
+    y_hi = left["inr"].center().y
+    s.via("Metal1", "Metal2", x_inr, y_hi)
+    s.rect(METAL2, x_inr, y_hi - 0.15, left["inr"].right, y_hi + 0.15)
+    s.via("Metal1", "Metal2", left["inr"].center().x, y_hi, rows=2)
+    # gnr: the far head up to a Metal2 line back west, Metal3 down onto XMn3r's block
+    y_g = T_VBP + 6.0
+    rg = right["inr"]
+    s.rect(METAL1, rg.left, rg.center().y, rg.right, y_g + 0.15)
+    s.via("Metal1", "Metal2", rg.center().x, y_g)
+    s.rect(METAL2, x_gnr, y_g - 0.15, rg.right, y_g + 0.15)
+    s.via("Metal2", "Metal3", x_gnr, y_g)
+    s.rect(METAL3, x_gnr - 0.2, YN + 0.7, x_gnr + 0.2, y_g)
+    s.via_pad("Metal1", "Metal3", x_gnr, YN + 0.7)
+    # vss head: a stack down to a Metal5 tongue of the 82 um plates
+    c = right["cnr"].center()
+    s.rect(METAL1, right["cnr"].left, c.y - 0.35, c.x + 1.2, c.y + 0.35)
+    s.via("Metal1", "Metal5", c.x + 0.8, c.y, columns=2, rows=2)
+    s.rect(METAL5, right["cnr"].left - 0.6, caps["vbn"].top + 0.4, c.x + 1.6, right["cnr"].top + 0.2)
+
+    # ---- the 82 um caps' top plates: stacks to Metal2 on their lines' tracks, Metal3 up to the pins
+    x_line = {"vbn": caps["vbn"].left + 2.0, "vbp": caps["vbp"].right - 2.0}   # either side of the rppd
+    if rg.right + 4.0 > x_line["vbp"]:
+        raise RuntimeError("bias: the rppd run into the vbp line; shorten or bend them")
+    for name, yt in (("vbn", T_VBN), ("vbp", T_VBP)):
+        xl = x_line[name]
+        s.rect(TOPMETAL1, xl - 1.05, caps[name].top - 1.0, xl + 1.05, yt + 1.05)
+        s.via("Metal2", "TopMetal1", xl, yt, columns=2, rows=2, vt1_columns=2, vt1_rows=2)
+        s.rect(METAL3, xl - 0.2, yt, xl + 0.2, y_top)
+    track(T_VBN, x_vbn_d, x_p1 + 0.2, x_line["vbn"])
+    track(T_VBP, mid(n_vbp), x_p1 + 0.6, x_line["vbp"])
+
+    # ---- iref: Metal3 from the reference diode's block up to the top edge, at the point of the block
+    # farthest from the other Metal3 lines
+    others = list(x_cap_line.values()) + [x_vdd, x_cnr, x_gnr]
+    x_iref = max((n_ref.x + 0.4 + 0.1 * k for k in range(int((n_ref.right - n_ref.x - 0.8) / 0.1) + 1)),
+                 key=lambda xc: min(abs(xc - o) for o in others))
+    s.via_pad("Metal1", "Metal3", x_iref, n_ref.at(0.55))
+    s.rect(METAL3, x_iref - 0.2, n_ref.at(0.55), x_iref + 0.2, y_top)
+
+    # ---- pins: the Metal3 lines end on the top edge; vdd along the top, vss from the left edge
+    lines = {"vcp": x_cap_line["vcp"], "vbp2": x_cap_line["vbp2"], "vcn": x_cap_line["vcn"],
+             "iref": x_iref, "vbn": x_line["vbn"], "vbp": x_line["vbp"]}
+    near = sorted(list(lines.values()) + [x_vdd, x_cnr, x_gnr])
+    if min(b - a for a, b in zip(near, near[1:])) < 2.0:
+        raise RuntimeError(f"bias: Metal3 lines too close after a size change: {near}")
+    for name, xp in lines.items():
+        s.pin(name, METAL3, xp - 0.4, y_top - 0.8, xp + 0.4, y_top)
+    s.pin("vdd", METAL2, 0.0, y_ntap - 0.4, band_right, y_top)
+    s.pin("vss", METAL2, 0.0, Y_VSS[0], band_right, Y_VSS[1])
+    return s.finish()
+
+
+def write_alone(which, path):
+    """Draw one block as the top cell of its own GDS, with its port labels."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell, pins = {"bias": draw_bias, "tmux": draw_tmux}[which](layout)
+    for name, (layer, box) in pins.items():
+        cell.shapes(layout.layer(*LABEL[layer])).insert(pya.DText(name, box.center().x, box.center().y))
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
+    box = cell.dbbox()
+    print(f"wrote {path}: {which} {box.width():.2f} x {box.height():.2f} um")
+    for name, (layer, b) in pins.items():
+        print(f"  {name:6s} {layer} ({b.left:.2f}, {b.bottom:.2f}; {b.right:.2f}, {b.top:.2f})")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] not in ("bias", "tmux"):
+        raise SystemExit("usage: periphery.py {bias|tmux} OUT.gds")
+    write_alone(sys.argv[1], sys.argv[2])

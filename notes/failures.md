@@ -53,8 +53,9 @@ bench deck at the named corner.
   I1 fell to 1.0 mA (scratch op).
 - Cause: vbn sits ~3.0 V up (Mn1r strongly inverted, with body effect); a 20u/1u source has
   ~0.3 V of Vdsat.
-- Fix: the PMOS reference and its sources 80u/1u (Vdsat ~0.18 V). Mn1 itself still sits at the
-  edge of saturation at 3.0 V, 105 C (open; budget: 150 mV of margin).
+- Fix (first cut): the PMOS reference and its sources 80u/1u (Vdsat ~0.18 V). That was not enough:
+  a later review measured the same source in triode at every 3.0 V corner (41 of 55 uA at ss_hot,
+  I1 1.02 mA) and Mn1 itself at -10 to -69 mV of saturation margin. Fixed for good in 10.
 
 ## 8. Start-up took 20 us (pwrup, tt)
 - Failed: settle_us 20.5 us against the 10 us row (mux helper's 41 us scratch run).
@@ -86,3 +87,46 @@ bench deck at the named corner.
   also held to 0 V before any selection).
 - Post scripts (lipsa/): the twotone post line `--vector v(load)` broke in `bash -c` (now
   `--vector load`); a decade sweep to 6 GHz stops at 5.75 GHz (stab sweeps to 6.1 GHz).
+
+## 10. The CG stack did not fit in 3.0 V (review C1, C4)
+- Failed: Mn1's Vds - Vdsat -10 mV (ss_hot), -69 mV (fs_hot), 0 mV (ss, 3.0 V, -40 C); the vbn
+  source XMpbr -113 mV; Mp4 28-59 mV (scratch op deck with PSP's vsat, schematic with the MIM
+  plates estimated).
+- Cause: at 3.0 V, 105 C the two diodes (Mp3 1.15 V, Mn3 0.95 V) and Mn1's Vdsat (0.51 V, one
+  30u unit at 15 uA/um with ~0.35 V of body effect) left ~0.1 V for two margins; vbn = in +
+  Vgs(Mn1) ~ 2.85 V sat within 0.15 V of VDD; vbp came from a fixed resistor drop, so the input's
+  DC level did not follow the diodes.
+- Attempts (each a scratch copy of the cells, sp/noise/op at five corners, twotone at two):
+  1. Mn1 2 x 30u, Mp1 6 x 60u, Mn3/Mn4 36u units, N = 3: S11 -7.23 dB at ss_hot, but gain 9.72
+     and 9.55 dB (ss_hot, fs_hot) and NF 5.27-5.40 dB (the better match lowered the input
+     voltage; the wider Mn3 mirrored more noise), Mn1 still 0 mV at ss_hot.
+  2. N = 2 (8 output units), Mp3/Mp4 36u, Mn3/Mn4 30u, Mn1 3 x 22.5u, PMOS sources 160u/1u: the
+     mirror poles rose to 1.2/1.9 GHz, NF fell 0.2 dB, Mn1 89 mV at ss_hot, but Mp1 54 mV at
+     sf, 3.0 V, 105 C: the fixed vbp could not serve both ends.
+  3. vbp from a replica of the NMOS diode plus 17 kohm x 25 uA (bias.spice): the input sits a
+     fixed drop above V(gn), so Mp1's margin tracks; vcp from a replica of the Mp3 diode, so sp
+     sits near gp (PMOS mirror ratio 2.0).
+- Fix: attempt 3 with 2; every signal-path device >= 108 mV at the five corners x 3.0/3.6 V x
+  -40/105 C (`op` bench, row headroom); the plan's 150 mV budget is not reached at ss_hot 3.0 V
+  (108 mV, Mn1) and fs_hot 3.0 V, 105 C (117 mV).
+
+## 11. S11 failed once the MIM bottom plates were estimated (review C2)
+- Failed: S11 -6.33 dB (ss_hot) and -6.94 dB (fs_hot), gain 10.12 dB, with C1's 0.47 pF and C2's
+  0.1 pF Metal5 plates to substrate added to the first cut (sp, schematic).
+- Cause: C1 (100 pF, its bottom plate on x, which follows the input) and a low input conductance
+  at the hot corners (12.7 mS at ss_hot against 17.4 mS at tt: I1 starved, 10).
+- Fix: C1 50 pF (S11 -7.55 against -7.02 dB at ss_hot, same design otherwise; NF's band maximum
+  unchanged at the hot corners, NF at 50 MHz +0.25 dB), I1 restored, Mn1 wider (more gm in the
+  match) and RF 1.1 kohm (+0.1 dB of gain for the lower (1+A)/RF term).
+- Still short of the pre-layout targets after these attempts (best figures, schematic with the
+  estimated plates and wiring): gain 10.24 dB (fs_hot) against 10.8, NF 4.81 dB (fs_hot)
+  against 4.6, S11 -7.57 dB (ss_hot) against -7.8. More I2 (XMnbe 108u) bought +0.13 dB of gain
+  for 59.8 mW, against the 60 mW row; a smaller snubber (14u) +0.1 dB for mu 1.045.
+
+## 12. Bias sources 6-12% off their design currents
+- Failed: XMnba +12% at ff, 3.6 V, -40 C; XMnbc -15% at ss, 3.0 V, -40 C; XMnbp (new) -6.4% at
+  fs, 3.0 V, -40 C (`op` bench).
+- Cause: channel-length modulation at L = 1u with drains 0.9-2.7 V apart; XMnbc's drain squeezed
+  under two stacked PMOS diodes; XMnbp's drain (vbp) at 0.23 V against its Vdsat.
+- Fix: NMOS mirror at L = 4u and 80u wide (low Vdsat), Mp5r at a lower density than Mp5 (vcp
+  +0.15 V): every source within 3.8% (row bias_sources).
