@@ -68,7 +68,7 @@ set op_rfout = $&op_rfout
 echo "op_rfout_v = $&op_rfout"
 echo "op_sp_v = $&op_sp"
 echo "op_sn_v = $&op_sn"
-if op_rfout < 0.3
+if op_rfout < 0.3 | op_rfout > op_vdd - 0.3
   echo "error: operating point: RFOUT at $&op_rfout V, the core did not bias"
   quit 1
 end

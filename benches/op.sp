@@ -27,8 +27,9 @@ if length(v(rfout)) ne 1
   echo "op: error: no operating point"
   quit 1
 end
-if v(rfout) < 0.3
-  echo "op: error: RFOUT at $&v(rfout) V, the core did not bias"
+* the physical point has RFOUT near 1.1 V and ~17 mA from VDD; refuse a spurious solver state
+if v(rfout) < 0.3 | v(rfout) > v(vdd) - 0.3 | abs(i(vdd)) > 0.05
+  echo "op: error: RFOUT at $&v(rfout) V, VDD current $&i(vdd) A: the core did not bias"
   quit 1
 end
 * @PROBES@

@@ -13,6 +13,10 @@ Rl load 0 50
 .control
 set num_threads=1
 op
+if v(rfout) < 0.3 | v(rfout) > v(vdd) - 0.3 | abs(i(vdd)) > 0.05
+  echo "error: operating point: RFOUT at $&v(rfout) V, VDD current $&i(vdd) A: the core did not bias"
+  quit 1
+end
 ac dec 200 10e6 20e9
 let hp = mag(v(xcore.gp)/v(rfin))
 let hn = mag(v(xcore.gn)/v(rfin))

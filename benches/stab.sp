@@ -10,8 +10,10 @@ V2 load 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 op
-if v(rfout) < 0.3
-  echo "error: operating point: RFOUT at $&v(rfout) V, the core did not bias"
+* the one physical operating point has RFOUT self-biased near 1.1 V and ~17 mA from VDD; a
+* solver's spurious state (a pinched-off poly resistor at an absurd voltage) must not pass
+if v(rfout) < 0.3 | v(rfout) > v(vdd) - 0.3 | abs(i(vdd)) > 0.05
+  echo "error: operating point: RFOUT at $&v(rfout) V, VDD current $&i(vdd) A: the core did not bias"
   quit 1
 end
 * ngspice stops a decade sweep at its last point below the stop: sweep a little past 6 GHz

@@ -1,7 +1,8 @@
 Lipsa twotone_low: the two-tone transient 6 dB lower, 200 and 250 MHz at -28 dBm each
-* No locked row: `make typ` and `make corners` set it beside twotone to record the slopes (IMD2 should
-* fall 12 dB and IMD3 18 dB for the 6 dB step) and show that the figures are not numerical.
-* Each tone's EMF is 25.18 mV peak: -28 dBm available into 50 ohm (P = V^2 / (8 R)).
+* No locked row: `make typ` and `make corners` set it beside twotone and twotone_high to record the
+* slopes (an intercept's IMD2 falls 12 dB and IMD3 18 dB for the 6 dB step; IIP2 here is a
+* cancellation residue and need not) and show that the figures are not numerical.
+* Each tone's EMF is 25.18 mV peak: -28 dBm available into 50 ohm (V = sqrt(8 R P)).
 * Every product of the tones falls on a multiple of 50 MHz; the last 100 ns (a 10 MHz grid) are
 * analysed after 400 ns of settling: the tones start from the operating point, and the DC shifts
 * that rectification leaves on the coupling networks (RF x C1 = 100 ns at x, the output block) must

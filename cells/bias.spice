@@ -60,8 +60,6 @@ XCbpb vbp vss cap_cmim w=82u l=41u
 XCcn vcn vss cap_cmim w=58u l=58u
 XCcp vcp vdd cap_cmim w=58u l=58u
 XCb2 vbp2 vdd cap_cmim w=58u l=58u
-* estimated wire loads on the long bias lines
-Cw_vbn vbn vss 30f
-Cw_vbp vbp vss 30f
-Cw_iref iref vss 50f
+* Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
+* LVS takes no ideal element, so the schematic carries none.
 .ends bias

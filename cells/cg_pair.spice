@@ -39,8 +39,6 @@ XMn3a gn gn vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd
 XMn3b gn gn vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMn3c gn gn vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMn3d gn gn vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* estimated wire loads (schematic only): input bus to the pad, the two mirror gate lines
-Cw_in in vss 40f
-Cw_gp gp vss 30f
-Cw_gn gn vss 30f
+* Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
+* LVS takes no ideal element, so the schematic carries none.
 .ends cg_pair

@@ -72,12 +72,6 @@ XRb vbp2 gp2 vss rhigh w=0.5u l=5u
 * gave 1.076 for -0.08 dB of gain at 880 MHz, 14u 1.045 for +0.1 dB.
 XRsn out sn1 vss rppd w=4u l=1.2u
 XCsn sn1 vss cap_cmim w=15.5u l=15.5u
-* estimated wire loads: x bus between C1, C2, RF and Mn2; gp2 strap; output bus
-Cw_x x vss 60f
-* MIM bottom plates, Metal5 to substrate at 7.1 aF/um2 (the cap_cmim model has no substrate node):
-* C1's 6 x 74u x 74u on x, C2's 3 x 66u x 66u on gp2
-Cpl_c1 x vss 0.233p
-Cpl_c2 gp2 vss 0.093p
-Cw_gp2 gp2 vss 30f
-Cw_out out vss 60f
+* Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
+* LVS takes no ideal element, so the schematic carries none.
 .ends cs_inv

@@ -35,10 +35,6 @@ XMn4h sn gn vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd
 * NMOS cascode: 240u/0.45u (24 fingers, drain on out), gate at vcn: sn ~0.55 V leaves Mn4 >= 0.15 V
 * and Mn5 >= 0.2 V of saturation margin at 3.0 V
 XMn5 out vcn sn vss sg13_hv_nmos w=240u l=0.45u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
-* estimated wire loads: the two long gate lines across the unit arrays, the cascode nodes
-Cw_gp gp vss 60f
-Cw_gn gn vss 60f
-Cw_sp sp vss 40f
-Cw_sn sn vss 40f
-Cw_out out vss 50f
+* Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
+* LVS takes no ideal element, so the schematic carries none.
 .ends mirrors

@@ -69,14 +69,6 @@ Xlsp vdd vss selp selpb onp onbp xp yp tmux_ls
 XMTp2 tmon onbp tp vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * TG NMOS: same as channel N's, helps at the low end of sp
 XMTn2 tmon onp tp vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* ---- estimated wire loads (parasitics, not devices) ----
-* tmon: the TG drains to the macro's TMON pin at the edge, ~300 um of M3/M4
-Cw_tmon tmon vss 60f
-* R_iso to the TGs, and each shifter's outputs to its TG gates: short local wires
-Cw_tn tn vss 5f
-Cw_tp tp vss 5f
-Cw_onn onn vss 3f
-Cw_onbn onbn vss 3f
-Cw_onp onp vss 3f
-Cw_onbp onbp vss 3f
+* Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
+* LVS takes no ideal element, so the schematic carries none.
 .ends tmux

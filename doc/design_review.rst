@@ -1,31 +1,270 @@
-Second review of the plan: the cases that held
-==============================================
+Lipsa design review
+===================
 
-Cases from the second review of ``architecture.md`` (filed as issue 4), read against the circuit
-as built. The project's running review table, with the first review's findings R1-R10, is
-``docs/review.md``; these cases are listed there too, as S1-S3.
+The review table of the project: every finding raised against the architecture and against the
+first cut, with the test or run that shows its fix and what that run gave. R1-R10 are the first
+review of the architecture, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
+(schematic), D1-D5 the review of the drawn core, the model and the tester. All figures are from
+the schematic (junction areas and estimated wire loads; no layout yet) unless a cell says
+otherwise. "CI run" is the project's whole sign-off (``make test``, run of 2026-12-22); "signoff
+sim X --corner C" is one bench at one corner. A cell that says "open" has no test or run yet.
 
-S1. The mux sensed nodes blind to the IM2 balance (held)
----------------------------------------------------------
-The plan's first sense nodes, the diode gates gn and gp, are set only by Mn3 and Mp3, which share
-the one stack current, so a strong Mp4, Mn4, Mn2 or Mp2 leaves both readings unchanged, and gp
-moves with VDD. The mux now reads the drains of the mirror output units under their cascodes
-(``sn`` below Mn5, ``sp`` above Mp5, ``cells/mirrors.spice``): each moves with its own branch
-current, through the cascode's Vgs. The tester refers the PMOS reading to VDD. Still to show (with
-the tester): a planted mirror mismatch and a planted inverter mismatch each move the screen.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
 
-S2. A screen scored only on good parts cannot show it rejects bad ones (held)
------------------------------------------------------------------------------
-Once the 22 dBm mismatch row is met, all 20 samples are good parts, so an always-pass screen
-scores perfectly. The tester, when built, keeps the 20-sample score and adds a recorded set with
-enlarged mismatch or a planted N/P imbalance that holds parts below 20 dBm, and lists bad parts
-accepted and good parts rejected. Not built yet: on the pending list under ``tester``.
+   * - #
+     - finding
+     - test or run
+     - result
+   * - R1
+     - Start-up limited by the fixture's DC blocks.
+     - ``pwrup`` at every corner (settle_us), fixture with 2.2 nF in and 1 nF out; settled values
+       over the last 5 us, drift checked over the 5 us before.
+     - settle_us 3.35 (tt), 3.68 (ss_hot), 2.76 (ff_cold), 5.29 (sf_cold), 2.63 us (fs_hot), drift
+       0.000% / 0.000 mV (CI run); a first 100 kohm Rb had needed 20 us (notes/failures.md, 8).
+   * - R2
+     - Input capacitance budget left out Miller and parasitics.
+     - ``sp`` at ff_cold and ss_hot; the C_in terms named in ``cells/cs_inv.spice``.
+     - S11 max -7.47 dB at ss_hot, -9.20 dB at ff_cold (CI run): met; ~1.9 pF of terms against
+       the 3.3 pF budget, 2.35 pF read by an ac run at 200 MHz.
+   * - R3
+     - Noise-cancelling ratio doubled in the reference's eq. (10).
+     - I2 sweep of ``noise`` at every corner: I2 set by XMnbe (the Mp2 replica's current),
+       recorded under "R3 sweep" below.
+     - NF falls monotonically with I2 up to the power limit: no minimum inside 60 mW, because past
+       the nodal cancelling point the inverter's own noise is what more gm2 buys down; XMnbe =
+       28 um chosen (NF 4.07 dB tt, 4.84 dB fs_hot; 55.4 mW). NF figures from the noise deck
+       before C6 (0.14-0.16 dB high).
+   * - R4
+     - Unequal mirror poles.
+     - ``poles`` bench (``benches/poles.sp``): -3 dB of each diode gate against the input.
+     - PMOS 1080 MHz, NMOS 1555 MHz at tt (ratio 0.69); 907 and 1155 MHz at ss_hot (ratio 0.79)
+       (signoff sim poles): the 10% budget is NOT met and the PMOS pole is under 1 GHz at ss_hot
+       (open; IIP2 still 31-44 dBm at every corner). See C5.
+   * - R5
+     - Phase skew between the inverter's gates.
+     - C2 couples from x; ``twotone`` at sf_cold and fs_hot; ``noise`` at ss_hot.
+     - IIP2 43.1 dBm (sf_cold), 31.0 dBm (fs_hot); NF at 50 MHz, ss_hot, 4.48 dB (CI run; noise
+       deck before C6).
+   * - R6
+     - NF referred to the corner temperature.
+     - ``noise``: source resistor at 16.85 C, load noiseless; hand check below.
+     - The hand check agreed with the deck to 0.001 dB, but recomputed the deck's own formula and
+       could not see that the instance temperature was wrong: superseded by C6.
+   * - R7
+     - The model could not match the gain.
+     - The ``model`` bench (model_gain row).
+     - Not built yet (pending: model).
+   * - R8
+     - Two-tone figures could be numerical noise.
+     - Extractor tests (synthetic polynomial, swapped tones, truncated raw, IMD2 below the floor);
+       10 MHz grid and floor test in every run; ``twotone_low`` 6 dB lower for the slopes.
+     - Tests pass (pytest, CI run); floor -103 to -124 dBc at the five corners with the IMD2
+       products at -53 to -78 dBc, >= 40 dB above it (CI run); slopes at tt 2.4 (IMD2 450 MHz),
+       2.5 (50 MHz), 3.1 (IMD3) (signoff sim twotone/twotone_low): IMD2 falls faster than 2:1
+       near its null, as higher even orders take part. See C7 and C8.
+   * - R9
+     - Corners missed worst cases.
+     - Locked corners sf_cold and fs_hot run; ``make corners`` extension set (ss_cold, sf_hot,
+       fs_cold).
+     - Locked set run in CI; the extension set is not built yet (pending: corners_ext).
+   * - R10
+     - Monitor bench missed its worst start.
+     - ``mon`` from .ic 0 V, PMOS channel first, a reading counts only after a > 100 mV move
+       within 1 us, TMON held to 0 V before any selection.
+     - err_mv 0.0023 (tt), 0.0152 (ss_hot), 0.0003 (ff_cold), 0.0051 (sf_cold), 0.0012 mV
+       (fs_hot) (CI run); the planted swapped gate drive fails it (tried at one corner; a
+       release-only [[fault]]).
+   * - S1
+     - Mux sensed nodes blind to the IM2 balance: the diode gates gn and gp are set by Mn3 and
+       Mp3 alone, which share the one stack current, so a strong Mp4, Mn4, Mn2 or Mp2 leaves both
+       readings unchanged, and gp moves with VDD.
+     - Sense nodes moved to the mirror output drains under their cascodes (``sn`` below Mn5,
+       ``sp`` above Mp5, ``cells/mirrors.spice``): each moves with its own branch current; the
+       tester refers the PMOS reading to VDD.
+     - Built; that a planted mirror mismatch and a planted inverter mismatch each move the screen
+       belongs to the tester (pending: tester).
+   * - S2
+     - A screen scored only on good parts cannot show it rejects bad ones: once the 22 dBm
+       mismatch row is met, all 20 samples are good and an always-pass screen scores perfectly.
+     - ``make tester``: the 20-sample score plus a recorded set with enlarged mismatch or a planted
+       N/P imbalance holding parts below 20 dBm, listing bad parts accepted and good rejected.
+     - Not built yet (pending: tester).
+   * - S3
+     - One seed, two decks, different parts: if draws follow netlist order, the controller's
+       devices in the tester's deck shift every later draw.
+     - The core expanded first in every deck (``benches/rfcore.spice``); the tester compares the
+       drawn mismatch values of named core devices sample by sample.
+     - Core-first order in place; the comparison belongs to the tester (pending: tester).
+   * - C1
+     - The CG stack and the vbn source do not fit in 3.0 V: Mn1 leaves saturation at ss_hot and
+       fs_hot, the vbn source runs in triode at every 3.0 V corner and I1 falls.
+     - open
+     - open
+   * - C2
+     - The MIM bottom plates (Metal5 to substrate) are missing from the schematic: with them S11
+       and gain fail at the hot corners.
+     - open
+     - open
+   * - C3
+     - The mirror ratio is not N at DC or small signal, and differs between the PMOS and NMOS
+       mirrors (unequal reference and output Vds).
+     - open
+     - open
+   * - C4
+     - The mirror output units, whose drains are the mux sense nodes, barely saturate at the hot
+       and 3.0 V corners.
+     - open
+     - open
+   * - C5
+     - Gain at 880 MHz is lost in the mirrors' phase lag: 0.3 dB of margin left before layout.
+     - open
+     - open
+   * - C6
+     - The NF bench's source resistor, given ``temp=16.85``, sits at 317 K in ngspice-45's .noise,
+       not 290 K: NF read about 0.15 dB high.
+     - Source resistor noiseless, F = 1 + inoise^2 / (4 k T0 Rs), T0 = 290 K, Rs = 50 ohm
+       (``benches/noise.sp``). Known answer ``tests/cases/nf_pad.sp`` (tests/test_noise.py): a
+       matched 6 dB T pad between 50 ohm ports at 290 K, pad noisy, source and load noiseless,
+       the bench's own formula line. ``signoff sim signoff/lipsa.toml noise --corner tt
+       --samples 0``, and ``--corner fs_hot``, before and after.
+     - Pad 6.0206 dB at 50, 465 and 880 MHz (6.02 asked, 0.01 dB bar); the earlier deck's
+       method (source at instance temp=16.85, F = inoise^2 / (4 k T0 Rs)) reads 6.1205 dB on
+       the pad and fails. nf_max_db before -> after: first-cut core, tt 4.0857 -> 3.9250 dB,
+       fs_hot 4.8387 -> 4.7039 dB; core with the headroom changes (C1-C4), tt 4.3232 -> 4.1712
+       dB, fs_hot 4.9437 -> 4.8122 dB (schematic).
+   * - C7
+     - The extractor's tests could not see the worse-product pick, the IIP3 weighting or which
+       tone is doubled: equal tones, products within 0.09 dB; unequal tones were assumed equal.
+     - Per-tone levels (``--pin``, ``--pin2``) in lipsa/twotone.py, each product referred by the
+       gains of the tones that make it; refusal when the tones' gains differ by more than 1 dB.
+       New cases in tests/test_twotone.py: IMD2 products 6 dB apart (each way round), unequal
+       tones on a synthetic polynomial (both tone orders) and through ngspice, a 0.8 dB input
+       tilt, tones off their given levels. Mutations by hand in a scratch copy.
+     - Each mutation fails a case: max for min (2 cases), IIP3 level weights swapped (4), IIP3
+       gain weights swapped (1), both swapped (4), high and low tones swapped (4), tone levels
+       swapped (5), IIP2 from tone 1's level twice (4), no refusal (1). pytest: 23 twotone cases
+       pass.
+   * - C8
+     - IIP2 here is a cancellation residue, not an intercept: the IMD2 slope is 2.2-2.65 between
+       -28 and -22 dBm, and IIP2 falls at higher levels.
+     - The two-tone post prints pin_dbm beside every IIP2; ``benches/twotone_high.sp`` at
+       -16 dBm a tone; ``make typ`` and ``make corners`` print each IMD slope after the IIP2 row
+       of the level above.
+     - ``make corners`` in a scratch copy with the twotone_high bench entered (schematic), core
+       with the headroom changes (C1-C4): IIP2 (the worse product) at -28 / -22 / -16 dBm a
+       tone: tt 35.7 / 34.4 / 29.8, ss_hot 34.5 / 34.0 / 32.0, ff_cold 38.6 / 36.7 / 29.4,
+       sf_cold 38.8 / 37.4 / 31.7, fs_hot 29.9 / 29.2 / 26.4 dBm. IMD2 slopes from -28 to -22 dBm
+       2.08-2.32 (450 MHz) and 0.83-2.62 (50 MHz, near its null at sf_cold and ff_cold); from -22
+       to -16 dBm 2.33-3.20 and 2.60-4.64; IMD3 3.05-3.12 and 3.20-3.49. The IIP2 row holds at
+       -22 dBm only: at -16 dBm IIP2 is 2.1-7.3 dB lower, still 26.4 dBm or more. Every product
+       stands 45 dB or more above its floor: no figure is floor-limited. The first-cut core gave
+       27.1-35.8 dBm at -16 dBm, IMD2 slopes 1.40-2.51 and 2.52-5.87.
+   * - M1
+     - ``make mc`` always exited 1: the table script could not read the mismatch lines.
+     - ``python3 -m lipsa.table --mc``: nominal, lowest, highest and sigma of each figure;
+       tests/test_table.py on the lines ``signoff sim ... --samples 2`` printed. ``make typ``,
+       ``corners`` and ``mc`` now make every run, print the table, then fail if a run failed or
+       missed a row (a pipe into tee had hidden signoff's exit status); tried with a stand-in
+       ``signoff`` on PATH.
+     - ``make mc``'s two steps by hand in a scratch copy (first-cut core, two cores): 20
+       samples, exit 0; iip2_dbm 36.218 to 45.662 dBm (sigma 2.48), the worst sample 8, as in
+       the CI run. tests/test_table.py: 8 cases pass.
+   * - M2
+     - pwrup's iddd_ua was a mean over uneven time steps.
+     - A mean over time, as p_mw (tests/test_pwrup.py: 100 uA for 1 us on 1 ns steps, then
+       50 uA for 4 us on 100 ns steps).
+     - 60.00 uA read (a mean of the samples gives 98 uA).
+   * - M3
+     - Every two-tone run printed floor_mhz = 10 without the note its docstring promised.
+     - A note when the floor is in the lowest empty bin: a drift over the window, what the run
+       has not settled, not the solver's error (tests/test_twotone.py, a decaying exponential).
+     - The note prints at 10 MHz; the clean synthetic cases print none.
+   * - M4
+     - The two-tone deck did not check that its transient reached its end time.
+     - ``benches/twotone_body.spice``: on the transient's own time vector, before anything else,
+       an error and exit 1 if the last point is short of 500 ns (as mon.sp).
+     - The check reads the end in every two-tone run (C8's runs); its error path tried on a small
+       deck.
+   * - M5
+     - The no_snubber fault patch has a stale hunk header.
+     - open
+     - open
+   * - M6
+     - Comments that disagree with the netlist: Mn5 "same width as Mn4" (360 against 288 um),
+       "poles above 1 GHz", the snubber's 0.29 against 0.43 pF.
+     - open
+     - open
+   * - M7
+     - File headers that summarise ports and point to the architecture, to review numbers or to
+       scratch folders that are not committed.
+     - open
+     - open
+   * - M8
+     - The README pointed outside the repository; two documents folders and two review tables.
+     - One folder, doc/ (datasheet, plots, this table); the README names the specification and
+       ``signoff/lipsa.limits.toml``, and points nowhere outside the repository.
+     - Done.
+   * - D1
+     - Circuit faults go blind once the core is drawn: a fault patched into a cell's schematic is
+       not in the drawn GDS that every bench then simulates.
+     - open
+     - open
+   * - D2
+     - Device probes do not survive extraction: extracted devices are renamed, so an op bench
+       reading named devices voids once the layout is listed.
+     - open
+     - open
+   * - D3
+     - A route to pending that eases rows already met: the drawn core must land with every row
+       met on the schematic still met on the extraction.
+     - open
+     - open
+   * - D4
+     - CI time: extracted transients may take 35-45 min; the run must be timed as soon as the
+       first GDS extracts, without cutting window, step, samples or unit instances.
+     - open
+     - open
+   * - D5
+     - Block runs cannot be extracted (only lipsa_core is drawn): the model must say which
+       parameter comes from which run; gain_err_db printed as a magnitude.
+     - open
+     - open
 
-S3. A seed does not give two decks the same parts (held)
---------------------------------------------------------
-The two-tone deck holds the selects with tie cells; the tester's deck carries the controller as
-transistors. If the draws are taken in netlist order, the controller's devices shift every later
-draw, and sample 7 of one deck is not sample 7 of the other. The tester, when built, expands the
-core first from the same netlist in both decks and compares the drawn mismatch values of named
-core devices sample by sample, failing if they differ. Not built yet: on the pending list under
-``tester``.
+R3 sweep
+--------
+A scratch explorer deck (not kept), schematic, 2026-12-22, noise deck before C6 (its NF reads
+0.14-0.16 dB high). XMnbe sets the Mp2 replica current (I2 = 72 x that current, nominally). VDD
+current at tt from an operating point; gain, S11 and NF are each the worst over 50-880 MHz.
+
+=======  ======  =====  ========  ========  ===========  ===========  ==========
+XMnbe    IDD tt  NF tt  NF        NF        gain         gain         S11
+                        ss_hot    fs_hot    ss_hot       fs_hot       ss_hot
+=======  ======  =====  ========  ========  ===========  ===========  ==========
+14 um    11.4    4.73   5.46      5.63      8.61         8.57         -7.40
+18 um    13.0    4.46   5.14      5.31      9.31         9.26         -7.42
+22 um    14.5    4.27   4.91      5.08      9.85         9.79         -7.44
+26 um    16.0    4.13   4.74      4.91      10.28        10.22        -7.45
+28 um    16.8    4.07   4.67      4.84      10.46        10.41        -7.45
+30 um    17.6    4.02   4.61      4.77      10.63        10.57        -7.45
+38 um    20.6    3.89   4.43      4.59      11.16        11.11        -7.45
+=======  ======  =====  ========  ========  ===========  ===========  ==========
+
+IDD in mA, NF, gain and S11 in dB.
+
+R6 hand check (superseded by C6)
+--------------------------------
+Superseded: this check recomputed the deck's own formula from the deck's own inoise, so it could
+not see that ngspice-45 put the source resistor, given ``temp=16.85``, at 317 K rather than 290 K.
+C6's known-answer deck (a matched 6 dB pad, ``tests/cases/nf_pad.sp``) found it; the bench now
+has a noiseless source and F = 1 + inoise^2 / (4 k T0 Rs). The check as it was made:
+
+The noise deck computed F = inoise^2 / (4 k T0 Rs) with T0 = 290 K and Rs = 50 ohm, the source
+resistor held at 16.85 C whatever the corner, the circuit at the corner's temperature. ngspice
+gives its noise spectra in V/sqrt(Hz), so inoise is squared (an early draft that forgot it read
+93 dB). One point, by hand, from a scratch copy of the deck at ss_hot (105 C; schematic with a
+stand-in mux, 2026-12-22): at 500 MHz inoise = 1.4543 nV/sqrt(Hz); the source alone is
+sqrt(4 k 290 K 50 ohm) = 0.8949 nV/sqrt(Hz); 20 log10(1.4543 / 0.8949) = 4.218 dB, and the deck
+printed nf[45] = 4.218 dB. With the source resistor left at the corner's 378 K the same point
+read 4.552 dB: the hot source's own extra noise would have been counted against the amplifier.

@@ -1,10 +1,10 @@
 """Datasheet plots of Lipsa: gain, S11 and NF across the band at the five locked corners.
 
-    python3 -m lipsa.plots [OUTDIR]       (from the project root; default docs/)
+    python3 -m lipsa.plots [OUTDIR]       (from the project root; default doc/)
 
 Runs the `sp` and `noise` benches at each corner through `signoff sim` (schematic, no mismatch),
 each into its own folder under build/plots/, reads the sp.raw and noise.raw they write, and
-draws docs/lipsa_sp.png and docs/lipsa_nf.png. The PNGs it writes are generated files: this
+draws doc/lipsa_sp.png and doc/lipsa_nf.png. The PNGs it writes are generated files: this
 module is their generator, and each plot's title names its source (schematic) and run.
 A bench that fails, or a raw file that is missing or short, stops it with exit 1.
 """
@@ -35,11 +35,12 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    outdir = argv[0] if argv else "docs"
+    outdir = argv[0] if argv else "doc"
     fig1, (ax_g, ax_s) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     fig2, ax_n = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        f, s11, s21 = raw.vectors(os.path.join(run("sp", corner), "sp.raw"), "frequency", "s_1_1", "s_2_1")
+        f, s11, s21 = raw.vectors(os.path.join(run("sp", corner), "sp.raw"),
+                                  "frequency", "s_1_1", "s_2_1")
         fn, nf = raw.vectors(os.path.join(run("noise", corner), "noise.raw"), "frequency", "nf")
         mhz = np.real(f) / 1e6
         ax_g.plot(mhz, 20 * np.log10(np.abs(s21)), label=corner)
@@ -54,7 +55,8 @@ def main(argv):
     ax_n.set_ylabel("NF (dB)")
     ax_n.set_xlabel("frequency (MHz)")
     ax_g.set_title("Lipsa gain and match, schematic (sp bench, signoff sim)", fontsize=9)
-    ax_n.set_title("Lipsa noise figure, schematic (noise bench, signoff sim), source at 290 K", fontsize=9)
+    ax_n.set_title("Lipsa noise figure, schematic (noise bench, signoff sim), referred to 290 K",
+                   fontsize=9)
     for ax in (ax_g, ax_s, ax_n):
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7, ncol=5)

@@ -15,6 +15,9 @@ on ngspice's own steps, exact for its piecewise-linear waveform):
     settle_us   = (last t >= tramp + tclk with |idd_avg - I_set| > 1% I_set
                    or |v(rfout) - V_set| > 10 mV)  - tramp,  0 if none
     p_mw        = mean of v(vdd) i(vdd) + v(vddd) i(vddd) over [tend - window, tend]
+    iddd_ua     = mean of the VDDD current over [tend - window, tend]
+
+Every mean is over time (the running integral), not over ngspice's uneven steps.
 
 The reference current's source hangs from the VDD net, so its power is in the VDD term.
 A run that drifts (settled means move by more than a tenth of a tolerance, 0.1% or 1 mV, over
@@ -129,8 +132,8 @@ def main(argv=None):
         p = power(t, vdd, idd, vddd, iddd, a.window)
         after = np.asarray(t) >= a.tramp
         tmon_max = float(np.max(np.asarray(tmon)[after]))
-        win = np.asarray(t) >= t[-1] - a.window
-        iddd_set = float(np.mean(iddd[win])) if win.sum() > 1 else float("nan")
+        tt = np.asarray(t, dtype=float)
+        iddd_set = _window_mean(tt, iddd, _cumulative(tt, iddd), tt[-1] - a.window, tt[-1])
     except (raw.RawError, OSError, KeyError, PwrupError) as e:
         print(f"error: pwrup: {e}")
         return 1

@@ -2,27 +2,34 @@
 
 The `post` script of the `twotone` bench (run from the project root with $SIGNOFF_DIR set):
 
-    python3 -m lipsa.twotone [--raw FILE] [--f1 HZ] [--f2 HZ] [--pin DBM] ...
+    python3 -m lipsa.twotone [--raw FILE] [--f1 HZ] [--f2 HZ] [--pin DBM] [--pin2 DBM] ...
 
 Method. The last `window` seconds of v(out) (across the load) are resampled by a cubic spline
 onto a uniform grid, since ngspice steps are not uniform, and transformed with a rectangular
-window: tones and products sit exactly on bins of 1/window. With tone output powers P1, P2,
-available input power Pin a tone and a product's output power Pim (dBm):
+window: tones and products sit exactly on bins of 1/window. With Pin1, Pin2 the available input
+power of each tone, P1, P2 their output powers and G1 = P1 - Pin1, G2 = P2 - Pin2 their gains
+(dBm, dB), each product is referred to the input by the gain of the tones that make it:
 
-    gain   = P(f_gain) - Pin
-    IIP2   = Pin + (P1 + P2)/2 - Pim2                  at f2 - f1 and f1 + f2; the worse is iip2
-    IIP3   = Pin + ((2 Ph + Pl)/3 - Pim3)/2            Ph the doubled tone: f_im3 = 2 fh - fl
+    gain   = P(f_gain) - Pin(f_gain)
+    IIP2   = Pin1 + Pin2 - (Pim2 - (G1 + G2)/2)           at f2 - f1 and f1 + f2; the worse is iip2
+    IIP3   = (2 Pinh + Pinl - (Pim3 - (2 Gh + Gl)/3))/2    h the doubled tone: f_im3 = 2 fh - fl
 
-The means of the two tones make the figures independent of which tone is called f1. Every
-product falls on a multiple of gcd(f1, f2); the bins between hold only numerical error, and
-the highest of them up to fmax is the floor. A product less than `margin` dB above the floor is
-not a figure: its intercept is printed as a lower bound, taking the product at floor + margin
-plus one floor of error, and a note says so.
+With equal tones these are the textbook Pin + (P1 + P2)/2 - Pim2 and Pin + ((2 Ph + Pl)/3 -
+Pim3)/2, and no figure depends on which tone is called f1. G1 and G2 must agree within
+`tone_tol` dB: a larger difference means the run's tones are not at the levels given, and the
+run is refused. Every product falls on a multiple of gcd(f1, f2); the bins between hold only
+error, and the highest of them up to fmax is the floor. A product less than `margin` dB above
+the floor is not a figure: its intercept is printed as a lower bound, taking the product at
+floor + margin plus one floor of error, and a note says so.
 
-It prints `name = value`: gain_db, iip2_dbm, iip3_dbm, iip2_limited and iip3_limited (1 for a
-bound), floor_db (dBc) and floor_mhz (10 MHz there means the run has not settled), then the
-products in dBc and IIP2 at each IMD2 product; notes follow as `note: ...`. A missing or short
-file, a missing vector, a window longer than the run or a non-finite figure exits with 1.
+It prints `name = value`: gain_db, pin_dbm (the level of tone 1, and pin2_dbm for tone 2 when it
+differs: an IIP2 that is a cancellation residue, not an intercept, holds at this level only),
+iip2_dbm, iip3_dbm, iip2_limited and iip3_limited (1 for a bound), floor_db (dBc) and
+floor_mhz, then the products in dBc and IIP2 at each IMD2 product; notes follow as `note: ...`.
+A floor in the lowest empty bin is the drift of a run that has not quite settled (a drift over
+the window leaks most into the lowest bin), not the solver's error, and a note says so. A
+missing or short file, a missing vector, a window longer than the run, tones off their given
+levels or a non-finite figure exits with 1.
 
 The deck writes twotone.raw (binary, `write twotone.raw v(out)`) in its run folder, which is
 $SIGNOFF_DIR, with a fixed step (tran 10p TSTOP TSTART 10p: tmax = step) and TSTOP long enough
@@ -86,8 +93,10 @@ def _db(ratio):
 
 
 def analyse(t, v, f1=200e6, f2=250e6, pin=-22.0, rload=50.0, window=100e-9, fmax=1e9,
-            fgain=200e6, fim3=300e6, margin=20.0):
-    """Figures (name -> value, in print order) and notes from a two-tone transient."""
+            fgain=200e6, fim3=300e6, margin=20.0, pin2=None, tone_tol=1.0):
+    """Figures (name -> value, in print order) and notes from a two-tone transient.
+
+    pin: available power of tone f1 (dBm); pin2: of tone f2 (None: the same as f1)."""
     amp = spectrum(t, v, window)
     k1, k2 = _bin(f1, window, "f1"), _bin(f2, window, "f2")
     kg, k3 = _bin(fgain, window, "gain tone"), _bin(fim3, window, "IMD3 product")
@@ -112,22 +121,34 @@ def analyse(t, v, f1=200e6, f2=250e6, pin=-22.0, rload=50.0, window=100e-9, fmax
     floor = amp[kfloor]
 
     fund = amp[kg]
-    if not floor > 0 or fund < floor * 10 ** (margin / 20):
-        raise TwoToneError(f"the {fgain / 1e6:g} MHz output tone stands less than {margin:g} dB"
-                           f" above the floor: no usable signal")
+    for k in (kg, k1 + k2 - kg):
+        if not floor > 0 or amp[k] < floor * 10 ** (margin / 20):
+            raise TwoToneError(f"the {k / window / 1e6:g} MHz output tone stands less than"
+                               f" {margin:g} dB above the floor: no usable signal")
     p = lambda k: _dbm(amp[k], rload)
     dbc = lambda k: _db(amp[k] / fund)
     clear = floor * 10 ** (margin / 20)            # a product under this is no figure
     bound = clear + floor                           # ...and is at most this, error included
     mhz = lambda k: f"{k / window / 1e6:g}".replace(".", "p")
 
+    pin2 = pin if pin2 is None else pin2
+    level = {k1: pin, k2: pin2}                     # available power of each tone, dBm
+    g = {k: p(k) - level[k] for k in (k1, k2)}      # gain at each tone, dB
+    if abs(g[k1] - g[k2]) > tone_tol:
+        raise TwoToneError(f"the tones' gains differ by {abs(g[k1] - g[k2]):.2f} dB (f1"
+                           f" {g[k1]:.2f} dB, f2 {g[k2]:.2f} dB), more than {tone_tol:g} dB: the"
+                           f" run's tones are not at the levels given ({pin:g} and {pin2:g} dBm)")
+
     out, notes = {}, []
-    out["gain_db"] = p(kg) - pin
+    out["gain_db"] = g[kg]
+    out["pin_dbm"] = pin
+    if pin2 != pin:
+        out["pin2_dbm"] = pin2
     iip2, limited2 = {}, {}
     for k in sorted((abs(k2 - k1), k1 + k2)):
         limited2[k] = amp[k] < clear
         pim = _dbm(bound, rload) if limited2[k] else p(k)
-        iip2[k] = pin + (p(k1) + p(k2)) / 2 - pim
+        iip2[k] = level[k1] + level[k2] - (pim - (g[k1] + g[k2]) / 2)
         if limited2[k]:
             notes.append(f"imd2 at {mhz(k)} MHz stands {_db(amp[k] / floor):+.1f} dB from the"
                          f" floor, not {margin:g}: iip2_{mhz(k)}mhz_dbm is a lower bound")
@@ -138,7 +159,7 @@ def analyse(t, v, f1=200e6, f2=250e6, pin=-22.0, rload=50.0, window=100e-9, fmax
 
     limited3 = amp[k3] < clear
     pim3 = _dbm(bound, rload) if limited3 else p(k3)
-    out["iip3_dbm"] = pin + ((2 * p(kh) + p(kl)) / 3 - pim3) / 2
+    out["iip3_dbm"] = (2 * level[kh] + level[kl] - (pim3 - (2 * g[kh] + g[kl]) / 3)) / 2
     if limited3:
         notes.append("iip3 floor-limited, lower bound")
 
@@ -146,6 +167,10 @@ def analyse(t, v, f1=200e6, f2=250e6, pin=-22.0, rload=50.0, window=100e-9, fmax
     out["iip3_limited"] = float(limited3)
     out["floor_db"] = _db(floor / fund)
     out["floor_mhz"] = kfloor / window / 1e6
+    if kfloor == empty[0]:
+        notes.append(f"the floor lies in the lowest empty bin ({mhz(kfloor)} MHz), where a drift"
+                     f" over the window leaks most: it is what the run has not settled, not the"
+                     f" solver's error")
     for k in iip2:
         out[f"imd2_{mhz(k)}mhz_dbc"] = dbc(k)
     for k in iip2:
@@ -164,7 +189,11 @@ def main(argv=None):
     ap.add_argument("--vector", default="v(out)", help="output voltage across the load")
     ap.add_argument("--f1", type=float, default=200e6, help="tone 1, Hz")
     ap.add_argument("--f2", type=float, default=250e6, help="tone 2, Hz")
-    ap.add_argument("--pin", type=float, default=-22.0, help="available power a tone, dBm")
+    ap.add_argument("--pin", type=float, default=-22.0,
+                    help="available power of each tone (of f1 if --pin2 is given), dBm")
+    ap.add_argument("--pin2", type=float, help="available power of tone f2, dBm (default: --pin)")
+    ap.add_argument("--tone-tol", type=float, default=1.0,
+                    help="dB by which the two tones' gains may differ")
     ap.add_argument("--rload", type=float, default=50.0, help="load, ohm")
     ap.add_argument("--window", type=float, default=100e-9, help="FFT window at the run's end, s")
     ap.add_argument("--fmax", type=float, default=1e9, help="highest bin of the floor, Hz")
@@ -179,7 +208,7 @@ def main(argv=None):
         if np.iscomplexobj(t) or np.iscomplexobj(v):
             raise TwoToneError(f"the plot holding time and {a.vector} is not a transient")
         out, notes = analyse(t, v, a.f1, a.f2, a.pin, a.rload, a.window, a.fmax,
-                             a.fgain, a.fim3, a.margin)
+                             a.fgain, a.fim3, a.margin, a.pin2, a.tone_tol)
     except (raw.RawError, TwoToneError) as e:
         return _fail(f"{path}: {e}" if isinstance(e, TwoToneError) else str(e))
     for name, x in out.items():

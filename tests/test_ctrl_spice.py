@@ -1,8 +1,8 @@
 """Tests of the controller's netlist generator (rtl/lipsa_ctrl_synth.tcl, rtl/ctrl_spice.py).
 
 On a copy of rtl/ in a temporary folder:
-- the generated subcircuit has the brief's port order and instantiates only the kit's cells,
-  each with as many nodes as the kit's subcircuit has ports;
+- the generated subcircuit has the controller's fixed port order and instantiates only the
+  kit's cells, each with as many nodes as the kit's subcircuit has ports;
 - every output port comes straight from a flop pin;
 - the converter refuses a netlist where an output goes through a gate after its flop.
 """

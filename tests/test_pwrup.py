@@ -84,3 +84,22 @@ def test_truncated_raw_fails(tmp_path):
     (tmp_path / "pwrup.raw").write_bytes(data[: len(data) // 2])
     r = run_module("pwrup", signoff_dir=tmp_path)
     assert r.returncode == 1 and "truncated" in r.stdout
+
+
+def test_vddd_current_is_a_mean_over_time(tmp_path):
+    # over the last 5 us the VDDD current is 100 uA for 1 us on 1 ns steps, then 50 uA for 4 us
+    # on 100 ns steps: over time 60 uA, while a mean of the samples would read 98 uA
+    tend, win = 21e-6, 5e-6
+    t = np.unique(np.concatenate([np.arange(0, tend - win, 5e-9),
+                                  np.arange(tend - win, tend - 4e-6, 1e-9),
+                                  np.arange(tend - 4e-6, tend + 1e-12, 100e-9)]))
+    ramp = np.clip(t / TRAMP, 0, 1)
+    iddd = np.where(t < tend - 4e-6, 100e-6, 50e-6) * ramp
+    write_raw(tmp_path / "pwrup.raw", NAMES,
+              [t, 3.3 * ramp, -15e-3 * ramp, 1.2 * ramp, -iddd, 1.0 * ramp, 0 * t])
+    r = run_module("pwrup", signoff_dir=tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    got = figures(r.stdout)
+    # the one 1 ns step from 100 to 50 uA at tend - 4 us adds 0.5 x 50 uA x 1 ns / 5 us: 5 nA
+    assert got["iddd_ua"] == pytest.approx(60.0, abs=0.02)
+    assert got["p_mw"] == pytest.approx((3.3 * 15e-3 + 1.2 * 60e-6) * 1e3, abs=0.001)

@@ -1,5 +1,6 @@
-"""lipsa.twotone: intercepts of a known polynomial, tones swapped, floor-limited bounds, and
-refusals (truncated, missing, short or non-finite input)."""
+"""lipsa.twotone: intercepts of a known polynomial, tones swapped, unequal tones, the worse IMD2
+product, floor-limited bounds, and refusals (truncated, missing, short or non-finite input, tones
+off their given levels)."""
 
 import math
 
@@ -10,7 +11,9 @@ from conftest import figures, run_module, run_ngspice, write_raw
 from lipsa import twotone
 
 R, PIN = 50.0, -22.0
-A = math.sqrt(2 * R * 1e-3 * 10 ** (PIN / 10))       # tone amplitude at a matched input node
+amp_at = lambda pin: math.sqrt(2 * R * 1e-3 * 10 ** (pin / 10))  # at a matched input node
+A = amp_at(PIN)                                      # tone amplitude at -22 dBm
+dbm = lambda amp: 10 * math.log10(amp ** 2 / (2 * R) / 1e-3)
 
 
 def intercepts(a1, a2, a3):
@@ -20,15 +23,40 @@ def intercepts(a1, a2, a3):
     return dbm(a1 / a2), dbm(math.sqrt(4 / 3 * abs(a1 / a3))), 20 * math.log10(R * a1)
 
 
-def synthetic(path, a1, a2, a3, noise=0.0, tstop=400e-9, seed=1):
-    """v(out) of the polynomial on a non-uniform time grid (steps 3 to 10 ps), as ngspice gives."""
-    rng = np.random.default_rng(seed)
+def _grid(tstop, rng):
+    """A non-uniform time grid (steps 3 to 10 ps), as ngspice gives."""
     t = np.concatenate([[0], np.cumsum(rng.uniform(3e-12, 10e-12, int(tstop / 3e-12)))])
-    t = np.append(t[t < tstop], tstop)
-    x = A * (np.sin(2 * np.pi * 200e6 * t) + np.sin(2 * np.pi * 250e6 * t + 1.0))
+    return np.append(t[t < tstop], tstop)
+
+
+def synthetic(path, a1, a2, a3, noise=0.0, tstop=400e-9, seed=1, pin1=PIN, pin2=PIN,
+              h1=1.0, h2=1.0):
+    """v(out) of the polynomial, tones of pin1 (200 MHz) and pin2 (250 MHz) dBm available,
+    each through an input gain h1, h2 (a frequency-dependent network before the polynomial)."""
+    rng = np.random.default_rng(seed)
+    t = _grid(tstop, rng)
+    x = (h1 * amp_at(pin1) * np.sin(2 * np.pi * 200e6 * t)
+         + h2 * amp_at(pin2) * np.sin(2 * np.pi * 250e6 * t + 1.0))
     v = R * (a1 * x + a2 * x ** 2 + a3 * x ** 3) + noise * rng.standard_normal(t.size)
     write_raw(path, ["time", "v(out)"], [t, v])
     return path
+
+
+def lines(path, amps, tstop=400e-9, seed=1):
+    """v(out) as a sum of sines, {frequency: peak amplitude}, on a non-uniform grid."""
+    rng = np.random.default_rng(seed)
+    t = _grid(tstop, rng)
+    v = sum(a * np.sin(2 * np.pi * f * t + 0.3 * i) for i, (f, a) in enumerate(amps.items()))
+    write_raw(path, ["time", "v(out)"], [t, v])
+    return path
+
+
+def formulas(pin, g, pim2, pim3, h, l):
+    """IIP2 at each IMD2 product and IIP3 by the module's equations: pin and g {tone: dBm, dB},
+    pim2 {product: dBm}, pim3 dBm at 2 fh - fl."""
+    iip2 = {f: pin[200e6] + pin[250e6] - (p - (g[200e6] + g[250e6]) / 2) for f, p in pim2.items()}
+    iip3 = (2 * pin[h] + pin[l] - (pim3 - (2 * g[h] + g[l]) / 3)) / 2
+    return iip2, iip3
 
 
 POLY = dict(a1=0.1, a2=0.01, a3=-0.2)                # IIP2 30 dBm, IIP3 8.2 dBm, gain 14 dB
@@ -72,6 +100,22 @@ def ngspice_poly(tmp_path_factory):
     return d
 
 
+def ngspice_expected(a1, a2, a3, vs1, vs2):
+    """IIP2 per product and IIP3 of tests/cases/poly_twotone.sp by the module's equations, with
+    the deck's poles (1 pF at the input and output nodes) and the tones' compression by a3."""
+    zin = lambda f: 1 / (1 / 25 + 2j * math.pi * f * 1e-12)   # Rs || Rin || Cin
+    zl = lambda f: 1 / (1 / 50 + 2j * math.pi * f * 1e-12)
+    x1 = vs1 / 2 * abs(zin(200e6)) / 25                        # input amplitude of each tone
+    x2 = vs2 / 2 * abs(zin(250e6)) / 25
+    tone = {200e6: a1 * x1 + a3 * (0.75 * x1 ** 3 + 1.5 * x1 * x2 ** 2),
+            250e6: a1 * x2 + a3 * (0.75 * x2 ** 3 + 1.5 * x2 * x1 ** 2)}
+    pin = {200e6: dbm(vs1 / 2), 250e6: dbm(vs2 / 2)}
+    g = {f: dbm(abs(tone[f] * zl(f))) - pin[f] for f in tone}
+    pim2 = {f: dbm(a2 * x1 * x2 * abs(zl(f))) for f in (50e6, 450e6)}
+    pim3 = dbm(0.75 * abs(a3) * x2 ** 2 * x1 * abs(zl(300e6)))
+    return formulas(pin, g, pim2, pim3, 250e6, 200e6)
+
+
 def test_ngspice_polynomial_recovered(ngspice_poly):
     r = run_module("twotone", signoff_dir=ngspice_poly)
     assert r.returncode == 0, r.stderr
@@ -81,20 +125,30 @@ def test_ngspice_polynomial_recovered(ngspice_poly):
     assert got["iip2_dbm"] == pytest.approx(iip2, abs=0.5)
     assert got["iip3_dbm"] == pytest.approx(iip3, abs=0.5)
     assert got["gain_db"] == pytest.approx(gain, abs=0.5)
-    # the deck's poles (1 pF at the input and output nodes) and the tones' compression by a3
-    # (9/4 a3 A^2 / a1) move the figures a little; with them the extractor agrees to 0.05 dB
-    zin = lambda f: 1 / (1 / 25 + 2j * math.pi * f * 1e-12)   # Rs || Rin || Cin
-    zl = lambda f: 1 / (1 / 50 + 2j * math.pi * f * 1e-12)
-    ain = {f: abs(zin(f)) / 25 for f in (200e6, 250e6)}      # input amplitude / A
-    x1, x2 = A * ain[200e6], A * ain[250e6]
-    tone = {200e6: a1 * x1 + a3 * (0.75 * x1 ** 3 + 1.5 * x1 * x2 ** 2),
-            250e6: a1 * x2 + a3 * (0.75 * x2 ** 3 + 1.5 * x2 * x1 ** 2)}
-    dbm = lambda amp: 10 * math.log10(amp ** 2 / (2 * R) / 1e-3)
-    p = lambda f: dbm(tone[f] * abs(zl(f)))
+    assert got["pin_dbm"] == PIN and "pin2_dbm" not in got
+    # the deck's poles and the tones' compression move the figures a little; with them the
+    # extractor agrees to 0.05 dB
+    want2, want3 = ngspice_expected(a1, a2, a3, 50.24e-3, 50.24e-3)
     for f in (50e6, 450e6):
-        want = PIN + (p(200e6) + p(250e6)) / 2 - dbm(a2 * x1 * x2 * abs(zl(f)))
-        assert got[f"iip2_{f / 1e6:g}mhz_dbm"] == pytest.approx(want, abs=0.05)
+        assert got[f"iip2_{f / 1e6:g}mhz_dbm"] == pytest.approx(want2[f], abs=0.05)
+    assert got["iip3_dbm"] == pytest.approx(want3, abs=0.05)
     assert got["floor_db"] < -100                    # far below the -80 dBc the bench needs
+
+
+def test_ngspice_unequal_tones(tmp_path):
+    # tone 2 (250 MHz) 6 dB under tone 1: -28 dBm, 25.18 mV of EMF
+    run_ngspice("poly_twotone.sp", tmp_path, params={"vs2": "25.18m"})
+    r = run_module("twotone", "--pin", "-22", "--pin2", "-28", signoff_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = figures(r.stdout)
+    assert got["pin_dbm"] == -22 and got["pin2_dbm"] == -28
+    want2, want3 = ngspice_expected(0.1, 0.0178, -0.42, 50.24e-3, 25.18e-3)
+    for f in (50e6, 450e6):
+        assert got[f"iip2_{f / 1e6:g}mhz_dbm"] == pytest.approx(want2[f], abs=0.05)
+    assert got["iip3_dbm"] == pytest.approx(want3, abs=0.05)
+    iip2, iip3, _ = intercepts(0.1, 0.0178, -0.42)   # and the polynomial's own intercepts
+    assert got["iip2_dbm"] == pytest.approx(iip2, abs=0.5)
+    assert got["iip3_dbm"] == pytest.approx(iip3, abs=0.5)
 
 
 def test_ngspice_polynomial_tones_swapped(ngspice_poly):
@@ -104,6 +158,93 @@ def test_ngspice_polynomial_tones_swapped(ngspice_poly):
     b = figures(r.stdout)
     for k in a:
         assert b[k] == pytest.approx(a[k], abs=0.002), k
+
+
+@pytest.mark.parametrize("worse", [50e6, 450e6])
+def test_worse_imd2_product_is_printed(tmp_path, worse):
+    # equal tones of 0.1 V peak at the output, one IMD2 product at -60 dBc and the other 6 dB
+    # lower: iip2_dbm is the lower of the two intercepts
+    b = 0.1
+    dbc = {50e6: -66.0, 450e6: -66.0}
+    dbc[worse] = -60.0
+    amps = {200e6: b, 250e6: b, 300e6: b * 1e-3}
+    amps.update({f: b * 10 ** (d / 20) for f, d in dbc.items()})
+    lines(tmp_path / "twotone.raw", amps)
+    r = run_module("twotone", signoff_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = figures(r.stdout)
+    for f, d in dbc.items():                         # equal tones: IIP2 = Pin - IMD2 (dBc)
+        assert got[f"iip2_{f / 1e6:g}mhz_dbm"] == pytest.approx(PIN - d, abs=0.01)
+    assert got["iip2_dbm"] == pytest.approx(PIN + 60.0, abs=0.01)
+    assert got["iip2_dbm"] == min(got["iip2_50mhz_dbm"], got["iip2_450mhz_dbm"])
+    assert got["pin_dbm"] == PIN
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_unequal_tones_recover_the_polynomial(tmp_path, swap):
+    # the doubled tone (250 MHz, for IMD3 at 300 MHz) 10 dB under the other: the intercepts of
+    # a memoryless polynomial do not depend on the tone levels
+    synthetic(tmp_path / "twotone.raw", pin1=-22.0, pin2=-32.0, **POLY)
+    args = (["--f1", "250e6", "--f2", "200e6", "--pin", "-32", "--pin2", "-22"] if swap
+            else ["--pin", "-22", "--pin2", "-32"])
+    r = run_module("twotone", *args, signoff_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = figures(r.stdout)
+    iip2, iip3, gain = intercepts(**POLY)
+    assert got["iip2_50mhz_dbm"] == pytest.approx(iip2, abs=0.02)
+    assert got["iip2_450mhz_dbm"] == pytest.approx(iip2, abs=0.02)
+    assert got["iip3_dbm"] == pytest.approx(iip3, abs=0.02)
+    assert got["gain_db"] == pytest.approx(gain, abs=0.02)
+    assert {got["pin_dbm"], got["pin2_dbm"]} == {-22.0, -32.0}
+
+
+def test_products_referred_by_their_own_tones_gains(tmp_path):
+    # unequal tones through an input network 0.8 dB down at 250 MHz: each product is referred
+    # by the gains of the tones that make it (IMD3 at 2 x 250 - 200 MHz weighs 250 MHz twice)
+    pin = {200e6: -22.0, 250e6: -27.0}
+    h = {200e6: 1.0, 250e6: 10 ** (-0.8 / 20)}
+    a1, a2, a3 = POLY["a1"], POLY["a2"], POLY["a3"]
+    synthetic(tmp_path / "twotone.raw", pin1=pin[200e6], pin2=pin[250e6], h1=h[200e6],
+              h2=h[250e6], **POLY)
+    r = run_module("twotone", "--pin", "-22", "--pin2", "-27", signoff_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = figures(r.stdout)
+    x = {f: h[f] * amp_at(pin[f]) for f in pin}      # at the polynomial's input
+    y = {200e6: a1 * x[200e6] + a3 * (0.75 * x[200e6] ** 3 + 1.5 * x[200e6] * x[250e6] ** 2),
+         250e6: a1 * x[250e6] + a3 * (0.75 * x[250e6] ** 3 + 1.5 * x[250e6] * x[200e6] ** 2)}
+    g = {f: dbm(R * abs(y[f])) - pin[f] for f in pin}
+    pim2 = {f: dbm(R * a2 * x[200e6] * x[250e6]) for f in (50e6, 450e6)}
+    pim3 = dbm(R * 0.75 * abs(a3) * x[250e6] ** 2 * x[200e6])
+    want2, want3 = formulas(pin, g, pim2, pim3, 250e6, 200e6)
+    assert g[200e6] - g[250e6] == pytest.approx(0.8, abs=0.01)
+    for f in (50e6, 450e6):
+        assert got[f"iip2_{f / 1e6:g}mhz_dbm"] == pytest.approx(want2[f], abs=0.01)
+    assert got["iip3_dbm"] == pytest.approx(want3, abs=0.01)
+    assert got["gain_db"] == pytest.approx(g[200e6], abs=0.01)
+
+
+def test_tones_off_their_given_levels_are_refused(tmp_path):
+    # the run's tones 6 dB apart, the extractor told they are equal: no figure
+    synthetic(tmp_path / "twotone.raw", pin1=-22.0, pin2=-28.0, **POLY)
+    r = run_module("twotone", "--pin", "-22", signoff_dir=tmp_path)
+    assert r.returncode != 0
+    assert "not at the levels given" in r.stderr and "iip2_dbm" not in r.stdout
+    r = run_module("twotone", "--pin", "-22", "--pin2", "-28", signoff_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+
+
+def test_floor_in_the_lowest_bin_is_explained(tmp_path):
+    # a drift over the window (a slow exponential, as a coupling network still settling)
+    b = 0.1
+    lines(tmp_path / "twotone.raw", {200e6: b, 250e6: b, 50e6: 1e-4, 450e6: 1e-4, 300e6: 1e-4})
+    from lipsa import raw
+    t, v = raw.vectors(tmp_path / "twotone.raw", "time", "v(out)")
+    write_raw(tmp_path / "twotone.raw", ["time", "v(out)"], [t, v + 1e-3 * np.exp(-t / 100e-9)])
+    r = run_module("twotone", signoff_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = figures(r.stdout)
+    assert got["floor_mhz"] == 10
+    assert "note: the floor lies in the lowest empty bin (10 MHz)" in r.stdout
 
 
 def test_ngspice_imd2_below_floor_prints_a_bound(tmp_path):

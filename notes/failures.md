@@ -44,7 +44,7 @@ bench deck at the named corner.
 - Failed: gain 9.3-9.5 dB at 880 MHz and NF 5.6-5.8 dB at ss_hot and fs_hot (scratch sp and noise).
 - Cause: too little transconductance at the output at 105 C, and a mirror reference (Mn3) with
   more gm, hence more noise mirrored N times, than it needs.
-- Fix: I2 raised (Mp2 replica at 140 uA; sweep in docs/review.md, R3), Mn3/Mn4 units 24 um,
+- Fix: I2 raised (Mp2 replica at 140 uA; sweep in doc/design_review.rst, R3), Mn3/Mn4 units 24 um,
   Mn2/Mp2 as 12 units each: gain 10.3-10.5 dB and NF 4.7-4.8 dB at the hot corners. The margins
   are thin (0.3-0.5 dB) and the layout will take some of them.
 
@@ -130,3 +130,19 @@ bench deck at the named corner.
   under two stacked PMOS diodes; XMnbp's drain (vbp) at 0.23 V against its Vdsat.
 - Fix: NMOS mirror at L = 4u and 80u wide (low Vdsat), Mp5r at a lower density than Mp5 (vcp
   +0.15 V): every source within 3.8% (row bias_sources).
+
+## 13. NF read 0.14-0.16 dB high (review C6)
+- Failed: every NF figure of the first cut (tt 4.09 against 4.09 - 0.16 dB; fs_hot 4.84 against
+  4.70 dB), found by a review, not by the R6 hand check, which recomputed the deck's own formula.
+- Cause: ngspice-45 puts a resistor given an instance `temp=16.85` at 317 K in .noise, not 290 K.
+- Fix: a noiseless source resistor and F = 1 + inoise^2 / (4 k T0 Rs); a known-answer deck (a
+  matched 6 dB pad reads 6.0206 dB; the old method reads 6.12) in tests/cases/nf_pad.sp.
+
+## 14. A spurious operating point with 46 dB of loss (ff_cold)
+- Failed: sp at ff_cold gave gain_min_db = -46.9 dB with RFOUT at 15 V and V(x) at 2e14 V; the
+  deck's check (RFOUT above 0.3 V) let it through.
+- Cause: x is held at DC only through RF; ngspice's direct Newton start from zero found a state in
+  which the kit's r3_cmc poly resistor is pinched off at an absurd voltage, which satisfies KCL.
+- Fix: `noopiter` in the configurations' spice options (the operating point starts from gmin
+  stepping, which finds the physical point: 12.0 dB in the same deck), and every RF deck refuses
+  an operating point with RFOUT above VDD - 0.3 V or more than 50 mA from VDD.
