@@ -66,12 +66,12 @@ XRF out x vss rppd w=2u l=8.2u
 * (100 kohm took 20 us to settle gp2 after power-up); its noise reaches x only through C2 and is
 * 0.3% of the source's noise current.
 XRb vbp2 gp2 vss rhigh w=0.5u l=5u
-* output snubber: ~95 ohm rppd + 0.36 pF cmim to vss. Loads RFOUT only above ~2 GHz, where the RF
+* output snubber: ~95 ohm rppd + 0.54 pF cmim to vss. Loads RFOUT only above ~2 GHz, where the RF
 * path's reverse transmission and the input's capacitance push Edwards-Sinsky mu toward 1 (0.95-0.98
-* near 3 GHz without it, first cut). 15.5u: mu >= 1.06 at the five corners (ff_cold lowest); 17u
-* gave 1.076 for -0.08 dB of gain at 880 MHz, 14u 1.045 for +0.1 dB.
+* near 4 GHz without it). On the extraction mu falls toward the top of the 6 GHz sweep: with 15.5u
+* it was 1.036 at ff_cold, with 19u 1.057 (sf_cold lowest) for -0.2 dB of gain at 880 MHz.
 XRsn out sn1 vss rppd w=4u l=1.2u
-XCsn sn1 vss cap_cmim w=15.5u l=15.5u
+XCsn sn1 vss cap_cmim w=19u l=19u
 * Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
 * LVS takes no ideal element, so the schematic carries none.
 .ends cs_inv

@@ -70,7 +70,7 @@ C2 = Cap(3, 66, 66)                     # XC2a-c     x (top plate) -> gp2
 RF = Res("rppd", 2, 8.2)                # XRF        out -> x
 RB = Res("rhigh", 0.5, 5)               # XRb        vbp2 -> gp2
 RSN = Res("rppd", 4, 1.2)               # XRsn       out -> sn1
-CSN = Cap(1, 15.5, 15.5)                # XCsn       sn1 (top plate) -> vss
+CSN = Cap(1, 19, 19)                # XCsn       sn1 (top plate) -> vss
 
 # ---------------------------------------------------------------------------------------------
 # Layers (GDS layer, datatype) and the kit's rules used for drawn vias

@@ -146,3 +146,13 @@ bench deck at the named corner.
 - Fix: `noopiter` in the configurations' spice options (the operating point starts from gmin
   stepping, which finds the physical point: 12.0 dB in the same deck), and every RF deck refuses
   an operating point with RFOUT above VDD - 0.3 V or more than 50 mA from VDD.
+
+## 15. Stability margin shrank on the extraction (ff_cold)
+- Failed: mu_min 1.036 at ff_cold and 1.037 at sf_cold on the extracted core, against the 1.05
+  margin kept on the schematic (1.049-1.082); the minimum sits at the top of the 6 GHz sweep.
+- Cause: the extraction's output and input wiring (247 fF on rfout, 426 fF on x) and the
+  finger-by-finger devices raise |S11| and |S22| toward 6 GHz; the snubber (95 ohm + 0.36 pF)
+  had been sized on the schematic.
+- Fix: snubber cap 0.54 pF (19u): mu >= 1.057 on the extraction at the four corners run
+  (ff_cold 1.065, sf_cold 1.057, ss_hot 1.067, fs_hot 1.085), for -0.2 dB of gain at 880 MHz
+  (10.93 dB at fs_hot, extracted).
