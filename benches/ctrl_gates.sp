@@ -12,7 +12,7 @@
 * TEST_EN high (N) at 6.5; P at 14.5; N at 22.5; a one-cycle P request at 30.5; TEST_EN low at
 * 40.5; P at 46.5; RST_N low at 54.5 (P closed), high at 56.5; N at 64.5; end at k=74.
 *
-* Prints (no locked row; figures for the report and the lead's mon and pwrup benches):
+* Prints (no locked row; figures for the report; mon and pwrup run the same netlist):
 *   mismatches       cycles at which a gate output differs from the RTL's (or the RTL's is
 *                    unknown), sampled at 3/4 of each period, CLK low and outputs settled: 0
 *   midrail          of those samples, ones with a gate output between 10% and 90% of VDDD: 0

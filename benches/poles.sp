@@ -1,7 +1,7 @@
-Lipsa poles: the two mirrors' poles in the whole core (review R4)
+Lipsa poles: the two mirrors' poles in the whole core
 * The PMOS mirror carries Mn1's current, the NMOS mirror Mp1's; each output unit's current is
 * gm4 x v(gate) up to the units' own ft, so the pole of each mirror is the -3 dB point of its
-* diode-gate voltage against the input voltage, normalised to 10 MHz. No locked row: the plan's
+* diode-gate voltage against the input voltage, normalised to 10 MHz. No locked row: the design
 * budget is both poles >= 1 GHz and within 10% of each other.
 .include cells/lipsa_core.spice
 .include benches/fixture.spice

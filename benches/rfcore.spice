@@ -10,7 +10,7 @@ Iref vdd iref 50u
 Rref vdd iref 1meg
 Cref vdd iref 1p
 * the core first: should mismatch draws follow netlist order, every deck that draws them expands
-* the core before anything else, and a sample is the same chip in each (review S3)
+* the core before anything else, and a sample is the same chip in each
 Xcore vdd 0 vddd rfin rfout iref tmon seln selnb selp selpb lipsa_core
 Xties vddd 0 seln selnb selp selpb sel_ties
 * TMON off: a board trace and the tester's open relay

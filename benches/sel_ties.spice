@@ -1,5 +1,5 @@
 * sel_ties: holds both test-mux channels open in the RF benches, where the controller does not
-* act (architecture: "the select lines are held by kit tie cells"). The lines sit where the
+* act: the select lines are held by kit tie cells. The lines sit where the
 * controller's reset puts them: seln = selp = 0, selnb = selpb = 1, on the 1.2 V VDDD domain.
 * Kit cells from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * (sg13_lv MOS, cornerMOSlv.lib), in their own port order (L_xx VDD VSS).

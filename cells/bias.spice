@@ -13,7 +13,6 @@
 *  vbp2:    Mp2 replica diode at I2/72 (Mp2 720u against 10u).
 * NMOS mirror at L = 4u, PMOS at 1u and wide: the sources' drains sit 0.2-2.7 V apart; at L = 1u
 * channel-length modulation put XMnba 12% above its design current, at 3u 4.9%.
-* Ports: vdd vss iref vbn vbp vbp2 vcp vcn
 .subckt bias vdd vss iref vbn vbp vbp2 vcp vcn
 * reference diode: 80u/4u NMOS, long L for mirror accuracy, wide for a low Vdsat (XMnbp's drain,
 * vbp, falls to 0.23 V at fs, -40 C)

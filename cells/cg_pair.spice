@@ -9,7 +9,6 @@
 * diode units at moderate density, and the input's DC level set from the NMOS diode's replica
 * (bias.spice), so that Mp1's share tracks Mn3's Vgs; the `op` bench holds every device >= 50 mV.
 * Junction areas: as/ad/ps/pd from the kit's rule for ng=3 (z1 0.34u, z2 0.38u).
-* Ports: vdd vss in gp gn vbn vbp
 .subckt cg_pair vdd vss in gp gn vbn vbp
 * CG NMOS: 3 units of 22.5u/0.45u = 67.5u at 1.25 mA (gm + gmb ~ 9 mS). Vdsat 0.30 V at tt (0.51 V
 * with a single 30u unit, which left it in triode at 3.0 V, 105 C). Bulk at vss: its source at

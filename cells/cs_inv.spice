@@ -7,11 +7,10 @@
 * 330 MHz (15.6 mS and 2.9 pF at ss_hot); C_in terms: Mn2 12 x (34 fF Cgs + (1+A) x 0.5 fF Cgd),
 * Mp2 through C2 12 x 61 fF, Mp1 Cgs and well 4 x 75 fF, Mn1, the MIM bottom plates on x and gp2,
 * the 0.25 pF pad and the wiring: against the 3.3 pF budget.
-* Ports: vdd vss in out vbp2
 .subckt cs_inv vdd vss in out vbp2
 * Mn2: 12 units of 30u/0.45u = 360u at I2 = 13.2 mA (tt; gm 51 mS): with Mp2 the inverter gives
 * gm2 ~ 90 mS against N(gm_n1 + gmb_n1 + gm_p1) ~ 29 mS + (N+1)/RF: past the noise-cancelling point,
-* where NF keeps falling with I2 (sweep in doc/design_review.rst, R3); I2 is set by the 60 mW power
+* where NF keeps falling with I2 (an I2 sweep of the noise bench); I2 is set by the 60 mW power
 * row (57 mW at tt). Separate units: the kit's card has a fixed gate resistance per instance, which
 * was half of Mn2's noise as one device.
 XMn2a out x vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
@@ -43,7 +42,7 @@ XMp2l out gp2 vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u
 * C1 in -> x: 6 x 8.2 pF cmim (C1 = 49 pF; one MIM may cover at most 5625 um2, rule MIM.g), top
 * plate (PLUS) on the input side. Its Metal5 bottom
 * plate (0.24 pF to substrate) loads x, i.e. the input: 100 pF cost 0.5 dB of S11 at ss_hot
-* (-7.02 against -7.55 dB). RF*C1 = 55 ns, short of the plan's 100 ns; a recorded run shows the
+* (-7.02 against -7.55 dB). RF*C1 = 55 ns, short of the 100 ns budget; a recorded run shows the
 * 50 MHz edge unharmed where it matters: NF max over the band unchanged at the hot corners (4.74
 * and 4.80 dB with 50 pF, 4.74 and 4.80 with 100 pF, ss_hot and fs_hot), NF at 50 MHz +0.25 dB
 * (tt 4.15 against 3.90 dB, still under the band's max elsewhere), gain within 0.02 dB, IIP2 at

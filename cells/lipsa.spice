@@ -12,7 +12,7 @@
 * A deck includes cells/lipsa_core.spice and this file. The core is not included here: signoff
 * inlines every .include of a deck, per deck and without merging repeats, so a core included
 * both here and by the deck is defined twice (ngspice: "redefinition of .subckt lipsa_core,
-* ignored"). Tried in runs/ctrl/exp (probe_a against probe_b). The kit's cells are supplied by
+* ignored"), as two trial decks showed. The kit's cells are supplied by
 * signoff; a run by hand adds `.include sg13g2_stdcell.spice` (found on the kit's sourcepath).
 
 .include ../build/ctrl/lipsa_ctrl.spice

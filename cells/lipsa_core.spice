@@ -2,7 +2,6 @@
 * RFIN feeds the complementary CG pair and, through C1, the CS inverter; the mirrored CG currents and
 * the inverter current sum at RFOUT and return to x through RF. The test mux reads the mirror output
 * nodes sn and sp (they carry the output branch currents).
-* Ports: vdd vss vddd rfin rfout iref tmon seln selnb selp selpb
 .subckt lipsa_core vdd vss vddd rfin rfout iref tmon seln selnb selp selpb
 Xcg   vdd vss rfin gp gn vbn vbp cg_pair
 Xmir  vdd vss rfout gp gn vcp vcn sp sn mirrors

@@ -9,7 +9,6 @@
 * Vds matching (ratio error): bias.spice sets vcp from a replica of the Mp3 diode, so sp sits
 * near gp and Mp4 sees Mp3's Vsd (PMOS ratio 1.99-2.00 at every corner, `op` bench); sn sits
 * ~0.55 V, between the Mn4 margin and Mn5's, so the NMOS ratio is 1.86-1.90 (Mn3's Vds is ~0.9 V).
-* Ports: vdd vss out gp gn vcp vcn sp sn
 .subckt mirrors vdd vss out gp gn vcp vcn sp sn
 * PMOS output: 8 x 36u/0.4u = 288u, N x I1 = 2.5 mA
 XMp4a sp gp vdd vdd sg13_hv_pmos w=36u l=0.4u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u

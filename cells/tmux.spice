@@ -7,10 +7,10 @@
 * seln/selnb and selp/selpb are complementary VDDD-level pairs from lipsa_ctrl; a channel conducts
 * while its sel is high. Both sel low: both TGs off, tmon is high impedance.
 *
-* Budgets (architecture.md, monitor): R_iso + R_on <= 10 kohm at the cold corners and ss_hot;
+* Budgets: R_iso + R_on <= 10 kohm at the cold corners and ss_hot;
 * TG leakage x R <= 0.1 mV at 105 C; shifter <= 100 ns, pull-down >= 2x the latch at sf_cold
 * (sf, VDD 3.6 V, VDDD 1.08 V, -40 C), zero static current.
-* Figures behind the sizes: kit-model runs of the schematic (runs/mux/dev, runs/mux/tb):
+* Figures behind the sizes: kit-model runs of the schematic (device and channel decks, not kept):
 *   R_iso, rppd w=1u l=24u: 6.2 kohm typ, 7.0k wcs/105 C, 6.8k wcs/-40 C, 5.6k bcs/-40 C (+-11%, flat
 *   in T; rhigh would add ~40% cold). TG on-resistance at the worst node voltages (sn = 0.9 V,
 *   sp = VDD-0.9 V), ss, 3.0 V, 105 C: 0.8 kohm (channel N), 1.4 kohm (channel P).
@@ -39,7 +39,7 @@ XMpy y x vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1
 * power-up state: cmim from y to VSS (~4x y's ~10 fF of coupling to VDD: Mpb2's gate, Mpy's drain
 * well) holds y near 0.4 V while VDD ramps with VDDD still absent; Mpx then lifts x to VDD and the
 * latch wakes up 'off' (x high, y low, both TG devices off); leakage afterwards is the 3u pull-down's
-* and keeps y low. A symmetric latch woke up metastable with the TG PMOS on (runs/mux/tb, pu.tmpl)
+* and keeps y low. A symmetric latch woke up metastable with the TG PMOS on (a power-up run)
 XCpu y vss cap_cmim w=6u l=6u
 * buffers: one inverter on each latch node (equal loading); they drive the TG gates (~10-25 fF)
 * in ~1 ns and keep TMON's swing off the weakly held latch nodes
@@ -53,7 +53,7 @@ XMpb2 onb y vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * vddd is the logic supply of the driving cells; the shifters need none of it (inputs swing 0..VDDD).
 * ---- channel N: sense node sn (0.3-0.9 V): the NMOS carries it, Vgs >= 2.1 V at 3.0 V ----
 * R_iso: rppd (+-11%, flat in T; rhigh would rise ~40% cold), 6.2 kohm: with the open TG and wire
-* (~13 fF) beyond it, the sense node sees 14 kohm at 880 MHz (runs/mux/tb/zin.sp), < 1% of the
+* (~13 fF) beyond it, the sense node sees 14 kohm at 880 MHz (an ac run), < 1% of the
 * cascode source's own ~1/gm (tens of ohms)
 XRn sn tn vss rppd w=1u l=24u b=0 m=1
 Xlsn vdd vss seln selnb onn onbn xn yn tmux_ls

@@ -107,7 +107,7 @@ bench deck at the named corner.
      fixed drop above V(gn), so Mp1's margin tracks; vcp from a replica of the Mp3 diode, so sp
      sits near gp (PMOS mirror ratio 2.0).
 - Fix: attempt 3 with 2; every signal-path device >= 108 mV at the five corners x 3.0/3.6 V x
-  -40/105 C (`op` bench, row headroom); the plan's 150 mV budget is not reached at ss_hot 3.0 V
+  -40/105 C (`op` bench, row headroom); the 150 mV headroom budget is not reached at ss_hot 3.0 V
   (108 mV, Mn1) and fs_hot 3.0 V, 105 C (117 mV).
 
 ## 11. S11 failed once the MIM bottom plates were estimated (review C2)
