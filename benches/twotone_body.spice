@@ -11,7 +11,7 @@ Rs t2 port 50
 Rl load 0 50
 .control
 set num_threads=1
-save v(load) v(rfout)
+save v(load) v(rfout) v(vdd) i(vdd)
 op
 * the one physical operating point has RFOUT self-biased near 1.1 V and ~17 mA from VDD; a
 * solver's spurious state (a pinched-off poly resistor at an absurd voltage) must not pass
