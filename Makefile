@@ -7,7 +7,10 @@
 #                  (signoff/lipsa.toml); `make layout-png` redraws doc/lipsa_core_layout.png
 #   make typ       the whole LNA at typical: S-parameters, NF (.noise), two-tone at -28, -22 and
 #                  -16 dBm a tone with the IMD slopes (table)
-#   make corners   the same benches, stab and poles at every locked corner
+#   make corners   the same benches, stab and poles at every locked corner and at the extension
+#                  set outside it (ss_cold, sf_hot, fs_cold: signoff/lipsa_ext.toml), one table
+#   make crossings the specification's ranges crossed (signoff/lipsa_ext.toml): each block's
+#                  shortest bench, and whether the locked rows that those benches print still hold
 #   make mc        the two-tone bench over the 20-sample fixed-seed mismatch run at typical
 #   make plots     gain, S11 and NF across the band at the five corners (doc/*.png)
 #   make test      pytest, then the sign-off of both configurations (signoff run, whole); only
@@ -25,7 +28,7 @@ RESULTS := build/results
 
 include rtl/ctrl.mk
 
-.PHONY: all build gds layout layout-png typ corners mc plots test pytest signoff tester multitone clean
+.PHONY: all build gds layout layout-png typ corners crossings mc plots test pytest signoff tester multitone clean
 
 all: build
 
@@ -48,16 +51,25 @@ layout-png:
 TYP_BENCHES     := sp noise twotone twotone_low twotone_high
 CORNER_BENCHES  := $(TYP_BENCHES) stab poles
 
-# Each bench at each corner, its printed figures kept in $(RESULTS)/BENCH.CORNER.txt; every run
-# is made and the table printed, then the target fails if any run failed or missed a row
-# (signoff sim exits 1 then).
+# Corners outside the locked set, in their own configuration (it includes signoff/lipsa.toml and
+# adds corners): make corners' extension set, and the crossings of the specification's ranges.
+EXT_CONFIG    := signoff/lipsa_ext.toml
+EXT_CORNERS   := ss_cold sf_hot fs_cold
+CROSSINGS     := ss_cold ff_hot ff_hot_3v6 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSS_BENCHES := sp noise op ctrl_gates
+MON_CROSSINGS := ss_cold ff_hot_3v6
+
+# Each bench at each corner, its printed figures kept in $(RESULTS)/BENCH.CORNER.txt: $(2) of
+# $(CONFIG), then $(3) (if any) of $(EXT_CONFIG); every run is made and the table printed, then
+# the target fails if any run failed or missed a row (signoff sim exits 1 then).
 define sims
 	@mkdir -p $(RESULTS); set -o pipefail; fail=""; \
-	for c in $(2); do for b in $(1); do \
-	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 | tee $(RESULTS)/$$b.$$c.txt \
+	for run in $(foreach c,$(2),$(CONFIG):$(c)) $(foreach c,$(3),$(EXT_CONFIG):$(c)); do \
+	  cfg=$${run%:*}; c=$${run#*:}; for b in $(1); do \
+	  signoff sim $$cfg $$b --corner $$c --samples 0 | tee $(RESULTS)/$$b.$$c.txt \
 	    || fail="$$fail $$b.$$c"; \
 	done; done; \
-	python3 -m lipsa.table $(RESULTS) $(2) || exit 1; \
+	python3 -m lipsa.table $(RESULTS) $(2) $(if $(3),--ext $(EXT_CONFIG) $(3)) || exit 1; \
 	if [ -n "$$fail" ]; then echo "make $@: failed or missed a row:$$fail" >&2; exit 1; fi
 endef
 
@@ -65,7 +77,27 @@ typ: build
 	$(call sims,$(TYP_BENCHES),tt)
 
 corners: build
-	$(call sims,$(CORNER_BENCHES),$(CORNERS))
+	$(call sims,$(CORNER_BENCHES),$(CORNERS),$(EXT_CORNERS))
+
+# The core (sp, noise, and op: the schematic operating point at -40/105 C x 3.0/3.6 V) and the
+# controller's gates (ctrl_gates) at every crossing; the test mux with the controller (mon, 6-12
+# min a corner) at the two worst for it. Lines kept in $(RESULTS)/crossings/BENCH.CORNER.txt;
+# every run is made and the table printed, then the target fails if any failed or missed a row.
+comma := ,
+empty :=
+csv    = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
+crossings: build
+	@d=$(RESULTS)/crossings; mkdir -p $$d; set -o pipefail; fail=""; \
+	for run in $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(b):$(c))) \
+	           $(foreach c,$(MON_CROSSINGS),mon:$(c)); do \
+	  b=$${run%:*}; c=$${run#*:}; \
+	  signoff sim $(EXT_CONFIG) $$b --corner $$c --samples 0 | tee $$d/$$b.$$c.txt \
+	    || fail="$$fail $$b.$$c"; \
+	done; \
+	python3 -m lipsa.table --crossings $$d $(EXT_CONFIG) \
+	  $(foreach b,$(CROSS_BENCHES),$(b)=$(call csv,$(CROSSINGS))) mon=$(call csv,$(MON_CROSSINGS)) \
+	  || exit 1; \
+	if [ -n "$$fail" ]; then echo "make $@: failed or missed a row:$$fail" >&2; exit 1; fi
 
 mc: build
 	@mkdir -p $(RESULTS); set -o pipefail; \

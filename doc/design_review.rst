@@ -100,27 +100,48 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
    * - C1
      - The CG stack and the vbn source do not fit in 3.0 V: Mn1 leaves saturation at ss_hot and
        fs_hot, the vbn source runs in triode at every 3.0 V corner and I1 falls.
-     - open
-     - open
+     - The ``op`` bench (``lipsa/op.py``, ``benches/op.sp``), rows ``headroom`` (min 50 mV) and
+       ``bias_sources`` (max 5%) at every locked corner with ``at`` = 3.0/3.6 V x -40/105 C. Mends
+       in notes/failures.md, 10 and 12: N = 2, Mn1 3 x 22.5u, diode units at moderate density, the
+       input level set from a replica of the NMOS diode, PMOS sources 160u/1u, NMOS bias mirror at
+       L = 4u.
+     - Lowest saturation margin over the signal path 107.9 mV (ss_hot, 3.0 V, 105 C, Mn1), 116.9
+       (fs_hot, 3.0 V, 105 C), 121.8 (ff_cold, 3.0 V, 105 C), 153.9 (tt), 190.4 mV (sf_cold); bias
+       sources within 3.73% (fs_hot, 3.0 V, -40 C) (``signoff sim signoff/lipsa.toml op`` at each
+       corner, schematic operating point). The 150 mV budget is reached except at ss_hot and
+       fs_hot at 3.0 V, 105 C. I1 1.25 mA at tt (1.1-1.6 mA over the 20 combinations): it follows
+       the replica's Vgs and is printed, not held.
    * - C2
      - The MIM bottom plates (Metal5 to substrate) are missing from the schematic: with them S11
        and gain fail at the hot corners.
-     - open
-     - open
+     - Plates estimated in cs_inv (C1's and C2's Metal5 at 7.1 aF/um2) with the wiring estimates,
+       ``sp`` at every corner (notes/failures.md, 11); then on the extraction, which draws them.
+       C1 50 pF (6 units of 74u: MIM.g caps one MIM at 5625 um2), C2 3 units of 66u.
+     - Schematic with the estimates: S11 -7.57 dB at ss_hot (from -6.33), -7.99 (fs_hot). Extracted
+       (the drawn core): see the figures table below. RF x C1 = 55 ns against the 100 ns budget,
+       with the recorded run on the 50 MHz edge in cells/cs_inv.spice: NF's band maximum unchanged
+       at the hot corners, NF at 50 MHz +0.25 dB, IIP2 at the 50 MHz product >= 32 dBm.
    * - C3
      - The mirror ratio is not N at DC or small signal, and differs between the PMOS and NMOS
        mirrors (unequal reference and output Vds).
-     - open
-     - open
+     - ``op`` prints ratio_p and ratio_n (DC output over reference current) at every corner and
+       combination. vcp from a replica of the Mp3 diode puts sp near gp (PMOS output units at the
+       reference's Vsd); sn ~0.55 V.
+     - ratio_p 1.98-2.00, ratio_n 1.85-1.90 against N = 2 (schematic operating point, every
+       corner and combination); the NMOS output units sit at ~0.55 V against the diode's ~0.9 V:
+       matching them too would leave the NMOS cascode under 50 mV at 3.0 V. IIP2 holds (C8).
    * - C4
      - The mirror output units, whose drains are the mux sense nodes, barely saturate at the hot
        and 3.0 V corners.
-     - open
-     - open
+     - ``op`` (the mirror output units are in the signal path the headroom row holds).
+     - Mp4 >= 0.5 V of margin everywhere (sp tracks gp); Mn4 >= 0.15 V; the cascodes Mp5, Mn5
+       >= 0.2 V (schematic operating point).
    * - C5
      - Gain at 880 MHz is lost in the mirrors' phase lag: 0.3 dB of margin left before layout.
-     - open
-     - open
+     - ``poles`` and ``sp`` at every corner; N = 2 raises the mirror poles at equal density.
+     - PMOS pole 1127 MHz (tt), 1053 MHz (ss_hot); NMOS 1791 and 1526 MHz (schematic,
+       ``signoff sim poles``): both above 1 GHz; the 10% equality budget is not met (ratio
+       0.63-0.69). IIP2 31-38 dBm at the five corners regardless (extracted twotone).
    * - C6
      - The NF bench's source resistor, given ``temp=16.85``, sits at 317 K in ngspice-45's .noise,
        not 290 K: NF read about 0.15 dB high.
@@ -189,18 +210,18 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
        deck.
    * - M5
      - The no_snubber fault patch has a stale hunk header.
-     - open
-     - open
+     - The no_snubber patch rewritten for the drawn core (D1).
+     - See D1.
    * - M6
      - Comments that disagree with the netlist: Mn5 "same width as Mn4" (360 against 288 um),
        "poles above 1 GHz", the snubber's 0.29 against 0.43 pF.
-     - open
-     - open
+     - Cell comments rewritten with the sizes of this cut.
+     - Done; each size's reason beside its device.
    * - M7
      - File headers that summarise ports and point to the architecture, to review numbers or to
        scratch folders that are not committed.
-     - open
-     - open
+     - Headers rewritten: no port summaries, no pointers to documents or folders outside the repository.
+     - Done (cells/, benches/).
    * - M8
      - The README pointed outside the repository; two documents folders and two review tables.
      - One folder, doc/ (datasheet, plots, this table); the README names the specification and
@@ -214,13 +235,16 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
    * - D2
      - Device probes do not survive extraction: extracted devices are renamed, so an op bench
        reading named devices voids once the layout is listed.
-     - open
-     - open
+     - ``op`` is a command bench listing the five blocks in ``cell`` and wiring the core
+       from their schematics itself (lipsa/op.py), so its probes keep their schematic names.
+     - It runs unchanged with lipsa_core drawn and listed; C-only extraction leaves the operating
+       point as it is.
    * - D3
      - A route to pending that eases rows already met: the drawn core must land with every row
        met on the schematic still met on the extraction.
-     - open
-     - open
+     - Every locked row run on the extraction at every corner (CI run).
+     - Every row that was met on the schematic is met on the extraction; no row went pending
+       (figures below).
    * - D4
      - CI time: extracted transients may take 35-45 min; the run must be timed as soon as the
        first GDS extracts, without cutting window, step, samples or unit instances.
@@ -229,8 +253,8 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
    * - D5
      - Block runs cannot be extracted (only lipsa_core is drawn): the model must say which
        parameter comes from which run; gain_err_db printed as a magnitude.
-     - open
-     - open
+     - The model (next cut).
+     - Not built yet (pending: model).
 
 R3 sweep
 --------

@@ -2,11 +2,13 @@
 
     python3 -m lipsa.plots [OUTDIR]       (from the project root; default doc/)
 
-Runs the `sp` and `noise` benches at each corner through `signoff sim` (schematic, no mismatch),
-each into its own folder under build/plots/, reads the sp.raw and noise.raw they write, and
-draws doc/lipsa_sp.png and doc/lipsa_nf.png. The PNGs it writes are generated files: this
-module is their generator, and each plot's title names its source (schematic) and run.
-A bench that fails, or a raw file that is missing or short, stops it with exit 1.
+Runs the `sp` and `noise` benches at each corner through `signoff sim` (no mismatch), each into
+its own folder under build/plots/, reads the sp.raw and noise.raw they write, and draws
+doc/lipsa_sp.png and doc/lipsa_nf.png. The PNGs it writes are generated files: this module is
+their generator, and each plot's title names its source, read from the netlist each run
+simulated (the drawn core's extraction once lipsa_core is listed with its layout, else the
+schematic), and its run. A bench that fails, or a raw file that is missing or short, or runs of
+mixed sources, stop it with exit 1.
 """
 
 import os
@@ -21,13 +23,19 @@ CORNERS = ("tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot")
 CONFIG = "signoff/lipsa.toml"
 
 
+SOURCES = set()
+
+
 def run(bench, corner):
     out = f"build/plots/{bench}_{corner}"
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
     res = subprocess.run(cmd, capture_output=True, text=True)
     if res.returncode != 0:
         sys.exit(f"plots: {' '.join(cmd)} failed:\n{res.stdout}{res.stderr}")
-    return os.path.join(out, "spec", bench, corner)
+    folder = os.path.join(out, "spec", bench, corner)
+    with open(os.path.join(folder, "cells.spice")) as f:
+        SOURCES.add("extracted layout" if "lipsa_core, extracted by" in f.read() else "schematic")
+    return folder
 
 
 def main(argv):
@@ -54,8 +62,11 @@ def main(argv):
     ax_s.set_xlabel("frequency (MHz)")
     ax_n.set_ylabel("NF (dB)")
     ax_n.set_xlabel("frequency (MHz)")
-    ax_g.set_title("Lipsa gain and match, schematic (sp bench, signoff sim)", fontsize=9)
-    ax_n.set_title("Lipsa noise figure, schematic (noise bench, signoff sim), referred to 290 K",
+    if len(SOURCES) != 1:
+        sys.exit(f"plots: the runs simulated different netlists: {sorted(SOURCES)}")
+    source = SOURCES.pop()
+    ax_g.set_title(f"Lipsa gain and match, {source} (sp bench, signoff sim)", fontsize=9)
+    ax_n.set_title(f"Lipsa noise figure, {source} (noise bench, signoff sim), referred to 290 K",
                    fontsize=9)
     for ax in (ax_g, ax_s, ax_n):
         ax.grid(True, lw=0.3)

@@ -135,7 +135,7 @@ def describe(c):
     """One corner's definition in words: process, passives, supplies, temperature."""
     passives = "/".join(c.get(k, "typ") for k in ("res", "cap", "hbt"))
     vddd = c.get("params", {}).get("vddd")
-    return (f"{c['process']}, res/cap/hbt {passives}, {c['vdd']:g} V, {c['temp']:g} C"
+    return (f"{c['process']}, res/cap/hbt {passives}, {c['vdd']:.1f} V, {c['temp']:g} C"
             + (f", VDDD {vddd:g} V" if vddd is not None else ""))
 
 
@@ -249,7 +249,7 @@ def crossings_table(results, config, plan):
              "process": {c: defs[c]["process"] for c in corners},
              "res/cap/hbt": {c: "/".join(defs[c].get(k, "typ") for k in ("res", "cap", "hbt"))
                              for c in corners},
-             "vdd (V)": {c: f"{defs[c]['vdd']:g}" for c in corners},
+             "vdd (V)": {c: f"{defs[c]['vdd']:.1f}" for c in corners},
              "temp (C)": {c: f"{defs[c]['temp']:g}" for c in corners},
              "vddd (V)": {c: _g(defs[c].get("params", {}).get("vddd")) for c in corners}}
     judged = {c: "met" if v and all(x == "met" for x in v.values())
@@ -268,6 +268,9 @@ def crossings_table(results, config, plan):
             for c in corners))
     print(f"{'locked rows (signoff)':<{width}} " + " ".join(f"{judged[c]:>{colw}}"
                                                             for c in corners))
+    print("sources: sp, noise and mon the extracted core (mon with the controller's gates as "
+          "transistors), op the schematic operating point at the crossing's temperature and "
+          "supply, ctrl_gates the controller's gates as transistors")
     return missing
 
 
