@@ -8,8 +8,8 @@
 #   make typ       the whole LNA at typical: S-parameters, NF (.noise), two-tone at -28, -22 and
 #                  -16 dBm a tone with the IMD slopes (table)
 #   make corners   the same benches, stab and poles at every locked corner and at the extension
-#                  set outside it (ss_cold, sf_hot, fs_cold: signoff/lipsa_ext.toml), one table
-#   make crossings the specification's ranges crossed (signoff/lipsa_ext.toml): each block's
+#                  set outside it (ss_cold, sf_hot, fs_cold: benches/lipsa_ext.toml), one table
+#   make crossings the specification's ranges crossed (benches/lipsa_ext.toml): each block's
 #                  shortest bench, and whether the locked rows that those benches print still hold
 #   make mc        the two-tone bench over the 20-sample fixed-seed mismatch run at typical
 #   make plots     gain, S11 and NF across the band at the five corners (doc/*.png)
@@ -28,7 +28,8 @@ RESULTS := build/results
 
 include rtl/ctrl.mk
 
-.PHONY: all build gds layout layout-png typ corners crossings mc plots test pytest signoff tester multitone clean
+.PHONY: all build gds layout layout-png typ corners crossings mc plots test pytest signoff tester \
+        multitone clean
 
 all: build
 
@@ -53,7 +54,7 @@ CORNER_BENCHES  := $(TYP_BENCHES) stab poles
 
 # Corners outside the locked set, in their own configuration (it includes signoff/lipsa.toml and
 # adds corners): make corners' extension set, and the crossings of the specification's ranges.
-EXT_CONFIG    := signoff/lipsa_ext.toml
+EXT_CONFIG    := benches/lipsa_ext.toml
 EXT_CORNERS   := ss_cold sf_hot fs_cold
 CROSSINGS     := ss_cold ff_hot ff_hot_3v6 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSS_BENCHES := sp noise op ctrl_gates

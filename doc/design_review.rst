@@ -292,3 +292,118 @@ stand-in mux, 2026-12-22): at 500 MHz inoise = 1.4543 nV/sqrt(Hz); the source al
 sqrt(4 k 290 K 50 ohm) = 0.8949 nV/sqrt(Hz); 20 log10(1.4543 / 0.8949) = 4.218 dB, and the deck
 printed nf[45] = 4.218 dB. With the source resistor left at the corner's 378 K the same point
 read 4.552 dB: the hot source's own extra noise would have been counted against the amplifier.
+
+R9: extension corners and crossings
+-----------------------------------
+Corners inside the specification's ranges that the locked five do not hold, in their own
+configuration, ``benches/lipsa_ext.toml``: it includes ``signoff/lipsa.toml`` whole (cells, the
+drawn core, benches, options, locked limits) and adds ``[[corner]]`` tables, each with VDDD at its
+low end, 1.08 V. Only ``signoff sim`` runs it, from ``make corners`` and ``make crossings``; its
+corners are no corners of ``signoff/lipsa.toml``, so CI holds no row there. Runs of 2026-12-23, one
+core each, with the benches, cells, layout script and post scripts as at commit d4e1650. Source:
+``sp``, ``noise``, the two-tone benches, ``stab``, ``poles`` and ``mon`` hold the core and simulate
+its Magic extraction (each run's netlist reads "lipsa_core, extracted by Magic"; signoff's own row
+lines say "met on the schematic" all the same); ``op`` is the schematic operating point
+(lipsa/op.py); ``ctrl_gates`` and ``mon`` run the controller's gate netlist as the kit's cells'
+transistors.
+
+**Extension set** (``make corners``: exit 0, 1 h 56 min on one core, of which 24 two-tone
+transients of 3.5-7 min; every figure below is a row of its table, which prints all the benches'
+figures, the slopes, and the three corners' definitions under it). Made by::
+
+    signoff sim signoff/lipsa.toml BENCH --corner CORNER --samples 0
+        CORNER tt ss_hot ff_cold sf_cold fs_hot
+    signoff sim benches/lipsa_ext.toml BENCH --corner CORNER --samples 0
+        CORNER ss_cold sf_hot fs_cold
+        BENCH sp noise twotone twotone_low twotone_high stab poles, at each corner
+    python3 -m lipsa.table build/results tt ss_hot ff_cold sf_cold fs_hot \
+        --ext benches/lipsa_ext.toml ss_cold sf_hot fs_cold
+
+ss_cold is ss, res/cap/hbt wcs, 3.0 V, -40 C (ss_hot's process, passives and VDDD, cold): the CG
+stack's headroom. sf_hot is sf, wcs, 3.0 V, 105 C (sf_cold's, hot and at the low supply): the
+PMOS-strong skew hot. fs_cold is fs, res bcs, cap and hbt wcs, 3.0 V, -40 C (fs_hot's, cold).
+Starred columns are outside the locked set.
+
+======================= ======== ======== ======== ======== ======== ======== ======== ========
+figure (extracted core) tt       ss_hot   ff_cold  sf_cold  fs_hot   ss_cold* sf_hot*  fs_cold*
+======================= ======== ======== ======== ======== ======== ======== ======== ========
+sp.gain_min_db          11.946   10.954   12.699   12.65    10.93    12.372   11.136   12.404
+sp.s11_max_db           -9.5905  -8.6491  -9.7081  -9.5796  -9.2551  -9.4426  -8.8699  -9.756
+noise.nf_max_db         3.9311   4.4074   3.5503   3.193    4.5621   3.1082   4.4079   3.2347
+twotone.gain_db         13.731   13.039   14.268   14.474   12.868   14.267   13.188   14.159
+twotone_low.iip2_dbm    35.106   35.797   36.873   37.59    29.997   35.035   30.164   33.155
+twotone.iip2_dbm        33.829   35.085   35.239   36.337   29.185   35.599   29.545   34.236
+twotone_high.iip2_dbm   29.217   32.3     28.448   30.929   26.242   39.929   27.144   41.984
+IMD2 450 slope -28/-22  2.21     2.12     2.27     2.21     2.13     1.85     2.10     1.72
+IMD2 50 slope -28/-22   2.37     2.18     2.61     3.02     2.16     1.90     2.11     1.82
+IMD2 450 slope -22/-16  2.76     2.45     3.12     2.89     2.48     0.37     2.39     1.43
+IMD2 50 slope -22/-16   3.08     2.62     4.57     4.00     2.56     1.27     2.43     0.12
+twotone.iip3_dbm        9.607    9.199    9.547    11.027   8.269    10.964   8.887    9.922
+stab.mu_min             1.0679   1.0665   1.0647   1.0574   1.0845   1.0537   1.0665   1.0688
+poles.pole_p_mhz        1586.6   1478.1   1702.5   1675     1460.9   1594.9   1474.2   1606.3
+poles.pole_n_mhz        1837.4   1590.6   2009.1   1983.2   1623.9   1871.4   1622.8   1908
+poles.pole_ratio        0.86348  0.92929  0.8474   0.84462  0.89965  0.85225  0.90846  0.84184
+======================= ======== ======== ======== ======== ======== ======== ======== ========
+
+Gain, S11 and NF in dB; IIP2 and IIP3 in dBm, at -28, -22 and -16 dBm a tone (twotone_low, twotone,
+twotone_high); the slopes are the table's ``twotone.imd2_*_slope`` (-28 to -22 dBm) and
+``twotone_high.imd2_*_slope`` (-22 to -16 dBm) rows; poles in MHz. Every locked row's limit holds
+at the three (gain >= 10 dB, S11 <= -7 dB, NF <= 5 dB, IIP2 >= 20 dBm, 200 MHz gain >= 10 dB, mu >=
+1). sf_hot is the weakest of them in every RF figure: gain 11.14 dB, S11 -8.87 dB, NF 4.41 dB, IIP2
+29.5 dBm at -22 dBm and 27.1 dBm at -16 dBm, near fs_hot's 29.2 and 26.2 dBm: the hot skews, either
+way round, set the IM2 residue. At the cold ss and fs corners IMD2 barely grows from -22 to -16 dBm
+(slopes 0.12-1.43): the residue's null lies in that range, so IIP2 there reads higher at -16 dBm
+(39.9, 42.0 dBm) and is no intercept. Against the budgets: S11 <= -7.5 dB, poles >= 1 GHz (lowest
+1474 MHz, sf_hot) and mu >= 1.05 (1.0537 at ss_cold, the least margin) hold; the mirror poles' 10%
+equality does not at ss_cold (0.852) and fs_cold (0.842), as at tt, ff_cold and sf_cold (R4). The
+stack headroom budget, 150 mV at 3.0 V and -40 C for ss, sf and fs, from ``op``'s own point of each
+corner (``signoff sim benches/lipsa_ext.toml op --corner ss_cold``, ``sf_hot``, ``fs_cold``;
+schematic operating point): ss 198.7 mV, sf 207.6 mV, fs **135.2 mV**, every one at Mp1 (cg_pair
+XMp1a): fs misses the budget by 15 mV (the headroom row's 50 mV holds).
+
+**Crossings** (``make crossings``: exit 0, 59 min on one core: ``mon`` 24 min at ss_cold and
+20 min at ff_hot_3v6, ``ctrl_gates`` about 2 min a crossing, ``sp``, ``noise`` and ``op`` under
+10 s each). Each block's shortest bench: the core's ``sp``, ``noise`` and ``op``, and the
+controller's gates against the RTL (``ctrl_gates``) at every crossing; the test mux with the
+controller as transistors (``mon``) at the two crossings worst for it only, ss 3.0 V -40 C (the
+slowest gates and level shifters, the highest TG and R_iso resistance) and ff 3.6 V 105 C with
+VDDD 1.08 V (the leakiest TGs, the level shifters' widest supply gap); ``mon`` was not run at the
+other five. Made by::
+
+    signoff sim benches/lipsa_ext.toml BENCH --corner CROSSING --samples 0
+        BENCH sp noise op ctrl_gates, CROSSING ss_cold ff_hot ff_hot_3v6 ss_bcs_cold ss_bcs_hot
+        ff_wcs_cold ff_wcs_hot; and BENCH mon at ss_cold and ff_hot_3v6
+    python3 -m lipsa.table --crossings build/results/crossings benches/lipsa_ext.toml \
+        sp=C noise=C op=C ctrl_gates=C mon=ss_cold,ff_hot_3v6      (C: the seven, comma-separated)
+
+The table prints every figure of each bench; the works column holds the block limits (gain
+>= 10 dB, S11 <= -7 dB, NF <= 5 dB, headroom >= 50 mV, bias sources within 5%, monitor <= 2 mV:
+the locked rows, whose verdicts signoff printed in each run, all met; ctrl_gates: 0 mismatches
+and 0 mid-rail samples of 71, "0/0" below). Passives are res, cap and hbt alike. Headroom and
+bias error are ``op``'s point at the crossing's own temperature and supply, with the device that
+``op`` names (Mp1: cg_pair XMp1a; Mn5: the mirrors' NMOS cascode). VDDD 1.08 V at every crossing.
+
+=========== ============== ====== ====== ===== ========= ==== ===== ======= =====
+crossing    process, pass- gain   S11    NF    headroom  bias ctrl  mon     works
+            ives, V, C     (dB)   (dB)   (dB)  (mV)      (%)  gates (mV)
+=========== ============== ====== ====== ===== ========= ==== ===== ======= =====
+ss_cold     ss wcs 3.0 -40 12.372 -9.443 3.108 198.7 Mp1 2.25 0/0   0.0093  yes
+ff_hot      ff bcs 3.0 105 11.142 -9.308 4.775 121.8 Mp1 2.47 0/0   not run yes
+ff_hot_3v6  ff bcs 3.6 105 11.249 -9.493 4.834 141.4 Mp1 3.09 0/0   0.00069 yes
+ss_bcs_cold ss bcs 3.0 -40 12.249 -9.792 3.411 119.6 Mp1 2.82 0/0   not run yes
+ss_bcs_hot  ss bcs 3.0 105 10.836 -9.088 4.755 102.0 Mp1 2.04 0/0   not run yes
+ff_wcs_cold ff wcs 3.6 -40 12.821 -9.469 3.219 209.2 Mn5 3.62 0/0   not run yes
+ff_wcs_hot  ff wcs 3.0 105 11.252 -8.978 4.418 185.4 Mn5 2.47 0/0   not run yes
+=========== ============== ====== ====== ===== ========= ==== ===== ======= =====
+
+Every block works at every crossing: no figure fails and nothing is left for the circuit. The least
+margins: gain 10.84 dB at ss_bcs_hot (slow devices hot with the low rppd corner: RF and the
+level-setting resistors low), the lowest of any corner run, 0.84 dB over the limit and just over
+the 10.8 dB budget at 880 MHz; NF 4.83 dB at ff_hot_3v6 (0.17 dB); S11 -8.98 dB at ff_wcs_hot;
+headroom 102.0 mV at Mp1 for ss_bcs (105 C, 3.0 V: the bcs rppd lowers the input level that sets
+Mp1's Vsd; 119.6 mV at -40 C); bias sources within 3.62% (ff_wcs_cold, -40 C, 3.6 V; also the worst
+of op's four points at any crossing). ``op``'s four points, all within the rows at every crossing,
+are in each run's lines; at ff_wcs its worst device is Mn5 (the NMOS cascode), elsewhere Mp1.
+ctrl_gates: CLK to seln 0.3-0.6 ns, break-before-make gap 74.1 ns, both gates never on together
+(overlap <= 0.098 mV). mon: err_mv 0.0093 mV (PMOS channel) at ss_cold and 0.00069 mV at
+ff_hot_3v6, each channel's TMON moving >= 0.9 V within 1 us of its selection.

@@ -18,7 +18,7 @@ power P = pin + gain + dBc (the gain and dBc of the 200 MHz tone),
 
     slope = (P_high - P_low) / (pin_high - pin_low)          an intercept needs 2 (IMD2), 3 (IMD3)
 
---ext: corners of another configuration (signoff/lipsa_ext.toml, make corners' extension set),
+--ext: corners of another configuration (benches/lipsa_ext.toml, make corners' extension set),
 run with the same benches. Their columns follow the others', each name marked `*`, outside the
 locked set, and a line under the table gives each one's process, passives, supplies and
 temperature from CONFIG's [[corner]] tables.
@@ -223,7 +223,8 @@ def crossings_table(results, config, plan):
     corners, runs = [], set()
     for bench, cs in plan:
         if bench not in CROSS_BENCHES:
-            raise TableError(f"{bench} is not a bench of the crossings ({', '.join(CROSS_BENCHES)})")
+            raise TableError(f"{bench} is not a bench of the crossings "
+                             f"({', '.join(CROSS_BENCHES)})")
         for c in cs:
             if c not in defs:
                 raise TableError(f"{config} has no [[corner]] {c}")
