@@ -156,3 +156,19 @@ bench deck at the named corner.
 - Fix: snubber cap 0.54 pF (19u): mu >= 1.057 on the extraction at the four corners run
   (ff_cold 1.065, sf_cold 1.057, ss_hot 1.067, fs_hot 1.085), for -0.2 dB of gain at 880 MHz
   (10.93 dB at fs_hot, extracted).
+
+## 16. Layout: oversize MIMs, a vdd-to-rfout short, the snubber on the mux
+- Failed (DRC and LVS of the drawn core while it was being drawn): MIM.g on the 129 um (C1) and
+  82 um (C2, bias bypass) caps; vdd shorted to rfout; tmon merged with the mux's inner nodes.
+- Cause: the kit allows at most 5625 um2 per MIM; a vdd strap's via stack landed on the
+  snubber's TopMetal1 riser; when C2 grew from 166 to 202 um wide the snubber, placed from C2's
+  edge, moved over the mux.
+- Fix: C1 as 6 x 74u, C2 as 3 x 66u and the 10 pF bypass caps as two 82u x 41u halves, each its
+  own schematic instance; the snubber inside the output bus's height, placed from the band's end.
+
+## 17. Bias block taps: the kit's LU.b check is weaker than its rule
+- Seen (not failed): the tops of the 20 um-tall L = 4u mirror fingers sat 21.9 um from the p-tap
+  row and still passed the kit's LU.b check, which flags only an N+ Activ that touches no tie
+  within 20 um.
+- Fix: a common source bottom with p-tap strips between the bias mirror's units, so that no part
+  of any finger is more than 20 um from a tie.
