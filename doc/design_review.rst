@@ -1,13 +1,15 @@
 Lipsa design review
 ===================
 
-The review table of the project: every finding raised against the architecture and against the
+The review table of the project: every finding raised against the block design and against the
 first cut, with the test or run that shows its fix and what that run gave. R1-R10 are the first
-review of the architecture, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
-(schematic), D1-D5 the review of the drawn core, the model and the tester. All figures are from
-the schematic (junction areas and estimated wire loads; no layout yet) unless a cell says
-otherwise. "CI run" is the project's whole sign-off (``make test``, run of 2026-12-22); "signoff
-sim X --corner C" is one bench at one corner. A cell that says "open" has no test or run yet.
+review of the block design, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
+(schematic), D1-D5 the review of the drawn core, the model and the tester. Each cell names its
+source: rows R1-R10 and S1-S3 were run on the first cut's schematic (junction areas and
+estimated wire loads); rows C and D on the schematic of this cut or on the extracted drawn core,
+as they say. "CI run" is the project's whole sign-off (``make test``: the first cut's run of
+2026-12-22 for R and S, the drawn core's of 2026-12-23 for C and D); "signoff sim X --corner C"
+is one bench at one corner. A cell that says "open" has no test or run yet.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +70,8 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
      - Corners missed worst cases.
      - Locked corners sf_cold and fs_hot run; ``make corners`` extension set (ss_cold, sf_hot,
        fs_cold).
-     - Locked set run in CI; the extension set is not built yet (pending: corners_ext).
+     - Locked set run in CI; the extension set and the crossings are recorded below (section
+       "R9: extension corners and crossings"): every block works at each, no row missed.
    * - R10
      - Monitor bench missed its worst start.
      - ``mon`` from .ic 0 V, PMOS channel first, a reading counts only after a > 100 mV move
@@ -139,9 +142,11 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
    * - C5
      - Gain at 880 MHz is lost in the mirrors' phase lag: 0.3 dB of margin left before layout.
      - ``poles`` and ``sp`` at every corner; N = 2 raises the mirror poles at equal density.
-     - PMOS pole 1127 MHz (tt), 1053 MHz (ss_hot); NMOS 1791 and 1526 MHz (schematic,
-       ``signoff sim poles``): both above 1 GHz; the 10% equality budget is not met (ratio
-       0.63-0.69). IIP2 31-38 dBm at the five corners regardless (extracted twotone).
+     - Schematic: PMOS pole 1127 MHz (tt), 1053 MHz (ss_hot); NMOS 1791 and 1526 MHz
+       (``signoff sim poles``), ratio 0.63-0.69. Extracted (``make corners``): PMOS 1461-1703
+       MHz, NMOS 1591-2009 MHz, ratio 0.85-0.93 at the locked corners (0.93 at ss_hot, 0.90 at
+       fs_hot): both above 1 GHz everywhere, within 10% only at the hot corners. IIP2 29.2-36.3
+       dBm at the five corners regardless (extracted twotone).
    * - C6
      - The NF bench's source resistor, given ``temp=16.85``, sits at 317 K in ngspice-45's .noise,
        not 290 K: NF read about 0.15 dB high.
@@ -230,8 +235,19 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
    * - D1
      - Circuit faults go blind once the core is drawn: a fault patched into a cell's schematic is
        not in the drawn GDS that every bench then simulates.
-     - open
-     - open
+     - Each circuit fault is one patch to the cell and to the layout script, with ``build = "make
+       -s -B gds"`` redrawing the GDS in the fault's copy: ``tests/cases/faults/no_snubber.patch``
+       (cs_inv and layout/lipsa_core.py, row stability), ``tmux_tg_swapped.patch`` (tmux and
+       layout/periphery.py, row monitor, release-only). The layout fault ``mirror_gate_via.patch``
+       (one mirror output unit's gate left unjoined in each mirror row) in signoff/lipsa_core.toml,
+       caught by lvs.
+     - no_snubber on the extraction: mu 0.939 (tt), 0.941 (ss_hot), 0.940 (ff_cold), 0.929
+       (sf_cold), 0.948 (fs_hot), against 1.057-1.085 clean (``signoff sim stab`` on the patched copy):
+       caught at every corner. mirror_gate_via: caught by lvs (24 NMOS and 23 PMOS groups in the
+       layout against 23 and 22, 40 nets against 38; CI run). tmux_tg_swapped at tt only (one
+       20-minute run): the mon deck stops with its own error (TMON 1126 mV before any selection:
+       not high impedance), which signoff prints as "not measured"; whether the faults check counts
+       that as a catch is not yet shown (it runs with ``--release`` only).
    * - D2
      - Device probes do not survive extraction: extracted devices are renamed, so an op bench
        reading named devices voids once the layout is listed.
@@ -248,13 +264,44 @@ sim X --corner C" is one bench at one corner. A cell that says "open" has no tes
    * - D4
      - CI time: extracted transients may take 35-45 min; the run must be timed as soon as the
        first GDS extracts, without cutting window, step, samples or unit instances.
-     - open
-     - open
+     - Timed on the first extractions: one two-tone transient at tt 217 s, one ``mon`` at tt
+       1181 s (``signoff sim``, extracted, a loaded machine); then the whole CI run.
+     - CI run of 2026-12-23 (clean clone, 8 cores): 3604 s, inside the 120 min limit and over
+       the 30 min aim; ``mon`` and ``pwrup`` 20-25 min a corner each on the extraction (their
+       time-out raised to 60 min in signoff/lipsa.toml), the 20 mismatch samples 3-4 min each.
+       Nothing was cut.
    * - D5
      - Block runs cannot be extracted (only lipsa_core is drawn): the model must say which
        parameter comes from which run; gain_err_db printed as a magnitude.
      - The model (next cut).
      - Not built yet (pending: model).
+
+Margin before drawing (C1-C5 mended, plates and wiring estimated)
+-----------------------------------------------------------------
+The schematic of commit b466f9f, with C1's and C2's MIM bottom plates and the wiring estimated
+in the cells (``Cw_``/``Cpl_`` lines, since removed: the drawn core's extraction carries them),
+against the targets set for it before drawing. Runs: ``signoff sim`` of sp, noise, stab,
+twotone and pwrup at each corner in a scratch copy (2026-12-23), schematic. The snubber was then
+15.5u (0.36 pF); C1 2 x 129u (the same 49-50 pF later drawn as 6 x 74u).
+
+=============  =======  =======  =======  =======  =======  ==========  ===================
+figure         tt       ss_hot   ff_cold  sf_cold  fs_hot   target      met
+=============  =======  =======  =======  =======  =======  ==========  ===================
+gain (dB)      11.23    10.28    11.94    11.97    10.24    >= 10.8     no (10.24, fs_hot)
+NF (dB)        4.17     4.75     3.76     3.42     4.81     <= 4.6      no (4.81, fs_hot)
+S11 (dB)       -8.19    -7.57    -8.21    -8.10    -7.99    <= -7.8     no (-7.57, ss_hot)
+IIP2 (dBm)     34.9     34.1     37.4     38.0     29.3     >= 25       yes
+mu             1.063    1.076    1.049    1.058    1.082    >= 1.05     no (1.049, ff_cold)
+power (mW)     57.4                                         <= 60       yes
+=============  =======  =======  =======  =======  =======  ==========  ===================
+
+The attempts behind the misses are in notes/failures.md, 10 and 11 (three recorded, different
+sizings, and more I2 against the power row); the layout went ahead with these best figures. On
+the extraction every one of these rows has more margin than on the schematic (figures table of
+the datasheet): the kit's pre-layout model (``pre_layout=1``) adds estimated overlap and fringe
+capacitance that the extracted devices (``pre_layout=0``) replace with the drawn wiring, and the
+extraction simulates each finger as its own device, with less gate resistance (a schematic with
+every finger split read NF 0.2 dB lower and gain 0.3 dB lower at tt and fs_hot).
 
 R3 sweep
 --------

@@ -38,32 +38,41 @@ its Magic extraction.
 
 ## Results
 
-Every figure is from the **schematic** (kit models, junction areas, estimated wire loads): the
-core is not drawn yet, so the rows that the specification holds "extracted" are met on the
-schematic only. Run: CI run of 2026-12-22 (`bash .ci/run` on a clean clone of the commit before this table, empty HOME: `signoff run signoff/lipsa.toml`, SIGNOFF OPEN). Worst over the five locked corners (per corner in
+The core is drawn: every row that holds the core is judged on its **extracted** layout (Magic,
+capacitance only) at each locked corner; the `op` rows are the schematic operating point (a DC
+point that C-only extraction leaves unchanged). Run: CI run of 2026-12-23 (`bash .ci/run` on a
+clean clone of commit d4e1650, empty HOME: `signoff run signoff/lipsa_core.toml`, SIGNOFF PASS;
+`signoff run signoff/lipsa.toml`, SIGNOFF OPEN: everything that failed, model_gain, is on the pending list). Worst over the five locked corners (per corner in
 [doc/datasheet.md](doc/datasheet.md), with plots):
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| gain (lowest \|S21\|^2, 50-880 MHz) | >= 10 dB | 10.34 dB | fs_hot, 880 MHz | schematic |
-| nf (highest, 50-880 MHz, source at 290 K) | <= 5 dB | 4.84 dB | fs_hot, 880 MHz | schematic |
-| s11 (highest, 50-880 MHz) | <= -7 dB | -7.47 dB | ss_hot, 880 MHz | schematic |
-| iip2 (200 + 250 MHz, -22 dBm each) | >= 20 dBm | 31.0 dBm | fs_hot | schematic |
-| iip2_mismatch (worst of 20 samples, tt) | >= 22 dBm | 36.2 dBm | tt sample 8 | schematic |
-| iip2_stretch (tt) | >= 30 dBm | 39.5 dBm | tt | schematic |
-| iip3 (reported, not held) | - | 7.5 dBm | fs_hot | schematic |
-| function_tt, function (200 MHz gain in the transient) | >= 10 dB | 13.8 dB (tt), 12.9 dB | fs_hot | schematic |
-| monitor (TMON 10 us after selection, 100 pF) | <= 2 mV | 0.015 mV | ss_hot | schematic |
-| power (tt) | <= 60 mW | 55.4 mW | tt | schematic |
-| stability (mu, 10 MHz-6 GHz) | >= 1 | 1.07 | ff_cold | schematic |
-| startup | <= 10 us | 5.3 us | sf_cold | schematic |
+| gain (lowest \|S21\|^2, 50-880 MHz) | >= 10 dB | 10.93 dB | fs_hot, 880 MHz | extracted |
+| nf (highest, 50-880 MHz, referred to 290 K) | <= 5 dB | 4.56 dB | fs_hot, 50 MHz | extracted |
+| s11 (highest, 50-880 MHz) | <= -7 dB | -8.65 dB | ss_hot, 880 MHz | extracted |
+| iip2 (200 + 250 MHz, -22 dBm each) | >= 20 dBm | 29.2 dBm | fs_hot | extracted |
+| iip2_mismatch (worst of 20 samples, tt) | >= 22 dBm | 33.4 dBm | tt sample 18 | extracted, kit mismatch |
+| iip2_stretch (tt) | >= 30 dBm | 33.8 dBm | tt | extracted |
+| iip3 (reported, not held) | - | 8.3 dBm | fs_hot | extracted |
+| function_tt, function (200 MHz gain in the transient) | >= 10 dB | 13.7 dB (tt), 12.9 dB | fs_hot | extracted |
+| monitor (TMON 10 us after selection, 100 pF) | <= 2 mV | 0.018 mV | ss_hot | extracted core, controller as transistors |
+| power (tt) | <= 60 mW | 58.8 mW | tt | extracted core |
+| stability (mu, 10 MHz-6 GHz) | >= 1 | 1.057 | sf_cold, 5.9 GHz | extracted |
+| startup | <= 10 us | 5.0 us | sf_cold | extracted core, controller as transistors |
+| headroom (op: lowest Vds - Vdsat, 3.0/3.6 V x -40/105 C) | >= 50 mV | 108 mV | ss_hot, 3.0 V, 105 C (Mn1) | schematic operating point |
+| bias_sources (op: largest bias-source error) | <= 5% | 3.7% | fs_hot, 3.0 V, -40 C | schematic operating point |
+| core_gain (the drawn core alone) | >= 10 dB | 10.95 dB | ss_hot | extracted (signoff/lipsa_core.toml) |
 | ctrl_bench, ctrl_reset | 0, 0 | 0, 0 | - | RTL in Icarus |
 | ctrl_routed, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0, >= 0 ns | 0, 0.272, 0.087 ns | - | controller through stock ORFS |
 | model_gain | <= 0.5 dB | not built | - | model (pending) |
 | cso_stretch | <= -45 dBc | not built | - | model (pending) |
 
-Thin margins, all at the hot and low-supply corners: gain 0.3 dB and NF 0.16 dB at fs_hot,
-S11 0.47 dB at ss_hot, power 4.6 mW at tt. The layout's parasitics will eat into them.
+The drawn core alone (`signoff/lipsa_core.toml`): DRC clean, LVS matched, core_gain 10.95 dB at
+ss_hot (extracted); 0.122 mm2. Before drawing, the schematic with its plates and wiring estimated
+held gain 10.24 dB, NF 4.81 dB, S11 -7.57 dB at the worst corners, short of the margins set for
+it (10.8 dB, 4.6 dB, -7.8 dB; `doc/design_review.rst`); the extraction reads more margin, since
+the kit's pre-layout device model carries estimated overlap and fringe capacitance that the drawn
+wiring replaces.
 
 ## Set-up and use
 
@@ -111,9 +120,13 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 
 ## CI
 
-`.ci/run` installs the Python packages (`requirements.txt`), checks that the EDA tools and the
-kit are on the machine, builds from source and runs `make test`. The last two CI runs on this machine (8 cores, clean clone, empty HOME) took 1109 s and
-1324 s (18.5 and 22 min): pytest 12-17 s, the sign-off's spec check 1090-1299 s, its planted
-faults 4 s. `make typ` took 2 min 15 s. The longest benches are `mon` and `pwrup` (the
-controller clocked at 27 MHz as transistors: 6-7 min per
-corner on one core, over a 3 min aim) and `twotone` with its 20 mismatch samples.
+`.ci/run` installs the Python packages (`requirements.txt`), checks that the EDA tools, KLayout's
+Python module and the kit are on the machine, builds from source (the controller's netlist and the
+core's GDS) and runs `make test`. The CI run of 2026-12-23 on this machine (8 cores, clean clone,
+empty HOME) took 3604 s (60 min): pytest 29 s, `signoff/lipsa_core.toml` about 40 s (DRC 12 s,
+LVS 5 s, extraction 5 s, its layout fault 6 s), `signoff/lipsa.toml`'s spec check 3533 s, its
+planted faults 15 s. The long runs are the two transients that clock the controller as
+transistors on the extracted core, `mon` and `pwrup`, about 20-25 min a corner on one core each
+(6-7 min on the schematic), and the 25 extracted two-tone transients (3.5-5 min each); no
+window, step, sample count or unit instance was cut for time. `make corners` took 1 h 56 min and
+`make crossings` 59 min (one core a run, in parallel).
