@@ -252,24 +252,17 @@ def _tmux_channel(layout):
     s.rect(NWELL, XC - 0.8, y_ntap - 0.4, WC, YP + 0.7)
     s.rect(THICK_OXIDE, XC - 0.8, YP - P_TG["w"] / P_TG["ng"] - 0.62, WC, YN + N_PULL["w"] + 0.52)
 
-    # buffer 1 (C): inverter x -> on; gates joined by a poly strip left of the pair, drains by Metal1
-    pc.gate_bar(XC - 0.35)
-    nc.gate_bar(XC - 0.35)
-    s.rect(GATPOLY, XC - 0.35, pc.at(1.05), XC - 0.05, nc.at(1.05))
-    s.gate_contact(XC - 0.2, T_X, "Metal2")                           # x
-    pc.drain_strap()
-    nc.drain_strap()
-    s.rect(METAL1, XC + 0.85, YP, XC + 1.06, YN)                       # on
-    s.via("Metal1", "Metal2", XC + 0.955, T_ON)
-    # buffer 2 (D): inverter y -> onb
-    pd.gate_bar(XD - 0.35)
-    nd.gate_bar(XD - 0.35)
-    s.rect(GATPOLY, XD - 0.35, pd.at(1.05), XD - 0.05, nd.at(1.05))
-    s.gate_contact(XD - 0.2, T_Y, "Metal2")                           # y
-    pd.drain_strap()
-    nd.drain_strap()
-    s.rect(METAL1, XD + 0.85, YP, XD + 1.06, YN)                       # onb
-    s.via("Metal1", "Metal2", XD + 0.955, T_ONB)
+    # the two buffers, (C) x -> on and (D) y -> onb: each an inverter whose gates are joined by a
+    # poly strip left of the pair, its input on a Metal2 track, its drains joined by Metal1
+    for pm, nm, xb, t_in, t_out in ((pc, nc, XC, T_X, T_ON), (pd, nd, XD, T_Y, T_ONB)):
+        pm.gate_bar(xb - 0.35)
+        nm.gate_bar(xb - 0.35)
+        s.rect(GATPOLY, xb - 0.35, pm.at(1.05), xb - 0.05, nm.at(1.05))
+        s.gate_contact(xb - 0.2, t_in, "Metal2")
+        pm.drain_strap()
+        nm.drain_strap()
+        s.rect(METAL1, xb + 0.85, YP, xb + 1.06, YN)
+        s.via("Metal1", "Metal2", xb + 0.955, t_out)
 
     # latch side x (A): XMnx drain and XMpx drain, gate of XMpx on y
     pa.drain_strap()
