@@ -81,7 +81,7 @@ corners: build
 	$(call sims,$(CORNER_BENCHES),$(CORNERS),$(EXT_CORNERS))
 
 # The core (sp, noise, and op: the schematic operating point at -40/105 C x 3.0/3.6 V) and the
-# controller's gates (ctrl_gates) at every crossing; the test mux with the controller (mon, 6-12
+# controller's gates (ctrl_gates) at every crossing; the test mux with the controller (mon, 20-25
 # min a corner) at the two worst for it. Lines kept in $(RESULTS)/crossings/BENCH.CORNER.txt;
 # every run is made and the table printed, then the target fails if any failed or missed a row.
 comma := ,
