@@ -49,7 +49,9 @@ is `make corners` (2026-12-23, the same core) for the figures the sign-off does 
 | ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.272 / 0.087 | | | | | routed controller, OpenSTA, CI |
 
 Rows that the specification holds on the schematic: iip2_mismatch (here simulated on the
-extraction, which holds more) and monitor. Before drawing, the same circuit with its plates and
+extraction, which holds more: 20 samples 33.39-34.33 dBm; a 4-sample schematic run at tt,
+`signoff sim ... twotone --samples 4 --schematic`, gave 34.08-35.42 dBm, sigma 0.57 dB: this cut's
+IIP2 moves little with mismatch, against 36.2-45.7 dBm for the first cut) and monitor. Before drawing, the same circuit with its plates and
 wiring estimated gave gain 10.24 dB, NF 4.81 dB, S11 -7.57 dB and mu 1.049 at their worst corners
 (schematic; `doc/design_review.rst`, "Margin before drawing"): the extraction has more margin
 because the kit's pre-layout device model carries estimated overlap and fringe capacitance that
