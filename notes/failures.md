@@ -58,7 +58,7 @@ bench deck at the named corner.
   I1 1.02 mA) and Mn1 itself at -10 to -69 mV of saturation margin. Fixed for good in 10.
 
 ## 8. Start-up took 20 us (pwrup, tt)
-- Failed: settle_us 20.5 us against the 10 us row (mux helper's 41 us scratch run).
+- Failed: settle_us 20.5 us against the 10 us row (a 41 us scratch run of the mux).
 - Cause: Mp2's gate gp2 charged through Rb = 100 kohm into C2 = 20 pF (tau ~4 us).
 - Fix: Rb = 15 kohm (corner 0.5 MHz, still below the 1 MHz budget; its noise is 0.3% of the
   source's): settle 2.6-5.3 us at the five corners.
@@ -71,7 +71,7 @@ bench deck at the named corner.
 - Fix: 0.5 pF of pad capacitance on each logic pin (mon and pwrup), and the end time checked on
   the transient's own time vector before linearize.
 
-## Met by the helpers (their reports)
+## Met while building the controller, the test mux and the post scripts
 - Controller (rtl/): yosys put the reset-high complement outputs behind inverters (fixed with
   `dfflibmap -dont_use sg13g2_dfrbpq_*`, and the converter refuses an output not from a flop
   pin); `opt_merge` kept duplicate gates (fixed with `-share_all`); `xtrtol=7` beside d_cosim
