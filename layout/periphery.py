@@ -264,26 +264,23 @@ def _tmux_channel(layout):
         s.rect(METAL1, xb + 0.85, YP, xb + 1.06, YN)
         s.via("Metal1", "Metal2", xb + 0.955, t_out)
 
-    # latch side x (A): XMnx drain and XMpx drain, gate of XMpx on y
-    pa.drain_strap()
-    na.drain_strap()
-    s.rect(METAL1, pa.drains[0].left, YP, pa.drains[0].right, T_X + 0.15)
-    s.rect(METAL1, na.drains[0].left, T_X - 0.15, pa.drains[0].right, T_X + 0.15)
-    s.rect(METAL1, na.drains[0].left, T_X - 0.15, na.drains[0].right, YN)
-    s.via("Metal1", "Metal2", XA + 1.7, T_X)                           # x
+    # each latch side's drains, XMpx with XMnx on x (A) and XMpy with XMny on y (B), joined by a
+    # Metal1 jog through their node's track
+    for pm, nm, t_node, x_via in ((pa, na, T_X, XA + 1.7), (pb, nb, T_Y, XB + 1.4)):
+        pm.drain_strap()
+        nm.drain_strap()
+        s.rect(METAL1, pm.drains[0].left, YP, pm.drains[0].right, t_node + 0.15)
+        s.rect(METAL1, nm.drains[0].left, t_node - 0.15, pm.drains[0].right, t_node + 0.15)
+        s.rect(METAL1, nm.drains[0].left, t_node - 0.15, nm.drains[0].right, YN)
+        s.via("Metal1", "Metal2", x_via, t_node)
+    # latch side x (A): the gate of XMpx on y
     pa.gate_bar(XA - 0.35)
     s.gate_contact(XA - 0.2, pa.gate_y(), "Metal1")
     s.rect(METAL1, XA - 0.28, pa.gate_y(), XA - 0.12, T_Y)
     s.via("Metal1", "Metal2", XA - 0.2, T_Y)                           # y
     na.gate_bar(XA - 0.35)
     s.gate_contact(XA - 0.2, na.gate_y(), "Metal3")                   # sel, from the bottom edge
-    # latch side y (B): XMny drain and XMpy drain, gate of XMpy on x
-    pb.drain_strap()
-    nb.drain_strap()
-    s.rect(METAL1, pb.drains[0].left, YP, pb.drains[0].right, T_Y + 0.15)
-    s.rect(METAL1, nb.drains[0].left, T_Y - 0.15, pb.drains[0].right, T_Y + 0.15)
-    s.rect(METAL1, nb.drains[0].left, T_Y - 0.15, nb.drains[0].right, YN)
-    s.via("Metal1", "Metal2", XB + 1.4, T_Y)                           # y
+    # latch side y (B): the gate of XMpy on x
     pb.gate_bar(XB - 0.35)
     s.gate_contact(XB - 0.2, T_X, "Metal2")                           # x (the bar is on T_X)
     nb.gate_bar(XB - 0.35)
