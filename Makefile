@@ -1,7 +1,8 @@
 # Lipsa: 50-880 MHz single-ended LNA hard macro, IHP SG13G2 (sg13_hv MOS)
 #
-#   make build     everything built from source: the controller's gate netlist as transistors
-#                  and the core's GDS (layout/lipsa_core.py)
+#   make build     everything built from source: the controller's gate netlist as transistors,
+#                  the core's GDS (layout/lipsa_core.py) and the compiled Verilog-A model
+#   make model     the model alone: model/lipsa_lna.va compiled by OpenVAF (build/model/)
 #   make layout    the core's GDS, then the sign-off of the drawn core (signoff/lipsa_core.toml:
 #                  DRC, LVS, extraction, core_gain), then every bench on the extraction
 #                  (signoff/lipsa.toml); `make layout-png` redraws doc/lipsa_core_layout.png
@@ -28,12 +29,20 @@ RESULTS := build/results
 
 include rtl/ctrl.mk
 
-.PHONY: all build gds layout layout-png typ corners crossings mc plots test pytest signoff tester \
+.PHONY: all build model gds layout layout-png typ corners crossings mc plots test pytest signoff tester \
         multitone clean
 
 all: build
 
-build: ctrl-netlist gds
+build: ctrl-netlist gds model
+
+# the behavioural model (build/model/lipsa_lna.osdi, not committed), loaded by the model and
+# multitone benches
+OSDI := build/model/lipsa_lna.osdi
+model: $(OSDI)
+$(OSDI): model/lipsa_lna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # the drawn core (build/layout/lipsa_core.gds, not committed): the script and the bias and mux blocks
 GDS := build/layout/lipsa_core.gds
