@@ -9,14 +9,18 @@ core's Magic extraction (lipsa_core). Every run characterises anew; nothing is c
 Runs, in order, each an ngspice deck in benches/ (one thread, in $SIGNOFF_DIR):
   rf        RF alone (the kit rppd of cells/cs_inv.spice) at the corner: rf
   core      the extracted core, ports open then held at that DC point (benches/model_core.sp):
-            vin_op, vout_op, and Y11, Y22 at 200 MHz, whence gin, cin, gout, cout (less 1/rf)
+            vin_op, vout_op, and Y11, Y22 at 200 MHz, whence gin, cin, gout, cout (less 1/rf,
+            and Y22 less the loop)
   cg        the CG pair and both mirrors, schematic (benches/model_cg.sp): g1_cg and fp_cg from
             Y21 over 50-880 MHz, g3_cg from a DC sweep, a_cg = Y21/Y11, and the noise densities
   cs        the inverter with RF removed, schematic (benches/model_cs.sp): g1_cs, fp_cs, g3_cs
-            (the sweep of x referred to RFIN by v(x)/v(RFIN) at 200 MHz), its output noise
+            (the sweep of x referred to RFIN by v(x)/v(RFIN) at 200 MHz), its output noise, and
+            g_lp, fp_lp: the output's drive of the inverter through RF (the self-bias loop)
   twotone   the extracted core's two-tone run (benches/twotone.sp, as the twotone bench): the IM2
             residue g2 is fitted so that the model's IIP2 matches it; the per-path v^2 terms of
-            the block runs are printed, not summed, since their sum is a cancellation residue
+            the block runs are printed, not summed, since their sum is a cancellation residue;
+            both paths' g3 are scaled by one factor (g3_scale) to its IMD3 at 300 MHz, since the
+            core's swinging output adds third order that the held block outputs cannot show
   model     the model in the fixture (benches/model_sp.sp, model_twotone.sp, model_noise.sp)
   sp, noise the extracted core in the fixture (benches/sp.sp and noise.sp, as those benches)
 
@@ -164,10 +168,11 @@ def table(dirname, fname, ncols):
 
 # ---- fits -----------------------------------------------------------------------------
 
-def fit_pole(f, y):
-    """g1, fp of y = g1 / (1 + j f / fp), least squares on 1/y = 1/g1 + j f / (g1 fp)."""
+def fit_pole(f, y, g1=None):
+    """g1, fp of y = g1 / (1 + j f / fp), least squares on 1/y = 1/g1 + j f / (g1 fp); with g1
+    given (a pole far below the band, where only g1 fp shows), fp alone."""
     inv = 1 / np.asarray(y, dtype=complex)
-    a = float(np.mean(inv.real))
+    a = float(np.mean(inv.real)) if g1 is None else 1 / g1
     b = float(np.dot(inv.imag, f) / np.dot(f, f))
     if not (math.isfinite(a) and math.isfinite(b)) or a == 0 or b * a <= 0:
         raise ModelError(f"no single pole fits the path (1/g1 = {a:g}, f/(g1 fp) slope {b:g})")
@@ -210,13 +215,16 @@ def cs_text():
 
 
 def cs_norf():
-    """cells/cs_inv.spice as cs_inv_norf: RF's output end on its own port rfq."""
+    """cells/cs_inv.spice as cs_inv_norf: RF's output end on its own port rfq, Rb's bias end
+    (vbp2) on its own port rbq."""
     text = cs_text()
-    new, n = re.subn(r"(?im)^(\.subckt\s+)cs_inv(\s+.*)$", r"\1cs_inv_norf\2 rfq", text)
+    new, n = re.subn(r"(?im)^(\.subckt\s+)cs_inv(\s+.*)$", r"\1cs_inv_norf\2 rfq rbq", text)
     new, k = re.subn(r"(?im)^(XRF\s+)out(\s)", r"\1rfq\2", new)
+    new, b = re.subn(r"(?im)^(XRb\s+)vbp2(\s)", r"\1rbq\2", new)
     new, e = re.subn(r"(?im)^(\.ends)\s+cs_inv\s*$", r"\1 cs_inv_norf", new)
-    if (n, k, e) != (1, 1, 1):
-        raise ModelError("cells/cs_inv.spice: cannot move RF's output end (subckt, XRF out, ends)")
+    if (n, k, b, e) != (1, 1, 1, 1):
+        raise ModelError("cells/cs_inv.spice: cannot move RF's output end or Rb's bias end"
+                         " (subckt, XRF out, XRb vbp2, ends)")
     return new
 
 
@@ -235,9 +243,9 @@ def characterise(dirname, header, netlist, temp):
     y11, y21 = y[:, 1] + 1j * y[:, 2], y[:, 3] + 1j * y[:, 4]
     y12, y22 = z[:, 1] + 1j * z[:, 2], z[:, 3] + 1j * z[:, 4]
     w0 = 2 * math.pi * F0
-    yi, yo = at(f, y11) - 1 / rf, at(f, y22) - 1 / rf
-    for k in ("gin", "cin", "gout", "cout"):
-        src[k] = "core (extracted lipsa_core, Y11 or Y22 at 200 MHz less 1/rf)"
+    yi, y22_0 = at(f, y11) - 1 / rf, at(f, y22)
+    src["gin"] = src["cin"] = "core (extracted lipsa_core, Y11 at 200 MHz less 1/rf)"
+    src["gout"] = src["cout"] = "core (extracted lipsa_core, Y22 at 200 MHz less 1/rf and the loop)"
     fig["core_y12_ms"] = 1e3 * abs(at(f, y12))
     fig["core_y21_ms"] = 1e3 * abs(at(f, y21))
 
@@ -264,17 +272,28 @@ def characterise(dirname, header, netlist, temp):
     d = table(dirname, "cs_dc.txt", 1)
     _, g2x, g3x = fit_poly(d[:, 0] - op["vout_op_v"], d[:, 1])
     k0 = abs(at(fs, kx))
+    # the loop's pole (~3 MHz) lies far below the band, where only g_lp fp_lp shows: g_lp is the
+    # inverter's transconductance from x (the DC sweep), fp_lp is fitted over the band
+    a = table(dirname, "cs_loop.txt", 2)
+    g1x = fit_poly(d[:, 0] - op["vout_op_v"], d[:, 1])[0]
+    g_lp, fp_lp, err_lp = fit_pole(a[:, 0], a[:, 1] + 1j * a[:, 2], g1=g1x)
+    y_lp = g_lp / (1 + 1j * F0 / fp_lp)
+    src["g_lp"] = "cs (schematic block run, DC sweep of x: the inverter's gm as RF sees it)"
+    src["fp_lp"] = "cs (schematic block run, RF's far end driven, over 50-880 MHz)"
     g2_cs_blk, g3_cs = g2x * k0 ** 2, g3x * k0 ** 3
     for k in ("g1_cs", "fp_cs"):
         src[k] = "cs (schematic block run, Y21 over 50-880 MHz, one pole)"
-    src["g3_cs"] = "cs (schematic block run, DC sweep of x, times |v(x)/v(RFIN)|^3 at 200 MHz)"
+    src["g3_cs"] = ("cs (schematic block run, DC sweep of x with Mp2's gate at C2's ratio, times"
+                    " |v(x)/v(RFIN)|^3 at 200 MHz)")
     src["sout_cs"] = "cs (schematic block run, .noise)"
 
+    yo = y22_0 - 1 / rf - y_lp
     a2 = abs(a_cg) ** 2
     params = {
         "rf": rf, "gin": yi.real, "cin": yi.imag / w0, "gout": yo.real, "cout": yo.imag / w0,
         "g1_cg": g1_cg, "g2_cg": 0.0, "g3_cg": g3_cg, "fp_cg": fp_cg,
         "g1_cs": g1_cs, "g2_cs": G2_TRIAL, "g3_cs": g3_cs, "fp_cs": fp_cs,
+        "g_lp": g_lp, "fp_lp": fp_lp,
         "sin_cg": ncg["cg_sin_200mhz"],
         "kf_cg": FLICKER * max(0.0, ncg["cg_sin_50mhz"] - ncg["cg_sin_200mhz"]),
         "a_cg": a_cg.real,
@@ -286,10 +305,12 @@ def characterise(dirname, header, netlist, temp):
     }
     src["kf_cg"] = src["kfout"] = "cg, cs (schematic block runs, .noise at 50 and 200 MHz)"
     bad = [k for k, v in params.items() if not math.isfinite(v)]
-    if bad or params["gin"] < 0 or params["gout"] < 0:
-        raise ModelError(f"unphysical parameters: {bad or 'a negative port conductance'}"
-                         f" (gin {params['gin']:g}, gout {params['gout']:g})")
+    neg = [k for k in ("gin", "cin", "gout", "cout") if params[k] < 0]
+    if bad or neg:
+        raise ModelError(f"unphysical parameters: {bad or neg} (gin {params['gin']:g}, cin"
+                         f" {params['cin']:g}, gout {params['gout']:g}, cout {params['cout']:g})")
     fig.update(g1_cg_fit_err_pct=100 * err_cg, g1_cs_fit_err_pct=100 * err_cs,
+               g_lp_fit_err_pct=100 * err_lp,
                g2_cg_blk_ma_v2=1e3 * g2_cg_blk, g2_cs_blk_ma_v2=1e3 * g2_cs_blk,
                kx_200mhz=k0)
 
@@ -301,7 +322,18 @@ def characterise(dirname, header, netlist, temp):
     os.replace(os.path.join(dirname, "model_twotone.raw"),
                os.path.join(dirname, "model_twotone_trial.raw"))
     trial, _ = twotone_figures(dirname, "model_twotone_trial.raw")
+    if trial["iip2_limited"] or trial["iip3_limited"]:
+        raise ModelError("the model's trial two-tone products stand too near its floor to scale")
     params["g2_cs"] = G2_TRIAL * 10 ** ((trial["iip2_dbm"] - core2["iip2_dbm"]) / 20)
+    # the core's IMD3 holds more than the block runs' g3: their outputs are held, while the core's
+    # output swings (~0.25 V peak) across the cascodes and the inverter; both paths' g3 are scaled
+    # by one factor to the core's IMD3 at 300 MHz, their ratio kept from the block runs
+    k3 = 10 ** ((core2["imd3_300mhz_dbc"] - trial["imd3_300mhz_dbc"]) / 20)
+    params["g3_cg"] *= k3
+    params["g3_cs"] *= k3
+    fig["g3_scale"] = k3
+    for k in ("g3_cg", "g3_cs"):
+        src[k] += ", scaled to the extracted core's IMD3 at 300 MHz (twotone)"
     src["g2_cs"] = ("twotone (extracted core's IIP2, the worse IMD2 product; the model's whole v^2"
                     " residue, on the CS path)")
     src["g2_cg"] = "none (0: the residue is one term)"
@@ -345,6 +377,7 @@ UNITS = {"rf": ("rf_ohm", 1), "gin": ("gin_ms", 1e3), "cin": ("cin_pf", 1e12),
          "g2_cg": ("g2_cg_ma_v2", 1e3), "g3_cg": ("g3_cg_ma_v3", 1e3),
          "fp_cg": ("fp_cg_ghz", 1e-9), "g1_cs": ("g1_cs_ms", 1e3), "g2_cs": ("g2_cs_ma_v2", 1e3),
          "g3_cs": ("g3_cs_ma_v3", 1e3), "fp_cs": ("fp_cs_ghz", 1e-9),
+         "g_lp": ("g_lp_ms", 1e3), "fp_lp": ("fp_lp_mhz", 1e-6),
          "sin_cg": ("sin_cg_pa2_hz", 1e24), "kf_cg": ("kf_cg_pa2", 1e24), "a_cg": ("a_cg", 1),
          "sout_cg": ("sout_cg_pa2_hz", 1e24), "sout_cs": ("sout_cs_pa2_hz", 1e24),
          "kfout": ("kfout_pa2", 1e24)}

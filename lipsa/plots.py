@@ -1,14 +1,18 @@
-"""Datasheet plots of Lipsa: gain, S11 and NF across the band at the five locked corners.
+"""Datasheet plots of Lipsa at the five locked corners.
 
-    python3 -m lipsa.plots [OUTDIR]       (from the project root; default doc/)
+    python3 -m lipsa.plots [OUTDIR] [band|iip2|model ...]   (from the project root; default doc/, all)
 
-Runs the `sp` and `noise` benches at each corner through `signoff sim` (no mismatch), each into
-its own folder under build/plots/, reads the sp.raw and noise.raw they write, and draws
-doc/lipsa_sp.png and doc/lipsa_nf.png. The PNGs it writes are generated files: this module is
-their generator, and each plot's title names its source, read from the netlist each run
-simulated (the drawn core's extraction once lipsa_core is listed with its layout, else the
-schematic), and its run. A bench that fails, or a raw file that is missing or short, or runs of
-mixed sources, stop it with exit 1.
+  band   the `sp` and `noise` benches: doc/lipsa_sp.png (gain, S11) and doc/lipsa_nf.png (NF)
+  iip2   the two-tone benches at -28, -22 and -16 dBm a tone: doc/lipsa_iip2.png (IIP2, the
+         worse product, against the tone level)
+  model  the `model` bench: doc/lipsa_model.png (|S21|^2 of the Verilog-A model against the
+         transistors it was fitted to, across the band)
+
+Each bench runs at each corner through `signoff sim` (no mismatch), into its own folder under
+build/plots/. The PNGs it writes are generated files: this module is their generator, and each
+plot's title names its source, read from the netlist each run simulated (the drawn core's
+extraction once lipsa_core is listed with its layout, else the schematic), and its run. A bench
+that fails, a raw or figure that is missing, or runs of mixed sources, stop it with exit 1.
 """
 
 import os
@@ -24,6 +28,7 @@ CONFIG = "signoff/lipsa.toml"
 
 
 SOURCES = set()
+LEVELS = (("twotone_low", -28), ("twotone", -22), ("twotone_high", -16))
 
 
 def run(bench, corner):
@@ -38,12 +43,93 @@ def run(bench, corner):
     return folder
 
 
+def printed(folder, logname):
+    """name -> value of the `name = value` lines a run printed (post.log or command.log)."""
+    out = {}
+    with open(os.path.join(folder, logname)) as f:
+        for line in f:
+            name, sep, value = line.partition(" = ")
+            if sep:
+                try:
+                    out[name.strip()] = float(value.split()[0])
+                except (ValueError, IndexError):
+                    pass
+    return out
+
+
+def source():
+    if len(SOURCES) != 1:
+        sys.exit(f"plots: the runs simulated different netlists: {sorted(SOURCES)}")
+    return next(iter(SOURCES))
+
+
 def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     outdir = argv[0] if argv else "doc"
+    which = set(argv[1:]) or {"band", "iip2", "model"}
+    bad = which - {"band", "iip2", "model"}
+    if bad:
+        sys.exit(f"plots: no plot {sorted(bad)}")
+    os.makedirs(outdir, exist_ok=True)
+    if "band" in which:
+        band(plt, outdir)
+    if "iip2" in which:
+        iip2(plt, outdir)
+    if "model" in which:
+        model(plt, outdir)
+    return 0
+
+
+def iip2(plt, outdir):
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        pts = []
+        for bench, pin in LEVELS:
+            got = printed(run(bench, corner), "post.log")
+            if "iip2_dbm" not in got or got.get("pin_dbm") != pin:
+                sys.exit(f"plots: {bench} at {corner} printed no iip2_dbm at {pin} dBm")
+            pts.append((pin, got["iip2_dbm"]))
+        ax.plot(*zip(*pts), marker="o", label=corner)
+    ax.axhline(20, color="k", lw=0.8, ls="--")
+    ax.set_xlabel("tone level, each of two (dBm)")
+    ax.set_ylabel("IIP2, worse product (dBm)")
+    ax.set_title(f"Lipsa IIP2 against tone level, {source()} (twotone benches, signoff sim)",
+                 fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, ncol=5)
+    fig.tight_layout()
+    fig.savefig(os.path.join(outdir, "lipsa_iip2.png"), dpi=90)
+    print(f"plots: wrote {outdir}/lipsa_iip2.png")
+
+
+def model(plt, outdir):
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    for k, corner in enumerate(CORNERS):
+        folder = run("model", corner)
+        printed(folder, "command.log")["gain_err_db"]          # the bench finished its comparison
+        f, s21 = raw.vectors(os.path.join(folder, "sp.raw"), "frequency", "s_2_1")
+        m = np.loadtxt(os.path.join(folder, "model_sp.txt"), skiprows=1)
+        if m.ndim != 2 or m.shape[0] != len(f):
+            sys.exit(f"plots: model_sp.txt at {corner} is not on the core's sweep")
+        color = f"C{k}"
+        ax.plot(np.real(f) / 1e6, 20 * np.log10(np.abs(s21)), color=color, label=corner)
+        ax.plot(m[:, 0] / 1e6, m[:, 1], color=color, ls="--")
+    ax.axvline(200, color="k", lw=0.6, ls=":")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("|S21|^2 (dB)")
+    ax.set_title(f"Lipsa model (dashed) against the transistors ({source()}), model bench",
+                 fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, ncol=5)
+    fig.tight_layout()
+    fig.savefig(os.path.join(outdir, "lipsa_model.png"), dpi=90)
+    print(f"plots: wrote {outdir}/lipsa_model.png")
+
+
+def band(plt, outdir):
     fig1, (ax_g, ax_s) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     fig2, ax_n = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
@@ -62,22 +148,17 @@ def main(argv):
     ax_s.set_xlabel("frequency (MHz)")
     ax_n.set_ylabel("NF (dB)")
     ax_n.set_xlabel("frequency (MHz)")
-    if len(SOURCES) != 1:
-        sys.exit(f"plots: the runs simulated different netlists: {sorted(SOURCES)}")
-    source = SOURCES.pop()
-    ax_g.set_title(f"Lipsa gain and match, {source} (sp bench, signoff sim)", fontsize=9)
-    ax_n.set_title(f"Lipsa noise figure, {source} (noise bench, signoff sim), referred to 290 K",
+    ax_g.set_title(f"Lipsa gain and match, {source()} (sp bench, signoff sim)", fontsize=9)
+    ax_n.set_title(f"Lipsa noise figure, {source()} (noise bench, signoff sim), referred to 290 K",
                    fontsize=9)
     for ax in (ax_g, ax_s, ax_n):
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7, ncol=5)
     fig1.tight_layout()
     fig2.tight_layout()
-    os.makedirs(outdir, exist_ok=True)
     fig1.savefig(os.path.join(outdir, "lipsa_sp.png"), dpi=90)
     fig2.savefig(os.path.join(outdir, "lipsa_nf.png"), dpi=90)
     print(f"plots: wrote {outdir}/lipsa_sp.png and {outdir}/lipsa_nf.png")
-    return 0
 
 
 if __name__ == "__main__":

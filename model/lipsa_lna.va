@@ -8,12 +8,17 @@
 //   output:   I(out -> gnd)     = gout w + cout dw/dt            the port admittance less RF
 //   CG path:  I(out -> gnd)    += y_cg,   y_cg + dy_cg/dt / (2 pi fp_cg) = g1_cg v + g2_cg v^2 + g3_cg v^3
 //   CS path:  I(out -> gnd)    += y_cs,   y_cs + dy_cs/dt / (2 pi fp_cs) = g1_cs v + g2_cs v^2 + g3_cs v^3
+//   loop:     I(out -> gnd)    += y_lp,   y_lp + dy_lp/dt / (2 pi fp_lp) = g_lp w
 //
 // Each path is the short-circuit transconductance of its blocks (the CG pair with its mirrors,
 // the CS inverter), output at AC ground and RF removed, through one pole. A positive g1 sinks
 // current from the output node as v rises (the signal-current convention of Y21), so both paths
 // invert. The v^2 terms of the two paths cancel in the circuit; what is left (the residue that
 // sets IMD2 and CSO) is set by the bench from the core's own two-tone run.
+// The loop is the inverter's self-bias: its gate node x follows the output through RF and the
+// input through C1, so the output also drives the inverter, g_lp = its gm and fp_lp the corner
+// of RF with x's capacitance (~3 MHz): an output conductance that falls, inductively, across the
+// band (Y22's susceptance is negative at 50 MHz), which a capacitance alone cannot give.
 //
 // Noise. RF makes its thermal noise 4kT/rf. The CG devices' channel noise leaves the input node
 // and reaches the output through the same mirrors as the signal current: one source of density
@@ -30,7 +35,7 @@
 module lipsa_lna(in, out, gnd);
     inout in, out, gnd;
     electrical in, out, gnd;
-    electrical ycg, ycs, ncg;             // the two paths' pole states, the CG noise current
+    electrical ycg, ycs, ylp, ncg;        // the paths' and the loop's pole states, CG noise current
 
     // ports (from the extracted core's Y parameters at the bench's frequency)
     parameter real rf    = 1.1e3  from (0:inf);   // ohm, RF alone (the kit resistor at the corner)
@@ -48,6 +53,9 @@ module lipsa_lna(in, out, gnd);
     parameter real g2_cs = 0;
     parameter real g3_cs = 0;
     parameter real fp_cs = 5e9    from (0:inf);
+    // the inverter's self-bias loop from the output
+    parameter real g_lp  = 0;                     // A/V
+    parameter real fp_lp = 3e6    from (0:inf);   // Hz
     // noise: current densities in A^2/Hz (white) and A^2 (flicker coefficient of 1/f)
     parameter real sin_cg  = 0    from [0:inf);   // CG devices, drawn out of the input
     parameter real kf_cg   = 0    from [0:inf);
@@ -74,7 +82,8 @@ module lipsa_lna(in, out, gnd);
         // each path through its pole: V(y) is the path's current, in amperes (1 ohm states)
         I(ycg, gnd) <+ V(ycg, gnd) + ddt(V(ycg, gnd)) / (2 * `M_PI * fp_cg) - icg;
         I(ycs, gnd) <+ V(ycs, gnd) + ddt(V(ycs, gnd)) / (2 * `M_PI * fp_cs) - ics;
-        I(out, gnd) <+ V(ycg, gnd) + V(ycs, gnd);
+        I(ylp, gnd) <+ V(ylp, gnd) + ddt(V(ylp, gnd)) / (2 * `M_PI * fp_lp) - g_lp * V(out, gnd);
+        I(out, gnd) <+ V(ycg, gnd) + V(ycs, gnd) + V(ylp, gnd);
 
         // CG device noise: V(ncg) is its current (1 ohm state), drawn out of the input and, a_cg times, out of the output
         I(ncg, gnd) <+ V(ncg, gnd);
