@@ -371,16 +371,16 @@ def twotone_figures(dirname, fname):
         raise ModelError(f"{fname}: {e}")
 
 
-# scaled units of the printed parameters
+# scaled units of the printed parameters (flicker coefficients as their density at 1 MHz)
 UNITS = {"rf": ("rf_ohm", 1), "gin": ("gin_ms", 1e3), "cin": ("cin_pf", 1e12),
          "gout": ("gout_ms", 1e3), "cout": ("cout_pf", 1e12), "g1_cg": ("g1_cg_ms", 1e3),
          "g2_cg": ("g2_cg_ma_v2", 1e3), "g3_cg": ("g3_cg_ma_v3", 1e3),
          "fp_cg": ("fp_cg_ghz", 1e-9), "g1_cs": ("g1_cs_ms", 1e3), "g2_cs": ("g2_cs_ma_v2", 1e3),
          "g3_cs": ("g3_cs_ma_v3", 1e3), "fp_cs": ("fp_cs_ghz", 1e-9),
          "g_lp": ("g_lp_ms", 1e3), "fp_lp": ("fp_lp_mhz", 1e-6),
-         "sin_cg": ("sin_cg_pa2_hz", 1e24), "kf_cg": ("kf_cg_pa2", 1e24), "a_cg": ("a_cg", 1),
+         "sin_cg": ("sin_cg_pa2_hz", 1e24), "kf_cg": ("kf_cg_1mhz_pa2_hz", 1e18), "a_cg": ("a_cg", 1),
          "sout_cg": ("sout_cg_pa2_hz", 1e24), "sout_cs": ("sout_cs_pa2_hz", 1e24),
-         "kfout": ("kfout_pa2", 1e24)}
+         "kfout": ("kfout_1mhz_pa2_hz", 1e18)}
 
 
 def check_osdi():

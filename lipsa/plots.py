@@ -8,8 +8,8 @@
   model  the `model` bench: doc/lipsa_model.png (|S21|^2 of the Verilog-A model against the
          transistors it was fitted to, across the band)
 
-Each bench runs at each corner through `signoff sim` (no mismatch), into its own folder under
-build/plots/. The PNGs it writes are generated files: this module is their generator, and each
+Each bench runs at the five corners through `signoff sim` (no mismatch; $PLOTS_JOBS processes,
+default 3), into its own folder under build/plots/. The PNGs it writes are generated files: this module is their generator, and each
 plot's title names its source, read from the netlist each run simulated (the drawn core's
 extraction once lipsa_core is listed with its layout, else the schematic), and its run. A bench
 that fails, a raw or figure that is missing, or runs of mixed sources, stop it with exit 1.
@@ -28,16 +28,22 @@ CONFIG = "signoff/lipsa.toml"
 
 
 SOURCES = set()
+FOLDERS = {}
+JOBS = int(os.environ.get("PLOTS_JOBS", "3"))       # ngspice processes at once, one thread each
 LEVELS = (("twotone_low", -28), ("twotone", -22), ("twotone_high", -16))
 
 
 def run(bench, corner):
-    out = f"build/plots/{bench}_{corner}"
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
-    res = subprocess.run(cmd, capture_output=True, text=True)
-    if res.returncode != 0:
-        sys.exit(f"plots: {' '.join(cmd)} failed:\n{res.stdout}{res.stderr}")
-    folder = os.path.join(out, "spec", bench, corner)
+    """The run folder of BENCH at CORNER, all five corners simulated on its first call."""
+    if bench not in FOLDERS:
+        out = f"build/plots/{bench}"
+        cmd = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0",
+               "-j", str(JOBS), "--out", out]
+        res = subprocess.run(cmd, capture_output=True, text=True)
+        if res.returncode != 0:
+            sys.exit(f"plots: {' '.join(cmd)} failed:\n{res.stdout}{res.stderr}")
+        FOLDERS[bench] = os.path.join(out, "spec", bench)
+    folder = os.path.join(FOLDERS[bench], corner)
     with open(os.path.join(folder, "cells.spice")) as f:
         SOURCES.add("extracted layout" if "lipsa_core, extracted by" in f.read() else "schematic")
     return folder
