@@ -56,8 +56,14 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
        could not see that the instance temperature was wrong: superseded by C6.
    * - R7
      - The model could not match the gain.
-     - The ``model`` bench (model_gain row).
-     - Not built yet (pending: model).
+     - RF explicit in ``model/lipsa_lna.va``; the paths as short-circuit transconductances (RF
+       removed, output held), and the inverter's self-bias loop as its own term; the ``model``
+       bench (lipsa/model.py) at every corner (model_gain row).
+     - gain_err_db 0.056 (tt), 0.098 (ss_hot), 0.018 (ff_cold), 0.049 (sf_cold), 0.087 dB
+       (fs_hot) against 0.5 (``signoff sim signoff/lipsa.toml model``, 2026-12-23, commit
+       6095c8c; model against the extracted core). The model's IIP2 and IIP3 agree within
+       0.04 dB (fitted there); its lowest in-band gain reads 0.44-0.57 dB above the transistors'
+       (880 MHz), its NF 0.3-0.4 dB above.
    * - R8
      - Two-tone figures could be numerical noise.
      - Extractor tests (synthetic polynomial, swapped tones, truncated raw, IMD2 below the floor);
@@ -273,8 +279,12 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
    * - D5
      - Block runs cannot be extracted (only lipsa_core is drawn): the model must say which
        parameter comes from which run; gain_err_db printed as a magnitude.
-     - The model (next cut).
-     - Not built yet (pending: model).
+     - The bench lists the five blocks and lipsa_core in ``cell``: the paths' g1, poles, g3 and
+       noise and the loop from the blocks' schematics; rf from the kit resistor alone; gin, cin,
+       gout, cout, the IM2 residue and the IMD3 scale from the extracted core's own runs. It
+       prints one line ``model: PARAM from RUN`` a parameter, and gain_err_db as a magnitude.
+     - Met at every corner (R7's figures). Both the block-run and the core-run terms are needed:
+       third order from the block runs alone reads 11 dB low (notes/failures.md, 20).
 
 Margin before drawing (C1-C5 mended, plates and wiring estimated)
 -----------------------------------------------------------------

@@ -172,3 +172,39 @@ bench deck at the named corner.
   within 20 um.
 - Fix: a common source bottom with p-tap strips between the bias mirror's units, so that no part
   of any finger is more than 20 um from a tie.
+
+## 18. Model: a negative output capacitance at ff_cold
+- Failed: the first fit of the model bench stopped at ff_cold: cout = -0.31 pF, out of the
+  model's bounds (the port admittances were Y11 and Y22 of the extracted core less 1/rf).
+- Cause: RFOUT also drives the inverter: x follows the output through RF and is held to the
+  input by C1, so Y22 carries gm2 / (1 + j w RF C1), a susceptance that is negative (inductive)
+  low in the band (-4.6 mS at 50 MHz, tt) and at ff_cold outweighs the output's capacitance at
+  200 MHz. A capacitance alone cannot give it.
+- Fix: the loop as its own term of the model (g_lp w through a pole fp_lp ~ 3 MHz, both from the
+  inverter's block run with RF's far end driven); cout is then 1.2-1.3 pF at every corner, and
+  the model's lowest in-band gain moved from 0.75 to 0.47 dB above the transistors' at tt.
+
+## 19. Model: the inverter's DC sweep saw Mn2 alone
+- Failed: g_lp came out 52 mS against the inverter's 89 mS at 200 MHz (tt).
+- Cause: Mp2's gate follows x only through C2 (Rb x C2 ~ 0.5 MHz): a DC sweep of x moves Mn2
+  alone, so the polynomial and the loop's gm were Mn2's.
+- Fix: the block deck moves Rb's bias end with x at the ratio C2 gives at 200 MHz (Erb, measured
+  in the same run): the sweep is the inverter as RF sees it.
+
+## 20. Model: third order from the block runs alone reads 11 dB low
+- Failed: with g3 from the block runs the model's IMD3 at 300 MHz was -74 dBc against the
+  extracted core's -63 dBc (IIP3 15.1 against 9.6 dBm at tt); an earlier reading of 8.9 dBm was
+  a floor-limited bound (the model's start-up drift before the self-bias loop was modelled).
+- Cause: the block runs hold their outputs at AC ground; in the core RFOUT swings ~0.25 V peak
+  at -22 dBm a tone across the cascodes and the inverter, whose output conductance is nonlinear.
+- Fix: both paths' g3 scaled by one factor (2.6-4.1 across the corners, printed as g3_scale) to
+  the core's own IMD3, as the IM2 residue is fitted to its IIP2; IIP3 then agrees within 0.02 dB.
+
+## 21. Model: flicker sized at 1 MHz overstated the band's noise
+- Failed: flicker coefficients from the density at 1 MHz would put the model's noise at 50 MHz
+  25 times the white density of the CG devices.
+- Cause: below ~10 MHz the bias network's noise passes its bypass corners: the 1 MHz excess is
+  not 1/f.
+- Fix: S = S_white + kf / f fitted through 50 and 200 MHz, the band's own excess; the model's NF
+  then reads 0.3-0.7 dB above the transistors' (its noise sources are independent per path
+  except the CG devices' correlated pair).
