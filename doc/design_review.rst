@@ -4,7 +4,7 @@ Lipsa design review
 The review table of the project: every finding raised against the block design and against the
 first cut, with the test or run that shows its fix and what that run gave. R1-R10 are the first
 review of the block design, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
-(schematic), D1-D5 the review of the drawn core, the model and the tester. Each cell names its
+(schematic), D1-D6 the review of the drawn core, the model and the tester. Each cell names its
 source: rows R1-R10 and S1-S3 were run on the first cut's schematic (junction areas and
 estimated wire loads); rows C and D on the schematic of this cut or on the extracted drawn core,
 as they say. "CI run" is the project's whole sign-off (``make test``: the first cut's run of
@@ -63,7 +63,7 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
        (fs_hot) against 0.5 (``signoff sim signoff/lipsa.toml model``, 2026-12-23, commit
        6095c8c; model against the extracted core). The model's IIP2 and IIP3 agree within
        0.04 dB (fitted there); its lowest in-band gain reads 0.44-0.57 dB above the transistors'
-       (880 MHz), its NF 0.3-0.4 dB above.
+       (880 MHz), its highest NF 0.3-0.45 dB above.
    * - R8
      - Two-tone figures could be numerical noise.
      - Extractor tests (synthetic polynomial, swapped tones, truncated raw, IMD2 below the floor);
@@ -285,6 +285,23 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
        prints one line ``model: PARAM from RUN`` a parameter, and gain_err_db as a magnitude.
      - Met at every corner (R7's figures). Both the block-run and the core-run terms are needed:
        third order from the block runs alone reads 11 dB low (notes/failures.md, 20).
+   * - D6
+     - The second circuit fault: a slip a designer could make, caught by a locked row, that
+       visibly moves a figure the model bench prints; a faulted drawing must still match its own
+       faulted schematic, so that the catch is the circuit's and not LVS's.
+     - ``tests/cases/faults/mirror_ref_on_gn.patch`` (cells/cg_pair.spice and
+       layout/lipsa_core.py together): one of the four PMOS reference units (XMp3d) with its
+       gate on gn instead of gp, drawn the same way; [[fault]] in signoff/lipsa.toml, ``fails =
+       "spec:gain"``. ``signoff sim sp`` on the extraction of the patched and of the clean tree
+       at the five corners; ``signoff sim model`` at tt, ss_hot and fs_hot on both trees;
+       ``signoff run signoff/lipsa_core.toml`` on the patched tree.
+     - Gain min, extracted, clean / faulted: 11.95 / 10.74 (tt), 10.95 / 9.81 (ss_hot), 12.70 /
+       11.47 (ff_cold), 12.65 / 11.47 (sf_cold), 10.93 / 9.75 dB (fs_hot): caught at ss_hot and
+       fs_hot. g1_cg_ms (model bench, schematic blocks): 28.2 / 12.4 (tt), 23.2 / 10.9 (ss_hot),
+       24.7 / 10.8 mS (fs_hot); the model follows the fault (gain_err_db 0.001-0.03). The patched
+       drawing passes DRC and LVS against its patched schematic (core_gain fails there, 9.81 dB
+       at ss_hot). iip2 does not catch it (core IIP2 23.2, 23.5, 27.5 dBm at tt, ss_hot,
+       fs_hot, extracted, model bench). The faults check of signoff/lipsa.toml not yet run with it.
 
 Margin before drawing (C1-C5 mended, plates and wiring estimated)
 -----------------------------------------------------------------

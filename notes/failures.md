@@ -208,3 +208,17 @@ bench deck at the named corner.
 - Fix: S = S_white + kf / f fitted through 50 and 200 MHz, the band's own excess; the model's NF
   then reads 0.3-0.7 dB above the transistors' (its noise sources are independent per path
   except the CG devices' correlated pair).
+
+## 22. Planted circuit faults that the gain row does not see
+- Failed: the first candidates for the circuit fault that must move a figure of the model moved
+  the lowest gain far less than its margin (0.93 dB at fs_hot, extracted). On the schematic at
+  ss_hot and fs_hot: one output unit of either mirror with its gate on a cascode line or on the
+  other mirror's line -0.49 to +0.10 dB; one cascode's gate on the other's line -0.36 to
+  -0.59 dB; one CG unit's gate on the other CG bias moved S11 to -7.91 dB at worst (ss_hot).
+- Cause: the inverter with RF sets most of the gain and holds RFOUT at a low impedance; the CG
+  path is about a quarter of the core's transconductance (g1_cg 28 against g1_cs 86 mS, model
+  bench, tt). A slip in one unit of the CG path shows in the gain mainly where it cuts a whole
+  mirror off and so moves the DC current into RFOUT.
+- Fix: the fault planted cuts the P mirror off: one P reference unit's gate on gn
+  (tests/cases/faults/mirror_ref_on_gn.patch), -1.1 to -1.2 dB at every corner on the
+  extraction, caught at ss_hot (9.81 dB) and fs_hot (9.75 dB).
