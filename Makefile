@@ -13,7 +13,8 @@
 #   make crossings the specification's ranges crossed (benches/lipsa_ext.toml): each block's
 #                  shortest bench, and whether the locked rows that those benches print still hold
 #   make mc        the two-tone bench over the 20-sample fixed-seed mismatch run at typical
-#   make plots     gain, S11 and NF across the band at the five corners (doc/*.png)
+#   make plots     the datasheet's plots at the five corners (doc/*.png): gain, S11 and NF across
+#                  the band, IIP2 against tone level, the model against the transistors
 #   make test      pytest, then the sign-off of both configurations (signoff run, whole); only
 #                  SIGNOFF PASS is signed off
 #   make tester, make multitone: not built yet (see signoff/pending)
@@ -115,7 +116,8 @@ mc: build
 	rc=$$?; python3 -m lipsa.table --mc $(RESULTS) tt || exit 1; \
 	if [ $$rc != 0 ]; then echo "make mc: failed or missed a row" >&2; exit 1; fi
 
-# the datasheet plots doc/lipsa_sp.png and doc/lipsa_nf.png (generated; lipsa/plots.py)
+# the datasheet plots doc/lipsa_sp.png, lipsa_nf.png, lipsa_iip2.png, lipsa_model.png (generated;
+# lipsa/plots.py)
 plots: build
 	python3 -m lipsa.plots doc
 

@@ -8,7 +8,9 @@ cancelling by complementary NMOS/PMOS push-pull, DC test mux on one pin. Core 51
 **Sources.** Each figure names its source: **extracted** (the drawn core's Magic extraction,
 capacitance only, simulated with the kit's models; the controller of `mon` and `pwrup` as its
 standard cells' transistors), **schematic** (the blocks' netlists, for the operating point and
-the rows the specification holds on the schematic) or **RTL** / **routed** for the controller.
+the rows the specification holds on the schematic), **model** (the Verilog-A model
+`model/lipsa_lna.va`, its parameters fitted at the same corner) or **RTL** / **routed** for the
+controller.
 **Runs.** "CI" is `bash .ci/run` on a clean clone of commit d4e1650 with an empty HOME
 (2026-12-23, `signoff run signoff/lipsa_core.toml` then `signoff/lipsa.toml`, whole); "corners"
 is `make corners` (2026-12-23, the same core) for the figures the sign-off does not print.
@@ -42,7 +44,7 @@ is `make corners` (2026-12-23, the same core) for the figures the sign-off does 
 | headroom: lowest Vds - Vdsat, signal path, 3.0/3.6 V x -40/105 C (mV) | >= 50 | 153.9 | 107.9 | 121.8 | 190.4 | 116.9 | schematic operating point, CI |
 | bias_sources: largest bias-source error, same points (%) | <= 5 | 3.32 | 3.05 | 3.62 | 3.26 | 3.73 | schematic operating point, CI |
 | core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.95 | 10.95 | 12.70 | | | extracted, CI (signoff/lipsa_core.toml) |
-| model_gain: model against transistors, 200 MHz (dB) | <= 0.5 | not built (pending) | | | | | model |
+| model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.056 | 0.098 | 0.018 | 0.049 | 0.087 | model against extracted, model run |
 | cso_stretch: 137 tones at -40 dBm (dBc) | <= -45 (stretch) | not built (pending) | | | | | model |
 | ctrl_bench / ctrl_reset: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | | RTL in Icarus, CI |
 | ctrl_routed: route, antenna, DRC and electrical violations | 0 | 0 | | | | | controller through stock ORFS, CI |
@@ -86,6 +88,53 @@ are tabled in `doc/design_review.rst` (R9).
 | NF, highest (dB) | 3.11 | 4.41 | 3.23 |
 | mu, lowest to 6 GHz | 1.054 | 1.067 | 1.069 |
 
+## Model (Verilog-A, `model/lipsa_lna.va`)
+
+The model a tuner integrator simulates in place of the transistors: small-signal about the
+core's operating point, RF (the feedback resistor) explicit from input to output, each path a
+short-circuit transconductance g1 v + g2 v^2 + g3 v^3 through one pole (the CG pair with its
+mirrors; the CS inverter), the inverter's self-bias loop from the output (g_lp through a pole at
+~3 MHz: RFOUT drives x through RF), input and output conductance and capacitance, RF's thermal
+noise, the CG devices' noise drawn out of the input and (a_cg times) out of the output, the
+paths' other noise at the output, white and flicker. Compiled by OpenVAF (`make model`).
+
+The `model` bench (`lipsa/model.py`) characterises it anew at each corner and compares it with
+the transistors in the same fixture. Which parameter comes from which run: g1, poles, g3's ratio,
+the loop and the noise from **schematic** block runs (the drawn core's children are not drawn
+alone); rf from the kit resistor alone; gin, cin, gout, cout (Y11 and Y22 of the core at
+200 MHz, less 1/rf and the loop), the IM2 residue g2 and the scale of g3 from the **extracted**
+core's own runs. Run: `signoff sim signoff/lipsa.toml model` at the five corners (2026-12-23,
+commit 6095c8c, the same code as the CI run).
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot | source |
+|---|---|---|---|---|---|---|
+| \|S21\|^2 at 200 MHz, model / transistors (dB) | 13.80 / 13.75 | 13.16 / 13.06 | 14.30 / 14.28 | 14.54 / 14.49 | 12.98 / 12.89 | model / extracted |
+| lowest \|S21\|^2 50-880 MHz, model / transistors (dB) | 12.42 / 11.95 | 11.49 / 10.95 | 13.14 / 12.70 | 13.22 / 12.65 | 11.41 / 10.93 | model / extracted |
+| IIP2 at -22 dBm, model / transistors (dBm) | 33.80 / 33.83 | 35.06 / 35.09 | 35.21 / 35.24 | 36.32 / 36.34 | 29.15 / 29.19 | model (fitted) / extracted |
+| IIP3, model / transistors (dBm) | 9.60 / 9.61 | 9.19 / 9.20 | 9.54 / 9.55 | 11.03 / 11.03 | 8.25 / 8.27 | model (fitted) / extracted |
+| highest NF 50-880 MHz, model / transistors (dB) | 4.25 / 3.93 | 4.85 / 4.41 | 3.94 / 3.55 | 3.51 / 3.19 | 4.95 / 4.56 | model / extracted |
+| rf (ohm) | 1095 | 1216 | 982 | 1192 | 1001 | kit rppd alone |
+| gin (mS), cin (pF) | 14.2, 2.10 | 11.5, 2.10 | 16.0, 2.15 | 15.3, 2.12 | 12.4, 2.13 | extracted core |
+| gout (mS), cout (pF) | 2.26, 1.23 | 2.05, 1.31 | 2.58, 1.17 | 2.31, 1.27 | 2.21, 1.30 | extracted core |
+| g1_cg (mS), fp_cg (GHz) | 28.2, 0.97 | 23.2, 0.87 | 31.7, 1.05 | 30.6, 1.04 | 24.7, 0.87 | schematic block run |
+| g1_cs (mS), fp_cs (GHz) | 86.4, 21.6 | 71.9, 18.2 | 101.4, 25.6 | 97.5, 22.3 | 75.1, 19.3 | schematic block run |
+| g_lp (mS), fp_lp (MHz) | 89.3, 2.85 | 74.1, 2.34 | 105.5, 3.51 | 100.6, 2.39 | 77.4, 2.84 | schematic block run |
+| g2 residue (mA/V^2, on the CS path) | 8.0 | 5.1 | 8.7 | 6.9 | 11.3 | extracted core's two-tone |
+| g3_cg, g3_cs (mA/V^3) | -92, -94 | -86, -52 | -99, -160 | -54, -104 | -133, -69 | block runs' ratio, scaled (x2.6-4.1) to the core's IMD3 |
+
+The single pole fits each path's Y21 over the band within 5-11% (g1_cg) and 5-8% (g1_cs); the
+model's gain at 880 MHz reads 0.44-0.57 dB above the transistors', so the model is for the band's
+linearity and level plans, the transistors for its edge. Third order from the block runs alone
+reads 11 dB low (their outputs are held; the core's output swings), hence the scale
+(notes/failures.md, 20); the per-path v^2 terms of the block runs (e.g. -6.1 and +14.8 mA/V^2 at
+tt) are printed, not summed: their sum is a cancellation residue, and the model's g2 is the
+core's own.
+
+![the model against the transistors across the band](lipsa_model.png)
+
+`make plots` (lipsa/plots.py): the model bench at each corner; |S21|^2 of the extracted core
+(solid) and of the model fitted to it (dashed).
+
 ## Operating point (schematic, `op` bench)
 
 I1 1.25 mA at tt (the CG stack), N x I1 2.5 mA (mirror outputs), I2 13.2 mA (inverter); RFIN at
@@ -116,8 +165,11 @@ closes the selected one. The reading is within 2 mV of its sense node 10 us afte
 
 ![noise figure across the band at the five corners](lipsa_nf.png)
 
-Both plots: `make plots` (lipsa/plots.py, their generator), the sp and noise benches through
-`signoff sim` at each corner on the extracted core.
+![IIP2 against tone level at the five corners](lipsa_iip2.png)
+
+All three plots: `make plots` (lipsa/plots.py, their generator), the sp, noise and the three
+two-tone benches (-28, -22, -16 dBm a tone) through `signoff sim` at each corner on the
+extracted core (2026-12-23).
 
 ![the drawn core](lipsa_core_layout.png)
 
