@@ -45,7 +45,7 @@ is `make corners` (2026-12-23, the same core) for the figures the sign-off does 
 | bias_sources: largest bias-source error, same points (%) | <= 5 | 3.32 | 3.05 | 3.62 | 3.26 | 3.73 | schematic operating point, CI |
 | core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.95 | 10.95 | 12.70 | | | extracted, CI (signoff/lipsa_core.toml) |
 | model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.056 | 0.098 | 0.018 | 0.049 | 0.087 | model against extracted, model run |
-| cso_stretch: 137 tones at -40 dBm (dBc) | <= -45 (stretch) | not built (pending) | | | | | model |
+| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | -47.90 | | | | | model fitted at tt, multitone run (below) |
 | ctrl_bench / ctrl_reset: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | | RTL in Icarus, CI |
 | ctrl_routed: route, antenna, DRC and electrical violations | 0 | 0 | | | | | controller through stock ORFS, CI |
 | ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.272 / 0.087 | | | | | routed controller, OpenSTA, CI |
@@ -78,6 +78,42 @@ extracted). IIP2 is a cancellation residue, not an intercept: it moves with leve
 dBm, tone level per tone. * outside the locked set (3.0 V: ss -40 C, sf 105 C, fs -40 C; VDDD
 1.08 V; `benches/lipsa_ext.toml`). IMD2 slopes and the crossings of the specification's ranges
 are tabled in `doc/design_review.rst` (R9).
+
+## Multitone: CSO and CTB (model, tt)
+
+137 carriers at -40 dBm each, 55.25 + 6k MHz (k = 0..136, the band's 6 MHz raster), equal powers,
+phases uniform in [0, 360) degrees from numpy `default_rng(1)`, into the model in the fixture
+above (`benches/multitone.sp`, 4 us window after 2 us of settling, 0.25 MHz bins). Source:
+**model**, `model/lipsa_lna.va` with the parameters fitted at tt by `lipsa/model.py` from the
+blocks' schematic runs and the extracted core. Run: "multitone" is `make multitone` (2026-12-23:
+the `multitone` bench at tt, CTB on all 137 channels); CI's sign-off runs the same bench with CTB
+on every 4th channel, which holds the worst channel 44.
+
+| figure | value | where |
+|---|---|---|
+| CSO, worst channel and offset (row cso_stretch) | -47.90 dBc | channel 128 (823.25 MHz), +1.25 MHz, 60 beats |
+| CSO, -1.25 MHz clusters, worst | -49.68 dBc | channel 10 (115.25 MHz), 118 beats |
+| CSO, +-0.75 MHz clusters | -145.0 dBc (the floor) | no beat of order below 10 falls there on this raster |
+| CSO, power averaged over seeds 1-8, worst | -50.60 dBc | channel 1 (61.25 MHz), -1.25 MHz, 127 beats |
+| CTB, worst of 137 channels | -62.33 dBc | channel 44 (319.25 MHz), 6604 beats |
+| CTB, median of 137 channels | -71.7 dBc | |
+| carriers at the load | -27.29 to -26.18 dBm | gain 12.7-13.8 dB |
+| floor (highest bin holding no product below 6th order) | -141.9 dBc | 50 MHz |
+
+On this raster every carrier lies 1.25 MHz above a multiple of 6 MHz: the sums f_i + f_j (and 2
+f_i) fall 1.25 MHz above a carrier, the differences f_j - f_i 1.25 MHz below, and every third-order
+beat (f_i + f_j - f_k, 2 f_i - f_j) on a carrier. The lower clusters hold the most beats at the
+band's bottom (128 at 55.25 MHz), the upper at its top (64 at 871.25 MHz); the triple-beat count
+peaks at the centre (6868, channels 66-70, 451.25-475.25 MHz). cso_dbc and ctb_dbc are one
+realisation of the phases: the beats in a cluster add as phasors, so each cluster's power is one
+draw about its power sum, and the worst of the 256 clusters that hold beats lies above it; the
+power averaged over eight realisations estimates the power sum to about -1.9/+1.3 dB (one standard
+deviation of a mean of eight exponential draws).
+
+![the multitone spectrum around the worst CSO channel and the worst CTB channel](lipsa_multitone.png)
+
+The plot: `make multitone-png` (`lipsa/multitone.py --plot`, its generator) from the multitone run's
+spectra.
 
 ## Extension corners (extracted, corners run)
 
@@ -179,5 +215,4 @@ inverter units, the mirrors in common centroid with dummies, the cascodes); C2 a
 block with its bypass caps below; the test mux at the right edge, away from RFIN.
 
 ## Not yet in this datasheet
-The Verilog-A model and the multitone CSO/CTB figures, the model's gain agreement and the
-tester's screen are not built yet (`signoff/pending`).
+The tester's screen is not built yet (`signoff/pending`).
