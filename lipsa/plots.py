@@ -100,22 +100,29 @@ def iip2(plt, outdir):
             pts.append((pin, got["iip2_dbm"]))
         ax.plot(*zip(*pts), marker="o", label=corner)
     ax.axhline(20, color="k", lw=0.8, ls="--")
-    ax.set_xlabel("tone level, each of two (dBm)")
-    ax.set_ylabel("IIP2, worse product (dBm)")
-    ax.set_title(f"Lipsa IIP2 against tone level, {source()} (twotone benches, signoff sim)",
-                 fontsize=9)
+    finish(fig, ax, os.path.join(outdir, "lipsa_iip2.png"), "tone level, each of two (dBm)",
+           "IIP2, worse product (dBm)",
+           f"Lipsa IIP2 against tone level, {source()} (twotone benches, signoff sim)")
+
+
+def finish(fig, ax, path, xlabel, ylabel, title):
+    """Labels, grid and legend of a one-axes plot, then the PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, ncol=5)
     fig.tight_layout()
-    fig.savefig(os.path.join(outdir, "lipsa_iip2.png"), dpi=90)
-    print(f"plots: wrote {outdir}/lipsa_iip2.png")
+    fig.savefig(path, dpi=90)
+    print(f"plots: wrote {path}")
 
 
 def model(plt, outdir):
     fig, ax = plt.subplots(figsize=(6, 3.4))
     for k, corner in enumerate(CORNERS):
         folder = run("model", corner)
-        printed(folder, "command.log")["gain_err_db"]          # the bench finished its comparison
+        if "gain_err_db" not in printed(folder, "command.log"):
+            sys.exit(f"plots: the model bench at {corner} printed no gain_err_db")
         f, s21 = raw.vectors(os.path.join(folder, "sp.raw"), "frequency", "s_2_1")
         m = np.loadtxt(os.path.join(folder, "model_sp.txt"), skiprows=1)
         if m.ndim != 2 or m.shape[0] != len(f):
@@ -124,15 +131,8 @@ def model(plt, outdir):
         ax.plot(np.real(f) / 1e6, 20 * np.log10(np.abs(s21)), color=color, label=corner)
         ax.plot(m[:, 0] / 1e6, m[:, 1], color=color, ls="--")
     ax.axvline(200, color="k", lw=0.6, ls=":")
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("|S21|^2 (dB)")
-    ax.set_title(f"Lipsa model (dashed) against the transistors ({source()}), model bench",
-                 fontsize=9)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7, ncol=5)
-    fig.tight_layout()
-    fig.savefig(os.path.join(outdir, "lipsa_model.png"), dpi=90)
-    print(f"plots: wrote {outdir}/lipsa_model.png")
+    finish(fig, ax, os.path.join(outdir, "lipsa_model.png"), "frequency (MHz)", "|S21|^2 (dB)",
+           f"Lipsa model (dashed) against the transistors ({source()}), model bench")
 
 
 def band(plt, outdir):
