@@ -65,7 +65,7 @@ clean clone of commit d4e1650, empty HOME: `signoff run signoff/lipsa_core.toml`
 | ctrl_bench, ctrl_reset | 0, 0 | 0, 0 | - | RTL in Icarus |
 | ctrl_routed, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0, >= 0 ns | 0, 0.272, 0.087 ns | - | controller through stock ORFS |
 | model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.098 dB | ss_hot | model against extracted |
-| cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.9 dBc | tt, channel 128, +1.25 MHz | model fitted at tt (schematic blocks, extracted core), make multitone |
+| cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.8 dBc | tt, channel 128, +1.25 MHz | model fitted at tt (schematic blocks, extracted core), make multitone; CTB -50.8 dBc (channel 44) |
 
 The drawn core alone (`signoff/lipsa_core.toml`): DRC clean, LVS matched, core_gain 10.95 dB at
 ss_hot (extracted); 0.122 mm2. Before drawing, the schematic with its plates and wiring estimated

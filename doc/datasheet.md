@@ -45,7 +45,7 @@ is `make corners` (2026-12-23, the same core) for the figures the sign-off does 
 | bias_sources: largest bias-source error, same points (%) | <= 5 | 3.32 | 3.05 | 3.62 | 3.26 | 3.73 | schematic operating point, CI |
 | core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.95 | 10.95 | 12.70 | | | extracted, CI (signoff/lipsa_core.toml) |
 | model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.056 | 0.098 | 0.018 | 0.049 | 0.087 | model against extracted, model run |
-| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | -47.90 | | | | | model fitted at tt, multitone run (below) |
+| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | -47.78 | | | | | model fitted at tt, multitone run (below) |
 | ctrl_bench / ctrl_reset: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | | RTL in Icarus, CI |
 | ctrl_routed: route, antenna, DRC and electrical violations | 0 | 0 | | | | | controller through stock ORFS, CI |
 | ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.272 / 0.087 | | | | | routed controller, OpenSTA, CI |
@@ -85,20 +85,23 @@ are tabled in `doc/design_review.rst` (R9).
 phases uniform in [0, 360) degrees from numpy `default_rng(1)`, into the model in the fixture
 above (`benches/multitone.sp`, 4 us window after 2 us of settling, 0.25 MHz bins). Source:
 **model**, `model/lipsa_lna.va` with the parameters fitted at tt by `lipsa/model.py` from the
-blocks' schematic runs and the extracted core. Run: "multitone" is `make multitone` (2026-12-23:
-the `multitone` bench at tt, CTB on all 137 channels); CI's sign-off runs the same bench with CTB
-on every 4th channel, which holds the worst channel 44.
+blocks' schematic runs and the extracted core. Run: "multitone" is `make multitone` (2026-12-23,
+commit 1665774: the `multitone` bench at tt, CTB on all 137 channels, 14 min 39 s on two
+cores); CI's sign-off runs the same bench with CTB on every 4th channel, which holds the worst
+channel 44. The model's third order is the block runs' scaled to the extracted core's IMD3 at
+-22 dBm a tone (model section); CTB at -40 dBm a carrier rests on that fit, not on a comparison
+with the transistors at this level.
 
 | figure | value | where |
 |---|---|---|
-| CSO, worst channel and offset (row cso_stretch) | -47.90 dBc | channel 128 (823.25 MHz), +1.25 MHz, 60 beats |
-| CSO, -1.25 MHz clusters, worst | -49.68 dBc | channel 10 (115.25 MHz), 118 beats |
-| CSO, +-0.75 MHz clusters | -145.0 dBc (the floor) | no beat of order below 10 falls there on this raster |
-| CSO, power averaged over seeds 1-8, worst | -50.60 dBc | channel 1 (61.25 MHz), -1.25 MHz, 127 beats |
-| CTB, worst of 137 channels | -62.33 dBc | channel 44 (319.25 MHz), 6604 beats |
-| CTB, median of 137 channels | -71.7 dBc | |
-| carriers at the load | -27.29 to -26.18 dBm | gain 12.7-13.8 dB |
-| floor (highest bin holding no product below 6th order) | -141.9 dBc | 50 MHz |
+| CSO, worst channel and offset (row cso_stretch) | -47.78 dBc | channel 128 (823.25 MHz), +1.25 MHz, 60 beats |
+| CSO, -1.25 MHz clusters, worst | -49.54 dBc | channel 10 (115.25 MHz), 118 beats |
+| CSO, +-0.75 MHz clusters | -151 dBc (the floor) | no beat of order below 10 falls there on this raster |
+| CSO, power averaged over seeds 1-8, worst | -50.42 dBc | channel 1 (61.25 MHz), -1.25 MHz, 127 beats |
+| CTB, worst of 137 channels | -50.77 dBc | channel 44 (319.25 MHz), 6604 beats |
+| CTB, median of 137 channels | -60.2 dBc | |
+| carriers at the load | -27.58 to -26.20 dBm | gain 12.4-13.8 dB |
+| floor (highest bin holding no product below 6th order) | -145.9 dBc | 53.75 MHz |
 
 On this raster every carrier lies 1.25 MHz above a multiple of 6 MHz: the sums f_i + f_j (and 2
 f_i) fall 1.25 MHz above a carrier, the differences f_j - f_i 1.25 MHz below, and every third-order
