@@ -270,12 +270,11 @@ def characterise(dirname, header, netlist, temp):
     fs, y21s, kx = a[:, 0], a[:, 3] + 1j * a[:, 4], a[:, 5] + 1j * a[:, 6]
     g1_cs, fp_cs, err_cs = fit_pole(fs, y21s)
     d = table(dirname, "cs_dc.txt", 1)
-    _, g2x, g3x = fit_poly(d[:, 0] - op["vout_op_v"], d[:, 1])
+    g1x, g2x, g3x = fit_poly(d[:, 0] - op["vout_op_v"], d[:, 1])
     k0 = abs(at(fs, kx))
     # the loop's pole (~3 MHz) lies far below the band, where only g_lp fp_lp shows: g_lp is the
     # inverter's transconductance from x (the DC sweep), fp_lp is fitted over the band
     a = table(dirname, "cs_loop.txt", 2)
-    g1x = fit_poly(d[:, 0] - op["vout_op_v"], d[:, 1])[0]
     g_lp, fp_lp, err_lp = fit_pole(a[:, 0], a[:, 1] + 1j * a[:, 2], g1=g1x)
     y_lp = g_lp / (1 + 1j * F0 / fp_lp)
     src["g_lp"] = "cs (schematic block run, DC sweep of x: the inverter's gm as RF sees it)"
@@ -317,6 +316,9 @@ def characterise(dirname, header, netlist, temp):
     # the IM2 residue from the core's own two-tone run, by scaling a trial residue
     ngspice(dirname, "model_core_twotone", kit_deck("twotone.sp", header, netlist), marker=False)
     core2, _ = twotone_figures(dirname, "twotone.raw")
+    if core2["iip2_limited"] or core2["iip3_limited"]:
+        raise ModelError("the core's two-tone products stand too near its floor: no residue or"
+                         " third order to fit")
     ngspice(dirname, "model_twotone_trial", model_deck("model_twotone.sp", params, temp),
             model=True)
     os.replace(os.path.join(dirname, "model_twotone.raw"),
