@@ -6,7 +6,8 @@ first cut, with the test or run that shows its fix and what that run gave. R1-R1
 review of the block design, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
 (schematic), D1-D6 the review of the drawn core, the model and the tester. Each cell names its
 source: rows R1-R10 and S1-S3 were run on the first cut's schematic (junction areas and
-estimated wire loads); rows C and D on the schematic of this cut or on the extracted drawn core,
+estimated wire loads), except the tester's results in S1-S3, run on this cut's schematic by
+``make tester``; rows C and D on the schematic of this cut or on the extracted drawn core,
 as they say. "CI run" is the project's whole sign-off (``make test``: the first cut's run of
 2026-12-22 for R and S, the drawn core's of 2026-12-23 for C and D); "signoff sim X --corner C"
 is one bench at one corner. A cell that says "open" has no test or run yet.
@@ -92,20 +93,46 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
      - Sense nodes moved to the mirror output drains under their cascodes (``sn`` below Mn5,
        ``sp`` above Mp5, ``cells/mirrors.spice``): each moves with its own branch current; the
        tester refers the PMOS reading to VDD.
-     - Built; that a planted mirror mismatch and a planted inverter mismatch each move the screen
-       belongs to the tester (pending: tester).
+     - Built. ``make tester`` (schematic, tt; run of 2026-12-23): both planted cases stay inside
+       the screen's limits and are listed misses. The planted mirror mismatch (NMOS mirror output
+       units 10% narrow, ``tests/cases/tester/mirror_imbalance.patch``) moves vn by +10.40 mV and
+       the ratio by +1.16 robust sigma (IIP2 34.88 -> 33.27 dBm); the planted inverter mismatch
+       (Mn2 10% narrow, ``inverter_imbalance.patch``) moves vn by +0.72 mV, vp by -0.37 mV and the
+       ratio by +0.11 robust sigma (IIP2 -> 31.53 dBm): as the review feared, it moves V(RFOUT)
+       (+26.4 mV), which sn and sp see only through the cascodes. Over the mismatch run the
+       ratio's correlation with IIP2 is -0.03, V(RFOUT)'s -0.85; the readings' spread is the
+       cascode biases' (notes/failures.md, 23: a circuit change, not made).
    * - S2
      - A screen scored only on good parts cannot show it rejects bad ones: once the 22 dBm
        mismatch row is met, all 20 samples are good and an always-pass screen scores perfectly.
      - ``make tester``: the 20-sample score plus a recorded set with enlarged mismatch or a planted
        N/P imbalance holding parts below 20 dBm, listing bad parts accepted and good rejected.
-     - Not built yet (pending: tester).
+     - ``make tester`` (schematic, tt; run of 2026-12-23, exit 0, 118 min on 3 cores). Limits
+       0.5395-0.6559 (median +- 6 robust sigma of the mismatch run's ratio, never from IIP2);
+       good means IIP2 >= 22 dBm. Mismatch run: 20 of 20 good and accepted (IIP2 34.08-35.42
+       dBm). Enlarged mismatch (4 x the kit's MOS sigmas, 10 samples, seed 2): IIP2 32.69-35.34
+       dBm, none bad: 9 accepted, 1 good part rejected (listed). Planted N/P imbalance set (no
+       mismatch): the mirror's alone (Mn4 x 0.7, x 1.3: 30.56, 40.76 dBm) and the inverter's
+       alone (Mn2 x 0.5, x 0.3: 23.74, 22.04 dBm) good and accepted; both together (Mn2 x 0.3
+       with Mn4 x 0.6 and x 0.5) 19.54 and 18.96 dBm, bad and rejected (+6.92, +8.43 robust
+       sigma) for their mirror part. No part under 20 dBm comes from the kit's mismatch, even at
+       4 x; the ratio's correlation with IIP2 over the mismatch run is -0.03. Misses listed: the
+       two planted cases (S1) and the one good part rejected.
    * - S3
      - One seed, two decks, different parts: if draws follow netlist order, the controller's
        devices in the tester's deck shift every later draw.
      - The core expanded first in every deck (``benches/rfcore.spice``); the tester compares the
        drawn mismatch values of named core devices sample by sample.
-     - Core-first order in place; the comparison belongs to the tester (pending: tester).
+     - ``make tester`` (schematic, tt; run of 2026-12-23): in each of the 30 mismatch samples (20
+       at the kit's mismatch, 10 enlarged) the two tester decks (``tester``: whole top with the
+       controller; ``tester_twotone``: the twotone netlist) printed the same draws (threshold
+       shift, mobility factor, drawn W and L) for all 72 named core MOS devices
+       (``benches/tester_draws.spice``, by schematic path below the core), and each drew a
+       non-zero shift; the 9 parts without mismatch printed equal (zero) shifts in both. A
+       difference fails the run (tests/test_tester.py plants one).
+       ``tester_twotone`` gave the twotone bench's own IIP2 in the two samples compared
+       (34.762 and 35.048 dBm, ``signoff sim ... twotone --samples 2 --schematic``). Schematic
+       only: the deck names devices by schematic path, which the extraction renames.
    * - C1
      - The CG stack and the vbn source do not fit in 3.0 V: Mn1 leaves saturation at ss_hot and
        fs_hot, the vbn source runs in triode at every 3.0 V corner and I1 falls.

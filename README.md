@@ -67,6 +67,13 @@ clean clone of commit d4e1650, empty HOME: `signoff run signoff/lipsa_core.toml`
 | model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.098 dB | ss_hot | model against extracted |
 | cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.8 dBc | tt, channel 128, +1.25 MHz | model fitted at tt (schematic blocks, extracted core), make multitone; CTB -50.8 dBc (channel 44) |
 
+The production IM2 screen (`make tester`, recorded, not in CI; schematic at tt, run of
+2026-12-23): the ratio of the two TMON readings passes every sample of the 20-sample mismatch
+run, but both planted cases (a 10% mirror and a 10% inverter imbalance) stay inside its limits
+and are listed misses, and the ratio does not follow IIP2 (correlation -0.03); parts under 20 dBm
+are rejected only for a planted mirror imbalance (datasheet, "Production screen";
+notes/failures.md, 23).
+
 The drawn core alone (`signoff/lipsa_core.toml`): DRC clean, LVS matched, core_gain 10.95 dB at
 ss_hot (extracted); 0.122 mm2. Before drawing, the schematic with its plates and wiring estimated
 held gain 10.24 dB, NF 4.81 dB, S11 -7.57 dB at the worst corners, short of the margins set for
@@ -103,7 +110,7 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `make ctrl-tb` | the controller's self-checking Icarus bench |
 | `make test` | pytest, then the sign-off of both configurations |
 | `make multitone` | the model fitted anew at tt, then 137 carriers at -40 dBm each (55.25 + 6k MHz): CSO at every channel and CTB with each channel's carrier off (`lipsa/multitone.py`); `make multitone-png` redraws `doc/lipsa_multitone.png` from it |
-| `make tester` | not built yet: it stands in `signoff/pending` and says so |
+| `make tester` | the production IM2 screen, recorded and not in CI (`lipsa/tester.py`, `benches/tester.toml`): test mode through the controller as transistors, both mux channels read into 100 pF, pass/fail on their ratio; scored against each sample's IIP2 over the 20-sample mismatch run, the planted mirror and inverter imbalances and an enlarged-mismatch set; prints the table and the misses |
 
 ## Repository
 
@@ -113,11 +120,11 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `layout/` | `lipsa_core.py`, the script that draws the whole core from the kit's PCells, and `periphery.py`, its bias and test-mux blocks |
 | `rtl/` | `lipsa_ctrl.sv`, its bench, the synthesis script and the gate-netlist-to-SPICE converter |
 | `model/` | `lipsa_lna.va`, the Verilog-A model of the core (OpenVAF) |
-| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon, pwrup, ctrl_gates; the model bench's block, core and model decks `model_*.sp`), the fixture, the RF harness, the tie cells |
-| `lipsa/` | Python: ngspice raw reader, intercept extractor, stability, power-up, operating-point (`op` bench), the model's characterisation (`model` bench), plot and results-table scripts |
+| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon, pwrup, ctrl_gates; the model bench's block, core and model decks `model_*.sp`, multitone, tester, tester_twotone); `lipsa_ext.toml` and `tester.toml`, configurations for `signoff sim` only, the fixture, the RF harness, the tie cells |
+| `lipsa/` | Python: ngspice raw reader, intercept extractor, stability, power-up, operating-point (`op` bench), the model's characterisation (`model` bench), multitone CSO/CTB, the tester's screen and score (`tester.py`), plot and results-table scripts |
 | `flow/ctrl/` | the controller through the kit's stock OpenROAD flow (command bench ctrl_flow) |
 | `signoff/` | the two sign-off configurations (`lipsa.toml`, `lipsa_core.toml`), the locked limits' copies, the pending list |
-| `tests/` | pytest; `cases/` holds the inputs the project writes (decks, planted-fault patches), `fixtures/` what tools printed |
+| `tests/` | pytest; `cases/` holds the inputs the project writes (decks, planted-fault patches, the tester's planted imbalances in `cases/tester/`), `fixtures/` what tools printed |
 | `doc/` | the datasheet (`datasheet.md`) and its plots, the review table (`design_review.rst`) |
 | `notes/failures.md` | each design failure met: what, cause, fix |
 

@@ -196,7 +196,42 @@ over the five corners x 3.0/3.6 V x -40/105 C: 107.9 mV (Mn1, ss_hot at 3.0 V, 1
 Test mode: with TEST_EN high, TEST_SEL selects the channel (0: NMOS branch, sense node sn; 1:
 PMOS branch, sp); on any change the controller opens both gates for two clock cycles, then
 closes the selected one. The reading is within 2 mV of its sense node 10 us after selection
-(monitor row above). The production screen on the two readings is not built yet.
+(monitor row above). The production screen on the two readings is below.
+
+## Production screen (`make tester`, schematic, tt)
+
+Test mode is entered through the controller as transistors; channel N is read 8 us after its
+selection and channel P 8 us after its own, each into the tester's 100 pF from 0 V (TMON within
+0.036 mV of its sense node then, at most 0.003 robust sigma of the ratio; 0.53 mV 2 us sooner).
+The PMOS reading is referred to the tester's VDD, and a part passes on
+
+    ratio = V(TMON | N) / (VDD - V(TMON | P))   within   median +- 6 x robust sigma
+
+of the 20-sample mismatch run (static part-average limits, set from the ratio's own spread and
+never from IIP2): **0.5395 to 0.6559** (median 0.5977, robust sigma 0.0097). The score against
+each sample's IIP2 (two-tone at -22 dBm a tone, the twotone netlist with the same draws; good:
+IIP2 >= 22 dBm, the mismatch row's limit):
+
+| set | parts | good accepted | bad rejected | bad accepted | good rejected | under 20 dBm |
+|---|---|---|---|---|---|---|
+| mismatch run (kit mismatch, 20 samples) | 20 | 20 | 0 | 0 | 0 | 0 |
+| enlarged mismatch (4 x the kit's MOS sigmas, 10 samples, seed 2; IIP2 32.69-35.34 dBm) | 10 | 9 | 0 | 0 | 1 | 0 |
+| mirror imbalance alone (Mn4 x 0.7, x 1.3) | 2 | 2 | 0 | 0 | 0 | 0 |
+| inverter imbalance alone (Mn2 x 0.5, x 0.3) | 2 | 2 | 0 | 0 | 0 | 0 |
+| both (Mn2 x 0.3 with Mn4 x 0.6, x 0.5) | 2 | 0 | 2 | 0 | 0 | 2 (19.54, 18.96 dBm) |
+
+Planted cases against the clean chip (IIP2 34.88 dBm, ratio 0.59786): the mirror mismatch (Mn4
+10% narrow) moves the ratio +1.16 robust sigma (IIP2 33.27 dBm), the inverter mismatch (Mn2 10%
+narrow) +0.11 robust sigma (IIP2 31.53 dBm): **both stay inside the limits and are listed
+misses**. The screen reads the cascode biases more than the branch balance (its correlation with
+IIP2 over the mismatch run is -0.03), and the inverter's balance, which sets most of the IM2
+residue here, shows at V(RFOUT) (correlation -0.85), which is no mux channel (notes/failures.md,
+23). The two parts under 20 dBm are rejected for their planted mirror imbalance, not for the
+inverter imbalance that takes them under: the inverter's alone moved the ratio +1.7 robust sigma
+at Mn2 x 0.3. Misses listed: the two planted cases, and one good part rejected in the enlarged
+set (ratio -6.33 robust sigma, IIP2 33.94 dBm). Run: `make tester` of 2026-12-23 (schematic,
+kit models with the kit's mismatch; every part through both tester decks, the drawn mismatch of
+72 named core devices equal in both, sample by sample).
 
 ## Curves
 
@@ -218,4 +253,5 @@ inverter units, the mirrors in common centroid with dummies, the cascodes); C2 a
 block with its bypass caps below; the test mux at the right edge, away from RFIN.
 
 ## Not yet in this datasheet
-The tester's screen is not built yet (`signoff/pending`).
+The tester's screen has not been run on the extracted core, and it misses both planted
+imbalances (above; `signoff/pending`).

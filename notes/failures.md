@@ -222,3 +222,25 @@ bench deck at the named corner.
 - Fix: the fault planted cuts the P mirror off: one P reference unit's gate on gn
   (tests/cases/faults/mirror_ref_on_gn.patch), -1.1 to -1.2 dB at every corner on the
   extraction, caught at ss_hot (9.81 dB) and fs_hot (9.75 dB).
+
+## 23. The production screen cannot see what sets IIP2 (make tester)
+- Failed: both planted cases stay inside the screen's limits, so both are listed misses. The
+  mirror case (NMOS mirror output units 10% narrow) moves vn by +10.4 mV and the ratio by +1.16
+  robust sigma; the inverter case (Mn2 10% narrow, IIP2 34.88 -> 31.53 dBm) moves vn by only
+  +0.72 mV and the ratio by +0.11 robust sigma. Over the 20-sample mismatch run the ratio's
+  correlation with IIP2 is -0.03 (`make tester`, schematic, tt).
+- Cause: each reading is a cascode's source, vn = V(vcn) - Vgs(Mn5) and vp = VDD - V(vcp) -
+  Vsg(Mp5), so the cascode gate biases' mismatch sets its spread: over the 20 samples sn has
+  sigma 8.2 mV, vcn 8.8 mV (correlation 0.88), against 1.8 mV from the branch imbalance itself
+  (In/Ip sigma 1.43% through Mn5's 53 ohm of 1/gm). And the IM2 residue is set mostly by the
+  inverter's N/P balance, which moves V(x) = V(RFOUT) and reaches sn and sp only through the
+  cascodes: V(RFOUT) correlates with IIP2 at -0.85 over the same samples, and the planted
+  inverter case moves it by +26.4 mV (6.8 x its 3.9 mV sigma). Mirror balance matters less
+  (Mn4 +-10%: 36.7 / 33.3 dBm, against Mn2 +-10%: 39.7 / 31.5 dBm). The vcn and In/Ip figures are
+  from operating points of each sample's tester deck (transient replaced by `op`, scratch, not
+  kept); the rest from `make tester` and from scratch two-tone runs of patched cells.
+- Fix (not made: a circuit change): a mux channel on RFOUT's DC level behind its own R_iso (the
+  inverter's balance, what sets IIP2 here), and sense points that carry the branch currents
+  without the cascode bias (or a reading referred to the cascode gate), so that the mirror
+  balance is not buried under vcn's and vcp's own mismatch. Until then the screen is kept with
+  its misses listed.
