@@ -253,5 +253,7 @@ inverter units, the mirrors in common centroid with dummies, the cascodes); C2 a
 block with its bypass caps below; the test mux at the right edge, away from RFIN.
 
 ## Not yet in this datasheet
-The tester's screen has not been run on the extracted core, and it misses both planted
-imbalances (above; `signoff/pending`).
+The tester's screen has not been run on the extracted core (its draws are named by schematic
+path). It misses both planted imbalances: they are `make tester`'s listed misses (above), and
+catching them takes a circuit change that is not made, a mux channel on RFOUT's DC level and sense
+points free of the cascode bias (notes/failures.md, 23).
