@@ -29,11 +29,20 @@ Each schematic device is its own PCell instance with the schematic's w, l and ng
 card carries a fixed gate resistance per instance; LVS merges the parallel units again). A MIM
 larger than the kit's 5625 um2 (MIM.g) would be drawn as equal parallel parts.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from collections import namedtuple
 
 import pya
+
+# The kit's cell library writes its preprocessed via-stack code to a fixed name in the temp folder
+# and deletes it once imported: two drawings at once (the sign-off redraws the GDS for each planted
+# fault, in parallel) race on that file, so each run imports the library from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lipsa_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")

@@ -244,3 +244,15 @@ bench deck at the named corner.
   without the cascode bias (or a reading referred to the cascode gate), so that the mirror
   balance is not buried under vcn's and vcp's own mismatch. Until then the screen is kept with
   its misses listed.
+
+## 24. A planted fault's GDS build failed in the sign-off (CI, commit a92f785)
+- Failed: `signoff run signoff/lipsa.toml` on a clean clone: every spec row met, but the faults
+  check gave ERROR for mirror_ref_on_gn: its build (`make -s -B gds`) stopped in the kit's cell
+  library with FileNotFoundError on /tmp/via_stack_code_pre.py.
+- Cause: the kit's library writes its preprocessed via-stack code to that fixed name in the temp
+  folder and deletes it after the import; the sign-off redraws the GDS for each planted fault at
+  once, and two drawings raced on the one file. Four drawings started together by hand: one of
+  four failed with the old script.
+- Fix: layout/lipsa_core.py gives the library a temp folder of its own for each run (removed at
+  exit). Four drawings at once then all passed, and the GDS equals the clean build's (KLayout's
+  LayoutDiff against the CI clone's).
