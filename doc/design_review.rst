@@ -328,7 +328,10 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
        24.7 / 10.8 mS (fs_hot); the model follows the fault (gain_err_db 0.001-0.03). The patched
        drawing passes DRC and LVS against its patched schematic (core_gain fails there, 9.81 dB
        at ss_hot). iip2 does not catch it (core IIP2 23.2, 23.5, 27.5 dBm at tt, ss_hot,
-       fs_hot, extracted, model bench). The faults check of signoff/lipsa.toml not yet run with it.
+       fs_hot, extracted, model bench). CI run (commit b4e0832): the faults check of
+       signoff/lipsa.toml caught it by spec:gain, 9.75 dB at fs_hot (2 of 5 corners under 10 dB);
+       in the CI of commit a92f785 its GDS build had failed on a temp-file race with the other
+       fault's build (notes/failures.md, 24).
 
 Margin before drawing (C1-C5 mended, plates and wiring estimated)
 -----------------------------------------------------------------

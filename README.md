@@ -41,8 +41,9 @@ its Magic extraction.
 The core is drawn: every row that holds the core is judged on its **extracted** layout (Magic,
 capacitance only) at each locked corner; the `op` rows are the schematic operating point (a DC
 point that C-only extraction leaves unchanged). Run: CI run of 2026-12-23 (`bash .ci/run` on a
-clean clone of commit d4e1650, empty HOME: `signoff run signoff/lipsa_core.toml`, SIGNOFF PASS;
-`signoff run signoff/lipsa.toml`, SIGNOFF OPEN: everything that failed, model_gain, is on the pending list). Worst over the five locked corners (per corner in
+clean clone of commit b4e0832, empty HOME: `signoff run signoff/lipsa_core.toml`, SIGNOFF PASS;
+`signoff run signoff/lipsa.toml`, SIGNOFF PASS, with the three planted faults of CI caught). Worst
+over the five locked corners (per corner in
 [doc/datasheet.md](doc/datasheet.md), with plots):
 
 | row | limit | worst | where | source |
@@ -64,7 +65,7 @@ clean clone of commit d4e1650, empty HOME: `signoff run signoff/lipsa_core.toml`
 | core_gain (the drawn core alone) | >= 10 dB | 10.95 dB | ss_hot | extracted (signoff/lipsa_core.toml) |
 | ctrl_bench, ctrl_reset | 0, 0 | 0, 0 | - | RTL in Icarus |
 | ctrl_routed, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0, >= 0 ns | 0, 0.272, 0.087 ns | - | controller through stock ORFS |
-| model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.098 dB | ss_hot | model against extracted |
+| model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.098 dB | ss_hot | model against extracted (CI) |
 | cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.8 dBc | tt, channel 128, +1.25 MHz | model fitted at tt (schematic blocks, extracted core), make multitone; CTB -50.8 dBc (channel 44) |
 
 The production IM2 screen (`make tester`, recorded, not in CI; schematic at tt, run of
@@ -132,11 +133,13 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 
 `.ci/run` installs the Python packages (`requirements.txt`), checks that the EDA tools, KLayout's
 Python module and the kit are on the machine, builds from source (the controller's netlist and the
-core's GDS) and runs `make test`. The CI run of 2026-12-23 on this machine (8 cores, clean clone,
-empty HOME) took 3604 s (60 min): pytest 29 s, `signoff/lipsa_core.toml` about 40 s (DRC 12 s,
-LVS 5 s, extraction 5 s, its layout fault 6 s), `signoff/lipsa.toml`'s spec check 3533 s, its
-planted faults 15 s. The long runs are the two transients that clock the controller as
-transistors on the extracted core, `mon` and `pwrup`, about 20-25 min a corner on one core each
-(6-7 min on the schematic), and the 25 extracted two-tone transients (3.5-5 min each); no
-window, step, sample count or unit instance was cut for time. `make corners` took 1 h 56 min and
+core's GDS and the model) and runs `make test`. The CI run of 2026-12-23 on this machine (8
+cores, clean clone of commit b4e0832, empty HOME) took 2625 s (44 min, over the 30 min that CI
+aims at): pytest 52 s, `signoff/lipsa_core.toml` about 30 s (DRC 9 s, LVS 4 s, extraction 3 s,
+its layout fault 4 s), `signoff/lipsa.toml`'s spec check 2544 s, its planted faults 10 s. The
+long runs are the two transients that clock the controller as transistors on the extracted core,
+`mon` and `pwrup`, 13-17 min a corner on one core each (from the run folders' file times; 6-7 min
+on the schematic), the `multitone` bench at tt (about 11 min), the 25 extracted two-tone
+transients (about 5 min each) and the `model` bench (about 3.5 min a corner); no window, step,
+sample count or unit instance was cut for time. `make corners` took 1 h 56 min and
 `make crossings` 59 min (one core a run, in parallel).

@@ -11,9 +11,11 @@ standard cells' transistors), **schematic** (the blocks' netlists, for the opera
 the rows the specification holds on the schematic), **model** (the Verilog-A model
 `model/lipsa_lna.va`, its parameters fitted at the same corner) or **RTL** / **routed** for the
 controller.
-**Runs.** "CI" is `bash .ci/run` on a clean clone of commit d4e1650 with an empty HOME
-(2026-12-23, `signoff run signoff/lipsa_core.toml` then `signoff/lipsa.toml`, whole); "corners"
-is `make corners` (2026-12-23, the same core) for the figures the sign-off does not print.
+**Runs.** "CI" is `bash .ci/run` on a clean clone of commit b4e0832 with an empty HOME
+(2026-12-23, `signoff run signoff/lipsa_core.toml` then `signoff/lipsa.toml`, whole, both SIGNOFF
+PASS; the CI of the earlier commit d4e1650 printed the same figures for the rows both ran);
+"corners" is `make corners` (2026-12-23, the same drawn core) for the figures the sign-off does
+not print.
 
 ## Conditions
 - Fixture at both ports: 50 ohm source; 1 uH shunt choke with 157 ohm (Q 20 at 500 MHz); 2.2 nF
@@ -44,8 +46,8 @@ is `make corners` (2026-12-23, the same core) for the figures the sign-off does 
 | headroom: lowest Vds - Vdsat, signal path, 3.0/3.6 V x -40/105 C (mV) | >= 50 | 153.9 | 107.9 | 121.8 | 190.4 | 116.9 | schematic operating point, CI |
 | bias_sources: largest bias-source error, same points (%) | <= 5 | 3.32 | 3.05 | 3.62 | 3.26 | 3.73 | schematic operating point, CI |
 | core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.95 | 10.95 | 12.70 | | | extracted, CI (signoff/lipsa_core.toml) |
-| model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.056 | 0.098 | 0.018 | 0.049 | 0.087 | model against extracted, model run |
-| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | -47.78 | | | | | model fitted at tt, multitone run (below) |
+| model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.056 | 0.098 | 0.018 | 0.049 | 0.087 | model against extracted, CI |
+| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | -47.78 | | | | | model fitted at tt, CI and multitone run (below) |
 | ctrl_bench / ctrl_reset: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | | RTL in Icarus, CI |
 | ctrl_routed: route, antenna, DRC and electrical violations | 0 | 0 | | | | | controller through stock ORFS, CI |
 | ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.272 / 0.087 | | | | | routed controller, OpenSTA, CI |
@@ -143,7 +145,8 @@ the loop and the noise from **schematic** block runs (the drawn core's children 
 alone); rf from the kit resistor alone; gin, cin, gout, cout (Y11 and Y22 of the core at
 200 MHz, less 1/rf and the loop), the IM2 residue g2 and the scale of g3 from the **extracted**
 core's own runs. Run: `signoff sim signoff/lipsa.toml model` at the five corners (2026-12-23,
-commit 6095c8c, the same code as the CI run).
+commit 6095c8c); the CI run (commit b4e0832, the same model and bench code) printed the same
+gain_err_db at every corner.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot | source |
 |---|---|---|---|---|---|---|
