@@ -235,7 +235,8 @@ inverter imbalance that takes them under: the inverter's alone moved the ratio +
 at Mn2 x 0.3. Misses listed: the two planted cases, and one good part rejected in the enlarged
 set (ratio -6.33 robust sigma, IIP2 33.94 dBm). Run: `make tester` of 2026-12-23 (schematic,
 kit models with the kit's mismatch; every part through both tester decks, the drawn mismatch of
-72 named core devices equal in both, sample by sample).
+72 named core devices equal in both, sample by sample); rerun from a clean clone of commit
+eb1256a (2 h 2 min on 3 cores, exit 0): the same table, limits and misses.
 
 ## Curves
 
