@@ -29,26 +29,17 @@ Each schematic device is its own PCell instance with the schematic's w, l and ng
 card carries a fixed gate resistance per instance; LVS merges the parallel units again). A MIM
 larger than the kit's 5625 um2 (MIM.g) would be drawn as equal parallel parts.
 """
-import atexit
 import os
-import shutil
 import sys
-import tempfile
 from collections import namedtuple
 
 import pya
 
-# The kit's cell library writes its preprocessed via-stack code to a fixed name in the temp folder
-# and deletes it once imported: two drawings at once (the sign-off redraws the GDS for each planted
-# fault, in parallel) race on that file, so each run imports the library from a folder of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="lipsa_layout_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import periphery as blocks  # noqa: E402  the bias and mux blocks; loads the kit's library SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(TECH, "python"))
-sys.path.append(os.path.join(TECH, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+TECH = blocks.TECH
 
 GDS = os.path.join(ROOT, "build/layout/lipsa_core.gds")
 PNG = os.path.join(ROOT, "doc/lipsa_core_layout.png")
@@ -566,9 +557,7 @@ def res(cell, r, x, y):
 # Bias and test mux: layout/periphery.py draws them; each pin is (layer, DBox) at the block's edge
 # ---------------------------------------------------------------------------------------------
 def periphery():
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import periphery as p
-    return p.draw_bias(layout), p.draw_tmux(layout)
+    return blocks.draw_bias(layout), blocks.draw_tmux(layout)
 
 
 def block_size(cell):

@@ -16,14 +16,23 @@ gate contact and no straps: each unit's Metal1 source/drain columns and poly fin
 PCell and strapped here. Placement and wires are plain coordinates in um. A cmim larger than the kit
 allows for one MIM (MIM.g, 5625 um2) is drawn as equal parts in parallel, which LVS merges.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import pya
 
-_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(_TECH, "python"))
-sys.path.append(os.path.join(_TECH, "python/pycell4klayout-api/source/python"))
+# The kit's cell library, loaded here for both layout scripts. It writes its preprocessed via-stack
+# code to a fixed name in the temp folder and deletes it once imported: two drawings at once (the
+# sign-off redraws the GDS for each planted fault, in parallel) race on that file, so each run
+# imports the library from a temp folder of its own.
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(TECH, "python"))
+sys.path.append(os.path.join(TECH, "python/pycell4klayout-api/source/python"))
+tempfile.tempdir = tempfile.mkdtemp(prefix="lipsa_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 # GDS layers (layer, datatype)

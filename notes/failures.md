@@ -253,6 +253,6 @@ bench deck at the named corner.
   folder and deletes it after the import; the sign-off redraws the GDS for each planted fault at
   once, and two drawings raced on the one file. Four drawings started together by hand: one of
   four failed with the old script.
-- Fix: layout/lipsa_core.py gives the library a temp folder of its own for each run (removed at
-  exit). Four drawings at once then all passed, and the GDS equals the clean build's (KLayout's
+- Fix: layout/periphery.py, where both layout scripts now load the kit's library, gives it a
+  temp folder of its own for each run (removed at exit). Four drawings at once then all passed, and the GDS equals the clean build's (KLayout's
   LayoutDiff against the CI clone's).
