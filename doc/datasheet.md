@@ -91,9 +91,9 @@ blocks' schematic runs and the extracted core. Run: "multitone" is `make multito
 commit 1665774: the `multitone` bench at tt, CTB on all 137 channels, 14 min 39 s on two
 cores; rerun from a clean clone of commit eb1256a, 14 min 57 s, exit 0, the same figures);
 CI's sign-off runs the same bench with CTB on every 4th channel, which holds the worst channel
-44 (CI run: cso_dbc -47.776). The model's third order is the block runs' scaled to the extracted core's IMD3 at
--22 dBm a tone (model section); CTB at -40 dBm a carrier rests on that fit, not on a comparison
-with the transistors at this level.
+44 (CI run: cso_dbc -47.776). The model's third order is the block runs' scaled to the extracted
+core's IMD3 at -22 dBm a tone (model section); CTB at -40 dBm a carrier rests on that fit, not on
+a comparison with the transistors at this level.
 
 | figure | value | where |
 |---|---|---|

@@ -254,5 +254,5 @@ bench deck at the named corner.
   once, and two drawings raced on the one file. Four drawings started together by hand: one of
   four failed with the old script.
 - Fix: layout/periphery.py, where both layout scripts now load the kit's library, gives it a
-  temp folder of its own for each run (removed at exit). Four drawings at once then all passed, and the GDS equals the clean build's (KLayout's
-  LayoutDiff against the CI clone's).
+  temp folder of its own for each run (removed at exit). Four drawings at once then all passed,
+  and the GDS equals the clean build's (KLayout's LayoutDiff against the CI clone's).
