@@ -12,8 +12,10 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 50u
 Rref vdd iref 1meg
 Cref vdd iref 1p
-Xcore vdd 0 vddd rfin rfout iref tmon seln selnb selp selpb lipsa_core
-Xties vddd 0 seln selnb selp selpb sel_ties
+Xcore vdd 0 vddd rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
++ sel3 selb3 sel4 selb4 sel5 selb5 lipsa_core
+Xties vddd 0 tm tmb sel0 selb0 sel1 selb1 sel2 selb2
++ sel3 selb3 sel4 selb4 sel5 selb5 sel_ties
 Ctmon tmon 0 2p
 Rtmon tmon 0 10meg
 Vin vin 0 dc 0 ac 1

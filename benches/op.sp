@@ -7,11 +7,23 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref vdd iref 50u
 Rref vdd iref 1meg
-Xcore vdd 0 vddd rfin rfout iref tmon seln selnb selp selpb lipsa_core_op
-Xlo_n  seln  vddd 0 sg13g2_tielo
-Xhi_nb selnb vddd 0 sg13g2_tiehi
-Xlo_p  selp  vddd 0 sg13g2_tielo
-Xhi_pb selpb vddd 0 sg13g2_tiehi
+Xcore vdd 0 vddd rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
++ sel3 selb3 sel4 selb4 sel5 selb5 lipsa_core_op
+* test mode and every channel off, as the controller's reset puts them (benches/sel_ties.spice)
+Xlo_tm tm vddd 0 sg13g2_tielo
+Xhi_tmb tmb vddd 0 sg13g2_tiehi
+Xlo_sel0 sel0 vddd 0 sg13g2_tielo
+Xhi_selb0 selb0 vddd 0 sg13g2_tiehi
+Xlo_sel1 sel1 vddd 0 sg13g2_tielo
+Xhi_selb1 selb1 vddd 0 sg13g2_tiehi
+Xlo_sel2 sel2 vddd 0 sg13g2_tielo
+Xhi_selb2 selb2 vddd 0 sg13g2_tiehi
+Xlo_sel3 sel3 vddd 0 sg13g2_tielo
+Xhi_selb3 selb3 vddd 0 sg13g2_tiehi
+Xlo_sel4 sel4 vddd 0 sg13g2_tielo
+Xhi_selb4 selb4 vddd 0 sg13g2_tiehi
+Xlo_sel5 sel5 vddd 0 sg13g2_tielo
+Xhi_selb5 selb5 vddd 0 sg13g2_tiehi
 Rtmon tmon 0 10meg
 * ports: the input choke's DC return (157 ohm through 1 uH) and the blocked output
 Rch rfin_ch 0 157

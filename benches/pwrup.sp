@@ -2,8 +2,8 @@ Lipsa pwrup: power-up of the whole macro in RF mode, controller as transistors
 * Rows: startup (settle_us, max 10 us, every corner) and power (p_mw, max 60 mW at tt).
 * VDD ramps 0 to {vdd} in 1 us; the reference current (50 uA into IREF, 1 Mohm and 1 pF beside it)
 * and VDDD ramp with it. RST_N is held low through the ramp and released 0.5 us after it; CLK
-* (27 MHz, 1 ns edges through 50 ohm) starts at the ramp's end; TEST_EN and TEST_SEL stay low
-* (RF mode: both mux gates open). RF ports as in the fixture, 50 ohm source and load, no signal.
+* (27 MHz, 1 ns edges through 50 ohm) starts at the ramp's end; TEST_EN and TEST_SEL0-2 stay low
+* (RF mode: every mux gate open, test mode off). RF ports as in the fixture, 50 ohm source and load, no signal.
 * TMON: a board pin with the tester's relay open (2 pF, 10 Mohm), as in the RF benches.
 * The deck writes pwrup.raw in its run folder ($SIGNOFF_DIR); the post script lipsa/pwrup.py
 * ([[bench]] post = "python3 -m lipsa.pwrup" in signoff/lipsa.toml)
@@ -37,11 +37,13 @@ Rrst rst_s RST_N 50
 Ven en_s 0 0
 Ren en_s TEST_EN 50
 Vsel sel_s 0 0
-Rsel sel_s TEST_SEL 50
+Rsel0 sel_s TEST_SEL0 50
+Rsel1 sel_s TEST_SEL1 50
+Rsel2 sel_s TEST_SEL2 50
 .include benches/logic_pads.spice
 
 * ---- the macro ----
-Xdut VDD 0 VDDD RFIN RFOUT IREF TMON CLK RST_N TEST_EN TEST_SEL lipsa
+Xdut VDD 0 VDDD RFIN RFOUT IREF TMON CLK RST_N TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2 lipsa
 
 * ---- TMON: board pin, tester relay open ----
 Ctmon TMON 0 2p

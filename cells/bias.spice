@@ -11,9 +11,22 @@
 *  vcn/vcp: cascode gates. vcp = VDD - Vsg(Mp3 replica) - Vsg(Mp5r): sp sits near gp, so the PMOS
 *           output units see the reference's Vsd (ratio 2.0 at every corner); vcn puts sn ~0.55 V.
 *  vbp2:    Mp2 replica diode at I2/72 (Mp2 720u against 10u).
+* Test mode (tmh high, tmhb low: VDD-level lines from the mux's shifter) for the production screen:
+*  vcn, vcp stiffened: a parallel replica leg at 4x the line's current and the same density holds
+*           each line at its level while the mux reads it into the tester's 100 pF from 0 V: the
+*           line's own ~12 kohm (1/gm + Rcn of the 50 uA diode) falls to ~2.5 kohm and its current
+*           to slew with from 50 to 250 uA, so it settles within 2 mV inside 10 us and the cascodes
+*           it biases are back where they were when the reading is taken. Switched in the leg's
+*           drain (no charge thrown onto pb or iref, the references of every other source).
+*  rep:     one Mp2 unit (gate at vbp2, as Mp2's through Rb) feeding one Mn2 unit (diode): the level
+*           of RFOUT = V(x) = Vgs(Mn2) in a part whose mirrors balance (Mn2 then carries Mp2's current)
+*           at this die's own process and temperature. WL 13.5 um2 for ~2 mV of its own offset
+*           (sigma); ~1.1 mA, so powered in test mode only (the power row leaves ~1.2 mW): its gate
+*           is switched between vbp2 and vdd (no switch in its current path, whose drop would move
+*           the level).
 * NMOS mirror at L = 4u, PMOS at 1u and wide: the sources' drains sit 0.2-2.7 V apart; at L = 1u
 * channel-length modulation put XMnba 12% above its design current, at 3u 4.9%.
-.subckt bias vdd vss iref vbn vbp vbp2 vcp vcn
+.subckt bias vdd vss iref vbn vbp vbp2 vcp vcn tmh tmhb rep
 * reference diode: 80u/4u NMOS, long L for mirror accuracy, wide for a low Vdsat (XMnbp's drain,
 * vbp, falls to 0.23 V at fs, -40 C)
 XMnr iref iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
@@ -49,6 +62,42 @@ XMp5r vcp vcp cpr vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u p
 * vbp2: Mp2 replica 10u/0.4u at 175 uA (Mp2 720u): I2 ~13 mA; more I2 buys gain and NF at the hot
 * corners but 108u here put the macro at 59.8 mW against the 60 mW row
 XMp2r vbp2 vbp2 vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* ---- test mode: stiffening legs (4x) and the RFOUT replica ----
+* Each leg is off outside test mode (a switch in its current path) and joins its line through a
+* thick-oxide TG (tmh/tmhb) only in test mode: a diode left on the line would take the line's own
+* 50 uA and move it (vcn fell ~0.35 V and sn into Mn4's triode with the vcn leg's diode on the line,
+* an op run). At the same density as the line's own leg, the TG carries only the tester's charge.
+* vcn leg: 4 sources like XMpbc (640u from pb: 200 uA) under a PMOS switch (tmhb low: on; ~1 kohm,
+* 0.2 V at 200 uA, leaving the sources >= 1 V of Vsd), a diode like XMn5r at 4x (20u, 5u fingers)
+* over 4x less resistance (rppd 4u wide: ~2.7 kohm)
+XMpcsa vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMpcsb vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMpcsc vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMpcsd vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMswn vcs tmhb vcd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMn5rs vcs vcs cnrs vss sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.8p ps=26.38u pd=21.52u
+XRcns cnrs vss vss rppd w=4u l=40u
+* its TG to vcn (~1.0-1.5 V: both devices conduct), the mux's TG size
+XMtnn vcn tmh vcs vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMtpn vcn tmhb vcs vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* vcp leg: diodes like XMp3r and XMp5r at 4x (20.4u and 40u, the same finger widths) over an NMOS
+* switch (tmh high: on; ~0.4 kohm, 80 mV) and 4 sinks like XMnbc (320u from iref: 200 uA)
+XMp3rs cprs cprs vdd vdd sg13_hv_pmos w=20.4u l=0.4u ng=4 as=4.49p ad=3.88p ps=27.18u pd=21.94u
+XMp5rs vps vps cprs vdd sg13_hv_pmos w=40u l=0.4u ng=4 as=8.8p ad=7.6p ps=51.76u pd=41.52u
+XMswp vps tmh vpd vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMnpsa vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+XMnpsb vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+XMnpsc vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+XMnpsd vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+* its TG to vcp (~0.8-1.4 V)
+XMtnp vcp tmh vps vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMtpp vcp tmhb vps vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* RFOUT replica: one Mp2 unit and one Mn2 unit (cs_inv.spice's sizes); g2s is vbp2 in test mode
+* (PMOS pass, tmhb low) and vdd otherwise (PMOS pull-up, tmh low)
+XMpg2 g2s tmhb vbp2 vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpu2 g2s tmh vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp2s rep g2s vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMn2r rep rep vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 * bypass: CG gates 10 pF each (gate swing = v(in) x Cgs/(Cgs+Cbyp) < 3%), cascode gates 5 pF,
 * vbp2 5 pF to vdd (Mp2's source)
 * (the 10 pF caps as two 82u x 41u halves each: one MIM may cover at most 5625 um2, rule MIM.g)

@@ -1,22 +1,32 @@
 * tmux: Lipsa DC test mux, IHP SG13G2, sg13_hv devices on VDD (3.0-3.6 V), logic in on VDDD (1.08-1.32 V).
 *
-* Two channels, each: R_iso (rppd) from the sense node, a 1.2-to-3.3 V level shifter (tmux_ls), and a
-* thick-oxide transmission gate to tmon.
-*   sn: drain of the NMOS mirror output Mn4 under its cascode, ~0.3-0.9 V   (channel N, seln/selnb)
-*   sp: drain of the PMOS mirror output Mp4 under its cascode, ~VDD-0.9..VDD-0.3 V (channel P, selp/selpb)
-* seln/selnb and selp/selpb are complementary VDDD-level pairs from lipsa_ctrl; a channel conducts
-* while its sel is high. Both sel low: both TGs off, tmon is high impedance.
+* Six channels, each: R_iso (rppd) from its node, a 1.2-to-3.3 V level shifter (tmux_ls), and a
+* thick-oxide transmission gate to tmon. The screen reads each branch against the line it sits on
+* and RFOUT's level against an on-die replica of a balanced part (cells/bias.spice):
+*   0 sn:    drain of the NMOS mirror output units under their cascode Mn5, ~0.3-0.9 V
+*   1 vcn:   Mn5's gate line (vcn - sn = Vgs(Mn5) at the NMOS branch current), ~1.0-1.5 V
+*   2 sp:    drain of the PMOS mirror output units under Mp5, ~VDD-0.9..VDD-0.3 V
+*   3 vcp:   Mp5's gate line (sp - vcp = Vsg(Mp5) at the PMOS branch current), ~0.8-1.4 V
+*   4 rfout: RFOUT's DC level, V(x) = Vgs(Mn2) at the inverter's NMOS current, ~0.9-1.3 V
+*   5 rep:   the replica's level: Vgs of one Mn2 unit fed by one Mp2 unit, ~0.9-1.3 V
+* sel<k>/selb<k> are complementary VDDD-level pairs from lipsa_ctrl; channel k conducts while sel<k>
+* is high, at most one at a time. All sel low: every TG off, tmon is high impedance.
+* tm/tmb (VDDD level, from lipsa_ctrl) is test mode: its own shifter makes tmh/tmhb at VDD level,
+* which power the replica and the stiffening legs of vcn and vcp (cells/bias.spice) in test mode only.
 *
-* Budgets: R_iso + R_on <= 10 kohm at the cold corners and ss_hot;
+* Budgets: R_iso + R_on (+ the source's own resistance) <= 12 kohm at the cold corners and ss_hot;
 * TG leakage x R <= 0.1 mV at 105 C; shifter <= 100 ns, pull-down >= 2x the latch at sf_cold
 * (sf, VDD 3.6 V, VDDD 1.08 V, -40 C), zero static current.
 * Figures behind the sizes: kit-model runs of the schematic (device and channel decks, not kept):
 *   R_iso, rppd w=1u l=24u: 6.2 kohm typ, 7.0k wcs/105 C, 6.8k wcs/-40 C, 5.6k bcs/-40 C (+-11%, flat
 *   in T; rhigh would add ~40% cold). TG on-resistance at the worst node voltages (sn = 0.9 V,
-*   sp = VDD-0.9 V), ss, 3.0 V, 105 C: 0.8 kohm (channel N), 1.4 kohm (channel P).
-*   R_iso + R_on, worst: 8.4 kohm ss_hot, 7.4k sf_cold, 6.2k ff_cold (<= 10k): tau <= 0.84 us into
-*   100 pF, > 11 tau inside the 10 us window less the controller's ~0.2 us.
-*   Off leakage into tmon at 105 C: <= 0.16 nA (fs_hot): x 8.4 kohm = 1.3 uV (budget 100 uV).
+*   sp = VDD-0.9 V), ss, 3.0 V, 105 C: 0.8 kohm (NMOS-led channels), 1.4 kohm (PMOS-led); the
+*   mid-rail channels (vcn, vcp, rfout, rep at 0.8-1.5 V) have both devices on with >= 1.5 V of drive.
+*   R_iso + R_on, worst: 8.4 kohm ss_hot: tau <= 0.84 us into 100 pF; the bias lines add their own
+*   ~2.5 kohm in test mode (bias.spice: stiffened), tau <= 1.1 us, > 8 tau inside the 10 us window
+*   less the controller's ~0.2 us.
+*   Off leakage into tmon at 105 C: <= 0.16 nA a channel (fs_hot), six channels ~1 nA: x 8.4 kohm
+*   = 8 uV (budget 100 uV).
 *   Shifter: pull-down/latch 5.2x at sf_cold (5.0x worst of 20 mismatch samples), 8.2x ss_hot,
 *   11.5x tt; delay <= 14 ns (ss_hot); supply current in either state <= 0.3 nA (leakage).
 * Junction areas from the kit's own rule (z1 = 0.34u end diffusion, z2 = 0.38u shared diffusion):
@@ -49,26 +59,33 @@ XMnb2 onb y vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMpb2 onb y vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends tmux_ls
 
-.subckt tmux vdd vss vddd sn sp tmon seln selnb selp selpb
-* vddd is the logic supply of the driving cells; the shifters need none of it (inputs swing 0..VDDD).
-* ---- channel N: sense node sn (0.3-0.9 V): the NMOS carries it, Vgs >= 2.1 V at 3.0 V ----
+* ---- one channel: R_iso, shifter, TG (NMOS 4u carries the low nodes, PMOS 8u the high ones; equal
+* sizes in every channel, so tmon sees six equal drains) ----
+.subckt tmux_ch vdd vss node tmon sel selb
 * R_iso: rppd (+-11%, flat in T; rhigh would rise ~40% cold), 6.2 kohm: with the open TG and wire
-* (~13 fF) beyond it, the sense node sees 14 kohm at 880 MHz (an ac run), < 1% of the
-* cascode source's own ~1/gm (tens of ohms)
-XRn sn tn vss rppd w=1u l=24u b=0 m=1
-Xlsn vdd vss seln selnb onn onbn xn yn tmux_ls
-* TG NMOS: 0.8 kohm at ss_hot, sn = 0.9 V (3.4 kohm*um at W/L = 1/0.45); two fingers, drain (shared,
-* smaller junction) on tmon, which the other channel also loads
-XMTn1 tmon onn tn vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* TG PMOS: completes the gate (sn near 0.9 V at low VDD), same size as channel P's for equal tmon load
-XMTp1 tmon onbn tn vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* ---- channel P: sense node sp (VDD-0.9..VDD-0.3 V): the PMOS carries it ----
-XRp sp tp vss rppd w=1u l=24u b=0 m=1
-Xlsp vdd vss selp selpb onp onbp xp yp tmux_ls
-* TG PMOS: 1.4 kohm at ss_hot, sp = VDD-0.9 (11 kohm*um at W/L = 1/0.4); with 0.9 V of body bias
-XMTp2 tmon onbp tp vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* TG NMOS: same as channel N's, helps at the low end of sp
-XMTn2 tmon onp tp vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* (~13 fF) beyond it, an RF node (sn, sp, rfout) sees 14 kohm at 880 MHz (an ac run), < 1% of its
+* own impedance (a cascode's source, tens of ohms; RFOUT ~25 ohm)
+XR node t vss rppd w=1u l=24u b=0 m=1
+Xls vdd vss sel selb on onb x y tmux_ls
+* TG NMOS: 0.8 kohm at ss_hot, node = 0.9 V (3.4 kohm*um at W/L = 1/0.45); two fingers, drain (shared,
+* smaller junction) on tmon, which the other channels also load
+XMTn tmon on t vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* TG PMOS: 1.4 kohm at ss_hot, node = VDD-0.9 (11 kohm*um at W/L = 1/0.4, with 0.9 V of body bias)
+XMTp tmon onb t vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+.ends tmux_ch
+
+.subckt tmux vdd vss vddd sn vcn sp vcp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
++ sel3 selb3 sel4 selb4 sel5 selb5 tmh tmhb
+* vddd is the logic supply of the driving cells; the shifters need none of it (inputs swing 0..VDDD).
+Xc0 vdd vss sn    tmon sel0 selb0 tmux_ch
+Xc1 vdd vss vcn   tmon sel1 selb1 tmux_ch
+Xc2 vdd vss sp    tmon sel2 selb2 tmux_ch
+Xc3 vdd vss vcp   tmon sel3 selb3 tmux_ch
+Xc4 vdd vss rfout tmon sel4 selb4 tmux_ch
+Xc5 vdd vss rep   tmon sel5 selb5 tmux_ch
+* test mode at VDD level: tmh high and tmhb low while tm is high (the replica and the stiffening
+* legs in bias.spice); its latch wakes up 'off' like the channels' (power-up cmim on y)
+Xlst vdd vss tm tmb tmh tmhb xt yt tmux_ls
 * Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
 * LVS takes no ideal element, so the schematic carries none.
 .ends tmux

@@ -1,0 +1,214 @@
+"""The test mux read channel by channel through TMON: the monitor row and the screen's readings.
+
+    python3 -m lipsa.mon            the `mon` command bench of signoff/lipsa.toml
+    python3 -m lipsa.mon --post     the post script of the tester deck (benches/tester.toml):
+                                    figures from $SIGNOFF_DIR/mon.raw
+
+The command bench wires the core from its five blocks' schematics ($SIGNOFF_NETLIST, the cells
+listed in its `cell` key, with the corner's models in $SIGNOFF_HEADER), the top lipsa around it
+(cells/lipsa.spice) and the controller's gate netlist as kit standard cells
+(build/ctrl/lipsa_ctrl.spice, `make ctrl-netlist`), then runs benches/mon.sp, whose sequence is
+benches/mon_body.spice: so the monitor row stands on the schematic, as the specification holds
+it, even where the other benches simulate the drawn core's extraction.
+
+From mon.raw (linearized on a 5 ns grid by the deck) at each slot's selection ts and reading
+ts + tread, by index:
+
+    err_<ch>_mv     |V(TMON) - V(node)| at the reading                      (row monitor: err_mv,
+    err_mv          the worst channel's                                       at most 2 mV)
+    move_<ch>_mv    |V(TMON)| moved in the 1 us after selection (> 100 mV, else the channel never
+                    closed: an error)
+    read_<ch>_v     V(TMON) at the reading: what the tester reads
+    shift_<ch>_mv   the largest |V(line, reading) - V(line, ts - 10 ns)| over the LNA's bias lines
+                    (vbn, vbp, vbp2, vcn, vcp) and RFOUT: the bias moved by the reading
+    shift_mv        the worst of them
+    tm_shift_mv     the largest move of the same lines from before test mode (ten - 10 ns) to
+                    before the first selection: what entering test mode does to the bias
+    tmon_before_sel_mv  the largest |V(TMON)| before the first selection (> 100 mV: not high
+                    impedance outside a channel, an error)
+
+and the production screen's figures, from the readings alone (as a tester has them):
+
+    d_rfout_mv = read_rfout - read_rep      RFOUT against the replica of a balanced part
+    vgs5n_mv   = read_vcn - read_sn         Vgs(Mn5) at the NMOS branch current
+    vsg5p_mv   = read_sp - read_vcp         Vsg(Mp5) at the PMOS branch current
+
+A missing or short raw file, a missing vector, a run that failed, a channel that never closed or
+a TMON that left 0 V before any selection is an error (exit 1), never a figure.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from lipsa import raw
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BODY = os.path.join(ROOT, "benches", "mon_body.spice")
+DT = 5e-9
+# slot order of the sequence (benches/mon_body.spice): TEST_SEL code and the node it reads
+CHANNELS = {0: "sn", 1: "vcn", 2: "sp", 3: "vcp", 4: "rfout", 5: "rep"}
+SLOTS = (2, 0, 1, 3, 4, 5)
+NODE = {"sn": "xdut.xcore.sn", "vcn": "xdut.xcore.vcn", "sp": "xdut.xcore.sp",
+        "vcp": "xdut.xcore.vcp", "rfout": "rfout", "rep": "xdut.xcore.rep"}
+LINES = {"vbn": "xdut.xcore.vbn", "vbp": "xdut.xcore.vbp", "vbp2": "xdut.xcore.vbp2",
+         "vcn": "xdut.xcore.vcn", "vcp": "xdut.xcore.vcp", "rfout": "rfout"}
+MOVE_MIN_MV = 100.0
+OFF_MAX_MV = 100.0
+TMOVE = 1e-6
+
+
+class MonError(Exception):
+    """The run cannot give a figure."""
+
+
+def schedule(path=BODY):
+    """ten, tpre, tslot, tread (s) from the body's .param lines."""
+    text = open(path).read()
+    out = {}
+    for key in ("ten", "tpre", "tslot", "tread"):
+        m = re.search(rf"(?im)^\.param\b.*\b{key}=([\d.]+)(u|n)\b", text)
+        if not m:
+            raise MonError(f"{os.path.relpath(path, ROOT)}: no .param {key}")
+        out[key] = float(m.group(1)) * {"u": 1e-6, "n": 1e-9}[m.group(2)]
+    return out
+
+
+def figures(path, sched):
+    """The figures of one run from its mon.raw."""
+    names = ["time", "v(tmon)"] + [f"v({n})" for n in NODE.values()] + \
+            [f"v({n})" for n in LINES.values()]
+    names = list(dict.fromkeys(names))
+    try:
+        vec = dict(zip(names, raw.vectors(path, *names)))
+    except (raw.RawError, OSError, KeyError, ValueError) as e:
+        raise MonError(f"{path}: {e}")
+    t = np.real(vec["time"])
+    tm = np.real(vec["v(tmon)"])
+
+    def at(x):
+        k = int(round(x / DT))
+        if k < 0 or k >= len(t) or abs(t[k] - x) > DT / 2:
+            raise MonError(f"{path}: no point at {x * 1e6:.3f} us (the run ends at {t[-1] * 1e6:.3f} us)")
+        return k
+
+    def v(name, k):
+        val = float(np.real(vec[f"v({name})"][k]))
+        if not np.isfinite(val):
+            raise MonError(f"{path}: v({name}) is not finite at {t[k] * 1e6:.3f} us")
+        return val
+
+    ten, tpre, tslot, tread = (sched[k] for k in ("ten", "tpre", "tslot", "tread"))
+    res = {}
+    k_first = at(ten + tpre)
+    res["tmon_before_sel_mv"] = 1e3 * float(np.max(np.abs(tm[:k_first])))
+    if res["tmon_before_sel_mv"] > OFF_MAX_MV:
+        raise MonError(f"TMON is not high impedance outside a channel: it reached "
+                       f"{res['tmon_before_sel_mv']:.1f} mV before the first selection")
+    k_pre, k_tm = at(ten - 10e-9), at(ten + tpre - 10e-9)
+    res["tm_shift_mv"] = max(1e3 * abs(v(n, k_tm) - v(n, k_pre)) for n in LINES.values())
+    where = {}
+    for slot, code in enumerate(SLOTS):
+        ch = CHANNELS[code]
+        ts = ten + tpre + slot * tslot
+        k0, k1, kr, kb = at(ts), at(ts + TMOVE), at(ts + tread), at(ts - 10e-9)
+        move = 1e3 * abs(tm[k1] - tm[k0])
+        if move <= MOVE_MIN_MV:
+            raise MonError(f"channel {code} ({ch}) never closed: TMON moved {move:.1f} mV in the "
+                           f"1 us after its selection")
+        res[f"move_{ch}_mv"] = move
+        res[f"read_{ch}_v"] = float(tm[kr])
+        res[f"node_{ch}_v"] = v(NODE[ch], kr)
+        res[f"err_{ch}_mv"] = 1e3 * abs(tm[kr] - res[f"node_{ch}_v"])
+        shifts = {n: 1e3 * abs(v(p, kr) - v(p, kb)) for n, p in LINES.items()}
+        worst = max(shifts, key=shifts.get)
+        res[f"shift_{ch}_mv"] = shifts[worst]
+        where[ch] = worst
+    chs = [CHANNELS[c] for c in SLOTS]
+    res["err_mv"] = max(res[f"err_{c}_mv"] for c in chs)
+    res["shift_mv"] = max(res[f"shift_{c}_mv"] for c in chs)
+    res["d_rfout_mv"] = 1e3 * (res["read_rfout_v"] - res["read_rep_v"])
+    res["vgs5n_mv"] = 1e3 * (res["read_vcn_v"] - res["read_sn_v"])
+    res["vsg5p_mv"] = 1e3 * (res["read_sp_v"] - res["read_vcp_v"])
+    worst_ch = max(chs, key=lambda c: res[f"shift_{c}_mv"])
+    notes = [f"mon: worst error on channel {max(chs, key=lambda c: res[f'err_{c}_mv'])}",
+             f"mon: the largest bias shift while a line is read: {where[worst_ch]} while "
+             f"{worst_ch} is read"]
+    return res, notes
+
+
+def deck(header, netlist):
+    """The command bench's deck: models, the blocks, the core and the top, the controller's
+    gates, then benches/mon.sp with its includes resolved here."""
+    pdk = os.environ["PDK_ROOT"]
+    stdcell = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                           "sg13g2_stdcell.spice")
+    ctrl = os.path.join(ROOT, "build", "ctrl", "lipsa_ctrl.spice")
+    if not os.path.exists(ctrl):
+        raise MonError("build/ctrl/lipsa_ctrl.spice is missing: run make ctrl-netlist")
+
+    def inline(path):
+        out = []
+        for line in open(os.path.join(ROOT, path)):
+            m = re.match(r"(?i)^\.include\s+(\S+)", line)
+            if m and m.group(1).startswith(("cells/", "benches/")):
+                out.append(inline(m.group(1)))
+            elif m and m.group(1).endswith("build/ctrl/lipsa_ctrl.spice"):
+                out.append(f".include {ctrl}\n")
+            elif line.strip().lower() == ".end":
+                continue
+            else:
+                out.append(line)
+        return "".join(out)
+
+    mon = open(os.path.join(ROOT, "benches", "mon.sp")).read().split("\n", 1)
+    body = inline("benches/mon.sp").split("\n", 1)[1]
+    return (f"{mon[0]} (written by lipsa/mon.py)\n.include {header}\n.include {netlist}\n"
+            f".include {stdcell}\n{body}\n.end\n")
+
+
+def run(dirname, text):
+    with open(os.path.join(dirname, "mon_run.sp"), "w") as f:
+        f.write(text)
+    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(dirname, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\n")
+        for osdi in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            f.write(f"osdi {os.path.join(pdk, osdi)}\n")
+    r = subprocess.run(["ngspice", "-b", "mon_run.sp"], cwd=dirname, capture_output=True,
+                       text=True)
+    with open(os.path.join(dirname, "mon_run.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    for line in r.stdout.splitlines():
+        if line.startswith(("op_", "error")):
+            print(line)
+    if r.returncode != 0 or "MON_DONE" not in r.stdout:
+        raise MonError(f"ngspice failed (exit {r.returncode}); see mon_run.log:\n"
+                       f"{r.stdout[-800:]}{r.stderr[-800:]}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--post", action="store_true", help="only read $SIGNOFF_DIR/mon.raw")
+    args = ap.parse_args(argv)
+    dirname = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        if not args.post:
+            run(dirname, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        res, notes = figures(os.path.join(dirname, "mon.raw"), schedule())
+    except (MonError, KeyError, OSError) as e:
+        print(f"mon: error: {e}", file=sys.stderr)
+        return 1
+    for n in notes:
+        print(n)
+    for k, val in res.items():
+        print(f"{k} = {val:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
