@@ -7,8 +7,10 @@ Reads yosys's JSON netlist (rtl/lipsa_ctrl_synth.tcl; or the routed netlist of f
 back by yosys: `make ctrl-netlist-routed`) and the port order of every cell from
 the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, and writes
 
-    .subckt lipsa_ctrl clk rst_n test_en test_sel seln selnb selp selpb vddd vss
+    .subckt lipsa_ctrl clk rst_n test_en test_sel0 test_sel1 test_sel2 tm tmb
+    +   sel0 selb0 sel1 selb1 sel2 selb2 sel3 selb3 sel4 selb4 sel5 selb5 vddd vss
 
+(on one line: bus bits flattened, test_sel[0] -> test_sel0, each sel[k] beside its selb[k])
 with one X line per cell in the kit's own port order (VDD -> vddd, VSS -> vss). The cells are
 not copied in: a deck gets them from the kit's file. Each net carries an estimated wire load
 (a plain capacitor: a parasitic, not a device), as the project's schematics do before layout.
@@ -24,7 +26,16 @@ import re
 import sys
 
 TOP = "lipsa_ctrl"
-PORTS = ["clk", "rst_n", "test_en", "test_sel", "seln", "selnb", "selp", "selpb"]
+# The module's ports and their widths (rtl/lipsa_ctrl.sv), and the subcircuit's pins in order:
+# (SPICE pin, port, bit). cells/lipsa.spice and the decks instantiate lipsa_ctrl in this order.
+WIDTHS = {"clk": 1, "rst_n": 1, "test_en": 1, "test_sel": 3,
+          "tm": 1, "tmb": 1, "sel": 6, "selb": 6}
+INPUTS = [("clk", "clk", 0), ("rst_n", "rst_n", 0), ("test_en", "test_en", 0),
+          *((f"test_sel{k}", "test_sel", k) for k in range(3))]
+OUTPUTS = [("tm", "tm", 0), ("tmb", "tmb", 0),
+           *((f"{p}{k}", p, k) for k in range(6) for p in ("sel", "selb"))]
+PORTS = INPUTS + OUTPUTS
+PINS = [pin for pin, _, _ in PORTS]
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 FLOP = re.compile(r"^sg13g2_(dfrbp|dfrbpq|sdfrbp|sdfrbpq|sdfbbp)_\d+$")
 FLOP_OUT = {"Q", "Q_N"}
@@ -95,15 +106,21 @@ def main():
 
     # Port bits and their names.
     names = {}
-    if sorted(mod["ports"]) != sorted(PORTS):
-        die(f"ports {list(mod['ports'])} differ from {PORTS}")
-    for p in PORTS:
-        bits = mod["ports"][p]["bits"]
-        if len(bits) != 1 or not isinstance(bits[0], int):
-            die(f"port {p} is not one plain net: {bits}")
-        if bits[0] in names:
-            die(f"port {p} is wired straight to port {names[bits[0]]}")
-        names[bits[0]] = p
+    if sorted(mod["ports"]) != sorted(WIDTHS):
+        die(f"ports {list(mod['ports'])} differ from {list(WIDTHS)}")
+    for p, width in WIDTHS.items():
+        info = mod["ports"][p]
+        if len(info["bits"]) != width or info.get("offset", 0) != 0 or info.get("upto", 0):
+            die(f"port {p} is not [{width - 1}:0]: {info}")
+    pin_bit = {}                                # SPICE pin -> its net
+    for pin, p, k in PORTS:
+        bit = mod["ports"][p]["bits"][k]        # yosys lists a port's bits LSB first
+        if not isinstance(bit, int):
+            die(f"port {p}[{k}] is not a plain net: {bit}")
+        if bit in names:
+            die(f"port bit {pin} is wired straight to port bit {names[bit]}")
+        names[bit] = pin
+        pin_bit[pin] = bit
     # Other nets: the shortest public (RTL) name, else n1, n2, ... in yosys's order.
     hidden = 0
     for nname, info in sorted(mod["netnames"].items(),
@@ -158,27 +175,27 @@ def main():
         for pin in conns:
             if pin not in orders[ctype]:
                 die(f"{iname} ({ctype}): pin {pin} is not in the kit's subcircuit")
-        # Instance named after the first net it drives: Xseln, Xen_meta, Xn4.
+        # Instance named after the first net it drives: Xsel0, Xen_meta, Xn4.
         outs = [conns[p][0] for p in orders[ctype]
                 if dirs.get(p) == "output" and conns.get(p) and isinstance(conns[p][0], int)]
         xlines.append((outs[0] if outs else None, iname, nodes, ctype))
 
     # Outputs straight from flops; every used net driven.
-    for p in PORTS[4:]:
-        b = mod["ports"][p]["bits"][0]
-        drv = drivers.get(b)
+    in_pins = {pin for pin, _, _ in INPUTS}
+    for pin, _, _ in OUTPUTS:
+        drv = drivers.get(pin_bit[pin])
         if drv is None or not FLOP.match(drv[1]) or drv[2] not in FLOP_OUT:
-            die(f"output {p} is not driven by a flop's Q or Q_N pin (driver: {drv})")
-    for p in PORTS[:4]:
-        if mod["ports"][p]["bits"][0] in drivers:
-            die(f"input {p} is driven inside the block")
+            die(f"output {pin} is not driven by a flop's Q or Q_N pin (driver: {drv})")
+    for pin in in_pins:
+        if pin_bit[pin] in drivers:
+            die(f"input {pin} is driven inside the block")
     for b in sinks:
-        if b not in drivers and names[b] not in PORTS[:4]:
+        if b not in drivers and names[b] not in in_pins:
             die(f"net {names[b]} has sinks but no driver")
 
     # Nets that nothing reads (an unused Q_N) are stubs: named nc*, no wire load.
     for b in drivers:
-        if b not in sinks and names[b] not in PORTS:
+        if b not in sinks and names[b] not in PINS:
             nc += 1
             names[b] = f"nc{nc}"
     xlines = [f"X{names[o] if o is not None else net_name(i)} "
@@ -186,7 +203,7 @@ def main():
               for o, i, nodes, t in xlines]
     # Estimated wire loads on every net that reaches a pin (ports: the level above adds its own).
     caps = []
-    for b in sorted(set(sinks) | {mod["ports"][p]["bits"][0] for p in PORTS}):
+    for b in sorted(set(sinks) | set(pin_bit.values())):
         c = C_WIRE_BASE_F + C_WIRE_PER_SINK_F * sinks.get(b, 0)
         caps.append(f"Cw_{names[b]} {names[b]} vss {c * 1e15:.1f}f")
 
@@ -201,7 +218,7 @@ def main():
         f"* {ncells} cells, {nflops} flops. Cw_*: estimated wire loads (parasitics, not devices),",
         f"* {C_WIRE_BASE_F * 1e15:.1f} fF + {C_WIRE_PER_SINK_F * 1e15:.1f} fF per sink.",
         "",
-        f".subckt {TOP} {' '.join(PORTS)} vddd vss",
+        f".subckt {TOP} {' '.join(PINS)} vddd vss",
         *xlines,
         *caps,
         f".ends {TOP}",

@@ -12,7 +12,7 @@ read_liberty -lib $lib
 read_slang rtl/lipsa_ctrl.sv --top lipsa_ctrl
 synth -top lipsa_ctrl -flatten
 # Flops with both Q and Q_N (dfrbp) rather than the Q-only dfrbpq: a complement output that
-# resets high (selnb, selpb) is then taken from a Q_N pin, not through an inverter, so every
+# resets high (tmb, selb[k]) is then taken from a Q_N pin, not through an inverter, so every
 # output pin is a flop pin (rtl/ctrl_spice.py refuses a netlist where one is not).
 dfflibmap -liberty $lib -dont_use sg13g2_dfrbpq_*
 opt
@@ -24,7 +24,10 @@ opt_clean
 # Constants, if any, come from the kit's tie cells (the netlist must hold no bare 0 or 1).
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero
-splitnets -ports
+# Internal buses split to bits; the ports stay buses (test_sel, sel, selb), so that the gate
+# netlist connects by name as the RTL does (make ctrl-gls, ORFS). rtl/ctrl_spice.py flattens
+# their bits to test_sel0 .. selb5.
+splitnets
 opt_clean -purge
 check -assert
 stat -liberty $lib

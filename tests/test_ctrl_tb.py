@@ -3,7 +3,8 @@
 Each test works on a copy of rtl/ in a temporary folder, so the product is never touched:
 - the clean RTL passes (failures = 0, unknown_outputs = 0);
 - the planted bug tests/cases/faults/ctrl_short_gap.patch (a one-cycle break-before-make gap)
-  makes the bench report failures > 0;
+  applies to the RTL as it stands, without fuzz, and makes the bench report failures > 0;
+- an output left unknown after reset (tmb, or one selb bit) is counted in unknown_outputs;
 - a bench that cannot run (RTL missing) exits non-zero and prints no figures.
 """
 
@@ -57,7 +58,7 @@ def test_planted_short_gap_fails(tmp_path):
     text = FAULT.read_text()
     assert "deliberate test bug" in text.splitlines()[0]
     work = _copy(tmp_path)
-    p = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=work,
+    p = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(FAULT)], cwd=work,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     r = _run_bench(work)
@@ -65,6 +66,23 @@ def test_planted_short_gap_fails(tmp_path):
     figs = _figures(r.stdout)
     assert set(figs) == {"failures", "unknown_outputs"}, r.stdout
     assert figs["failures"] > 0, r.stdout       # ... and caught the short gap
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tmb  <= 1'b1;", "tmb  <= 1'bx;"),             # the complement of tm
+    ("selb <= '1;", "selb <= 6'bz11111;"),          # one complement of the six
+])
+def test_unknown_output_is_counted(tmp_path, old, new):
+    work = _copy(tmp_path)
+    rtl = work / "rtl" / "lipsa_ctrl.sv"
+    text = rtl.read_text()
+    assert text.count(old) == 1, old
+    rtl.write_text(text.replace(old, new))          # that output unknown in reset
+    r = _run_bench(work)
+    assert r.returncode == 0, r.stderr
+    figs = _figures(r.stdout)
+    assert set(figs) == {"failures", "unknown_outputs"}, r.stdout
+    assert figs["unknown_outputs"] > 0, r.stdout
 
 
 def test_bench_that_cannot_run_exits_nonzero(tmp_path):

@@ -16,9 +16,9 @@ export HOLD_SLACK_MARGIN = 0.05
 # Outputs stay straight from their flops: no port buffers.
 export DONT_BUFFER_PORTS = 1
 
-# 17 cells, ~560 um2. The platform's power grid needs a core over ~54 um wide for its
-# TopMetal1 straps (PDN-0185 at 30% utilisation, 43 um): 15% gives ~61 um. The margin holds
-# the ring.
+# 46 cells (20 flops), ~1,300 um2: 15% gives a core of ~92 um, a die of ~128 um. The
+# platform's power grid needs a core over ~54 um wide for its TopMetal1 straps (PDN-0185 with
+# the 17 cells of the two-channel controller at 30%, 43 um). The margin holds the ring.
 export CORE_UTILIZATION  = 15
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60

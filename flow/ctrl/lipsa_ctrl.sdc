@@ -15,10 +15,11 @@ set_timing_derate -early 0.95
 set_input_transition 1.0 [all_inputs]
 set_load 0.035 [all_outputs]
 
-# TEST_EN and TEST_SEL are asynchronous: each enters a two-flop synchroniser.
-set_false_path -from [get_ports {test_en test_sel}]
+# TEST_EN and the three TEST_SEL bits are asynchronous: each enters a two-flop synchroniser.
+set_false_path -from [get_ports {test_en test_sel[*]}]
 # RST_N is asynchronous too. Its release may fall anywhere in a period: every flop past the
 # synchronisers then has D equal to its reset value, and the synchronisers resolve their own.
 set_false_path -from [get_ports rst_n]
-# The select lines are captured by no clock; they must settle within the period they start in.
+# tm and the select lines are captured by no clock; they must settle within the period they
+# start in.
 set_output_delay 0 -clock clk [all_outputs]
