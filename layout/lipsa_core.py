@@ -5,7 +5,12 @@ layout/periphery.py, wires the five blocks as cells/lipsa_core.spice and labels 
 (vdd vss vddd rfin rfout iref tmon seln selnb selp selpb) on metal in the top cell.
 
     $PYTHON_EXE layout/lipsa_core.py           writes build/layout/lipsa_core.gds (cell lipsa_core)
+                                               and its electromigration record lipsa_core.em.json
     $PYTHON_EXE layout/lipsa_core.py --png     also writes doc/lipsa_core_layout.png
+
+Every conductor that carries DC is entered in the record by the call that draws it (its layers and
+widths, or its cuts, and the device currents through it; lipsa/em.py judges it). Source/drain
+columns are strapped as far as their current needs (STRAPS).
 
 Floorplan (x to the right, y up):
 
@@ -30,6 +35,7 @@ card carries a fixed gate resistance per instance; LVS merges the parallel units
 larger than the kit's 5625 um2 (MIM.g) would be drawn as equal parallel parts.
 """
 import os
+import re
 import sys
 from collections import namedtuple
 
@@ -65,6 +71,23 @@ MN5 = Mos("nmosHV", 1, 240, 0.45, 24)   # XMn5       N cascode, out -> sn
 # cells/cs_inv.spice
 MN2 = Mos("nmosHV", 12, 30, 0.45, 3)    # XMn2a-l    inverter NMOS, gate x
 MP2 = Mos("pmosHV", 12, 60, 0.40, 6)    # XMp2a-l    inverter PMOS, gate gp2
+# Source/drain straps: Metal1 width, Metal2 width (um) and the unit's design current (mA: the
+# highest of the specification's ranges, ff, 3.6 V, 105 C, op bench). A column gathers its
+# current along the finger, so its strap runs from the edge where the current leaves only as far
+# in as the PCell's 0.16 um of Metal1 cannot carry it alone (FAR_END); each strap is as narrow as
+# the current at that edge allows with margin. A strap's Metal2 beside the next column's adds
+# drain-source capacitance: 0.57 um straps over every whole finger put 0.34 pF more on out and
+# 70 fF more on in and cost 0.25 dB of gain at 880 MHz. Mp1's columns (0.12 mA at most) need none,
+# nor the cascodes' end columns. Dummies carry no current.
+STRAPS = {"XMn2": (0.36, 0.57, 1.2),   # inner columns 0.8 mA
+          "XMp2": (0.21, 0.28, 1.2),   # 0.4 mA
+          "XMn1": (0.21, 0.20, 0.48),  # 0.32 mA
+          "XMp1": (0.21, 0.20, 0.36),
+          "XMp3": (0.21, 0.20, 0.36), "XMp4": (0.21, 0.20, 0.36),     # 0.24 mA
+          "XMn3": (0.21, 0.20, 0.36), "XMn4": (0.21, 0.20, 0.36),
+          "XMp5": (0.21, 0.20, 2.85), "XMn5": (0.21, 0.20, 2.85)}     # 0.24 mA
+FAR_END = 0.12              # mA that a PCell column carries alone where its strap stops (Metal1:
+                            # 0.75 of 1 mA/um over 0.16 um)
 C1 = Cap(6, 74, 74)                     # XC1a-f     in (top plate) -> x
 C2 = Cap(3, 66, 66)                     # XC2a-c     x (top plate) -> gp2
 RF = Res("rppd", 2, 8.2)                # XRF        out -> x
@@ -128,17 +151,21 @@ def shapes_of(cell, layer, dx, dy):
 
 
 def cut_array(cell, layer, size, space, x1, y1, x2, y2):
-    """Fill a box with square cuts on a 5 nm grid, centred; at least one cut."""
+    """Fill a box with square cuts on a 5 nm grid, centred; at least one cut. Returns the cuts' lower
+    left corners."""
     nx = max(1, int((x2 - x1 - size) // (size + space)) + 1)
     ny = max(1, int((y2 - y1 - size) // (size + space)) + 1)
     if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
         raise RuntimeError(f"{layer}: box {x2 - x1:.3f} x {y2 - y1:.3f} is smaller than one cut")
     x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
     y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
+    corners = []
     for i in range(nx):
         for j in range(ny):
             xa, ya = x0 + i * (size + space), y0 + j * (size + space)
             box(cell, layer, xa, ya, xa + size, ya + size)
+            corners.append((xa, ya))
+    return corners
 
 
 def snap(v, grid=0.005):
@@ -147,14 +174,38 @@ def snap(v, grid=0.005):
 
 def via(cell, x1, y1, x2, y2, bottom, top):
     """A via stack over one box from metal `bottom` to metal `top`: every metal between drawn over
-    the box, and each cut level filled, kept inside its metals' enclosures."""
+    the box, and each cut level filled, kept inside its metals' enclosures. Returns the cuts drawn,
+    {cut layer: [lower left corners]}, for the electromigration record."""
     i, j = METALS.index(bottom), METALS.index(top)
     for k in range(i, j + 1):
         box(cell, METALS[k], x1, y1, x2, y2)
+    drawn = {}
     for k in range(i, j):
         layer, size, space, enc_lo, enc_hi = CUTS[k]
         enc = max(enc_lo, enc_hi)
-        cut_array(cell, layer, size, space, x1 + enc, y1 + enc, x2 - enc, y2 - enc)
+        drawn[layer] = cut_array(cell, layer, size, space, x1 + enc, y1 + enc, x2 - enc, y2 - enc)
+    return drawn
+
+
+def counts(drawn, x1=None, x2=None):
+    """{cut layer: number of cuts} of a via() stack, or of those of its cuts whose corner lies from
+    x1 to x2 (the cuts under one unit of a long rail)."""
+    lo = -1e9 if x1 is None else x1
+    hi = 1e9 if x2 is None else x2
+    out = {layer: sum(1 for xa, _ in cuts if lo <= xa < hi) for layer, cuts in drawn.items()}
+    if not all(out.values()):
+        raise RuntimeError(f"via stack: no cut of {[k for k, v in out.items() if not v]} from {x1} to {x2}")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Electromigration record (layout/periphery.py): every conductor that carries DC, as it is drawn,
+# with the device currents through it; written beside the GDS (build/layout/lipsa_core.em.json)
+# for the em bench (lipsa/em.py)
+# ---------------------------------------------------------------------------------------------
+EM = blocks.EmRecord()
+EM_JSON = os.path.join(ROOT, "build/layout/lipsa_core.em.json")
+
 
 
 # ---------------------------------------------------------------------------------------------
@@ -162,13 +213,17 @@ def via(cell, x1, y1, x2, y2, bottom, top):
 # ---------------------------------------------------------------------------------------------
 # Offsets outward from the Activ edge (um). Source side: straps and a source bar; drain side:
 # straps, a drain bar, then the poly bar joining the fingers with its contacts under a Metal1
-# gate strip. Bars are 0.8 um of Metal1 (1 mA/um: a unit's ~1 mA collects towards the bar's via).
+# gate strip. A column carries up to 2/ng of its unit's current (Mn2's inner columns ~0.78 mA at
+# 3.6 V): the PCell's 0.16 um of Metal1 alone would carry ~4.9 mA/um against the kit's 1 mA/um.
+# So the columns are strapped (STRAPS): Metal1 widened, Metal2 over it, Via1 cuts all along the
+# finger, on to the bars (Metal1 and Metal2 with Via1 along them), which carry the unit's current.
 SRC_BAR = (0.30, 1.10)
 DRN_BAR = (0.30, 1.10)
 POLY_BAR = (1.45, 1.85)
 GATE_STRIP = (1.50, 1.80)
 TAP = (1.40, 2.40)           # a tap row beyond a source rail (Activ of ptap1/ntap1)
-Unit = namedtuple("Unit", "x1 x2 y1 y2 src sbar dbar gstrip fingers")
+STRAP_SPACE = 0.26           # Metal2 strap to strap (M2 0.24 um beside a line wider than 0.39 um)
+Unit = namedtuple("Unit", "x1 x2 y1 y2 src sbar dbar gstrip fingers name")
 
 
 def span(edge, direction, a, b):
@@ -181,11 +236,13 @@ def hbox(cell, layer, x1, x2, ys):
     return pya.DBox(x1, ys[0], x2, ys[1])
 
 
-def mos(cell, m, x, y, src, reach=0.0, dbar=DRN_BAR):
+def mos(cell, m, x, y, src, name, reach=0.0, dbar=DRN_BAR):
     """One unit of size m with its Activ's lower left at (x, y); src = "bottom" or "top" is the side
-    of the source straps (reach: how much farther out its source bar lies, to meet a row's rail);
-    drains and gate go to the other side, the drain bar at dbar, the poly bar and gate strip beyond."""
-    sb = (SRC_BAR[0] + reach, SRC_BAR[1] + reach)
+    of the source straps (reach: how much farther out its source bar reaches, to meet a row's rail);
+    drains and gate go to the other side, the drain bar at dbar, the poly bar and gate strip beyond.
+    name: the unit's instance in the schematic ("cs_inv.XMn2a") for the electromigration record, or
+    None for a dummy (no current)."""
+    sb = (SRC_BAR[0], SRC_BAR[1] + reach)
     pb = (dbar[1] + POLY_BAR[0] - DRN_BAR[1], dbar[1] + POLY_BAR[1] - DRN_BAR[1])
     gs = (dbar[1] + GATE_STRIP[0] - DRN_BAR[1], dbar[1] + GATE_STRIP[1] - DRN_BAR[1])
     dev = pcell(cell, m.pcell, x, y, w=f"{m.w:g}u", l=f"{m.l:g}u", ng=m.ng)
@@ -199,12 +256,33 @@ def mos(cell, m, x, y, src, reach=0.0, dbar=DRN_BAR):
     sources, drains = cols[0::2], cols[1::2]
     s_edge, s_dir = (activ.bottom, -1) if src == "bottom" else (activ.top, 1)
     d_edge, d_dir = (activ.top, 1) if src == "bottom" else (activ.bottom, -1)
-    for c in sources:
-        hbox(cell, "Metal1", c.left - 0.1, c.right + 0.1, span(s_edge, s_dir, 0, sb[1]))
-    for c in drains:
-        hbox(cell, "Metal1", c.left - 0.1, c.right + 0.1, span(d_edge, d_dir, 0, dbar[1]))
+    strap = STRAPS.get(re.sub(r"[a-z]?$", "", name.split(".")[-1])) if name else None
+    if strap and strap[1] > cols[1].left - cols[0].left - STRAP_SPACE + 1e-6:
+        raise RuntimeError(f"{name}: a {strap[1]} um strap leaves less than {STRAP_SPACE} um to the next")
+    shares = blocks.column_shares(m.ng)
+    for k, c in enumerate(cols):
+        edge, direction, far = (s_edge, s_dir, sb[1]) if k % 2 == 0 else (d_edge, d_dir, dbar[1])
+        hbox(cell, "Metal1", c.left - 0.1, c.right + 0.1, span(edge, direction, 0, far))
+        col = blocks.Column(c)
+        # the strap: from the edge where the column's current leaves, in to where Metal1 alone
+        # carries what the finger has gathered (the far end, `bare` um, Metal1 alone)
+        bare = activ.height() * FAR_END / (strap[2] * shares[k]) if strap else activ.height()
+        if bare < activ.height() - 0.8:
+            y1, y2 = activ.bottom, activ.top
+            y1, y2 = (y1, y2 - bare) if edge == activ.bottom else (y1 + bare, y2)
+            col.strap(lambda layer, *b: box(cell, layer, *b), snap(y1), snap(y2), *strap[:2],
+                      m2_to=edge + direction * far)
+        if name:
+            col.record(EM, f"{name} {('source', 'drain')[k % 2]} column {k}", [(name, shares[k])])
+    # the bars: Metal1 and Metal2 with Via1 along them, each carrying its unit's whole current
     sbar = hbox(cell, "Metal1", sources[0].left - 0.1, sources[-1].right + 0.1, span(s_edge, s_dir, *sb))
-    dbar = hbox(cell, "Metal1", drains[0].left - 0.1, drains[-1].right + 0.1, span(d_edge, d_dir, *dbar))
+    via(cell, sbar.left, sbar.bottom, sbar.right, sbar.top, "Metal1", "Metal2")
+    ys = span(d_edge, d_dir, *dbar)
+    dbar = hbox(cell, "Metal1", drains[0].left - 0.1, drains[-1].right + 0.1, ys)
+    via(cell, dbar.left, dbar.bottom, dbar.right, dbar.top, "Metal1", "Metal2")
+    if name:
+        for kind, b in (("source", sbar), ("drain", dbar)):
+            EM.wire(f"{name} {kind} bar", [("Metal1", b.height()), ("Metal2", b.height())], [(name, 1)])
     # gate: the fingers run on past the drain bar (under it, no contact) into one poly bar,
     # contacted all along under a Metal1 gate strip
     for f in fingers:
@@ -213,13 +291,7 @@ def mos(cell, m, x, y, src, reach=0.0, dbar=DRN_BAR):
     gstrip = hbox(cell, "Metal1", pbar.left, pbar.right, span(d_edge, d_dir, *gs))
     cut_array(cell, "Cont", 0.16, 0.20, pbar.left + 0.07, pbar.bottom + 0.07,
               pbar.right - 0.07, pbar.top - 0.07)
-    return Unit(activ.left, activ.right, activ.bottom, activ.top, src, sbar, dbar, gstrip, fingers)
-
-
-def tie_diode(cell, u):
-    """Reference unit: drain bar joined to the gate strip (diode)."""
-    lo, hi = sorted([(u.dbar.bottom, u.dbar.top), (u.gstrip.bottom, u.gstrip.top)])
-    box(cell, "Metal1", u.dbar.left, lo[1] - 0.01, u.dbar.right, hi[0] + 0.01)
+    return Unit(activ.left, activ.right, activ.bottom, activ.top, src, sbar, dbar, gstrip, fingers, name)
 
 
 def tie_dummy(cell, u, outer):
@@ -252,11 +324,9 @@ def bridge(cell, layer, a, b):
 
 
 def jog(cell, b, y_to, width=1.0, x=None):
-    """A Metal2 jog from bar b (Metal1, via1 array over the bar's middle) to height y_to.
-    Returns the jog's box."""
+    """A Metal2 jog from a unit's drain bar b (Metal1 and Metal2) to height y_to; returns its box."""
     xc = (b.left + b.right) / 2 if x is None else x
     x1, x2 = snap(xc - width / 2), snap(xc + width / 2)
-    via(cell, x1, b.bottom, x2, b.top, "Metal1", "Metal2")
     box(cell, "Metal2", x1, min(b.bottom, y_to), x2, max(b.top, y_to))
     return pya.DBox(x1, min(b.bottom, y_to), x2, max(b.top, y_to))
 
@@ -273,6 +343,10 @@ P_TRK = (CH - 3.5, CH - 2.3)  # P side: sp (mirror region), gp (CG and CS region
 RAIL_M1 = (0.30, 5.0)       # a source rail's Metal1, outward of the rail edge; its tap under it
 RAIL_UP = (4.0, 8.4)        # the supply strap above it, Metal2 + Metal3 (17 mA), via1 on the overlap
 CASC_DBAR = (0.30, 2.30)    # cascode drain bars: 2 um of Metal1..Metal4 carry the cascode current
+GP_LINE = (CH - 1.25, CH - 0.2)   # gp's Metal3 line over the P mirror row's drain bars (reference units)
+GN_LINE = (0.2, 1.25)             # gn's over the N row's
+JOG_CS = (1.2, 1.7)         # inverter drain jogs: 1.2 um of Metal2, landing 1.7 um deep on the bus
+                            # (6 Via2 cuts for ~1.2 mA)
 UNIT_GAP = 1.2              # Activ to Activ inside a row
 
 
@@ -309,25 +383,46 @@ def act_width(m):
     return (m.l + 0.38) * m.ng + 0.3
 
 
+def names(block, inst, n):
+    """The schematic's unit names, left to right: cg_pair, XMn1, 3 -> cg_pair.XMn1a .. XMn1c."""
+    return [f"{block}.{inst}{chr(ord('a') + i)}" for i in range(n)]
+
+
+def on(units):
+    """Each unit's whole current, for the record."""
+    return [(u.name, 1) for u in units]
+
+
 def draw_band():
-    """All MOS units of cg_pair, mirrors and cs_inv, RF, and their channel wiring. Returns the cell
-    and its ports {net: (layer, DBox)} in the cell's own coordinates."""
+    """All MOS units of cg_pair, mirrors and cs_inv, RF, and their channel wiring. Returns the cell,
+    its ports {net: (layer, DBox)} in the cell's own coordinates, and the units whose sources feed
+    each supply rail {net: [(name, x1, x2)]}, for the record of the rails' stacks in the top cell."""
     cell = layout.create_cell("lipsa_band")
     ports = {}
     tgo = []
+    on_rail = {"vdd": [], "vss": []}
     # rails lie beyond the tallest unit of each band; shorter units reach them with longer straps
     edge_p = max(height(m) for m in (MP1, MP2, MP3, MP4, MP5))
     edge_n = max(height(m) for m in (MN1, MN2, MN3, MN4, MN5))
     eP, eN = CH + edge_p, -edge_n
 
-    def row(m, xs, band):
+    def row(m, xs, band, unit_names):
         if band == "P":
-            return [mos(cell, m, x, CH, "top", reach=edge_p - height(m)) for x in xs]
-        return [mos(cell, m, x, -height(m), "bottom", reach=edge_n - height(m)) for x in xs]
+            return [mos(cell, m, x, CH, "top", n, reach=edge_p - height(m)) for x, n in zip(xs, unit_names)]
+        return [mos(cell, m, x, -height(m), "bottom", n, reach=edge_n - height(m))
+                for x, n in zip(xs, unit_names)]
 
     def join_gates(units):
         for a, b in zip(units, units[1:]):
             bridge(cell, "Metal1", a.gstrip, b.gstrip)
+
+    def drain_jog(u, y_to, trk, width=1.0, x=None):
+        """A unit's drain jog (Metal2) down or up to a Metal3 track or bus, Via2 where it lands."""
+        j = jog(cell, u.dbar, y_to, width=width, x=x)
+        v = via(cell, j.left, trk[0], j.right, trk[1], "Metal2", "Metal3")
+        EM.wire(f"{u.name} drain jog", [("Metal2", width)], on([u]))
+        EM.stack(f"{u.name} drain jog's landing", counts(v), on([u]))
+        return j
 
     # ---- CG column -------------------------------------------------------------------------
     # Mp1 (P band) over Mn1 (N band), beside in's TopMetal1 strip. Mp1's n-well is on in: it holds
@@ -337,30 +432,35 @@ def draw_band():
     X_IN = (3.6, 6.6)                       # in: TopMetal1 strip and its stacks
     x_cg = X_IN[1] + 0.8
     pitch1 = act_width(MP1) + UNIT_GAP
-    mp1 = row(MP1, [x_cg + i * pitch1 for i in range(MP1.n)], "P")
+    mp1 = row(MP1, [x_cg + i * pitch1 for i in range(MP1.n)], "P", names("cg_pair", "XMp1", MP1.n))
     if MN1.n > MP1.n - 1:
         raise RuntimeError("Mn1's drains rise between Mp1's: at most MP1.n - 1 units")
     x_jp1 = [(u.dbar.left + u.dbar.right) / 2 for u in mp1]
     x_jn1 = [(a + b) / 2 for a, b in zip(x_jp1, x_jp1[1:])][:MN1.n]
-    mn1 = row(MN1, [snap(x - act_width(MN1) / 2 - 0.4) for x in x_jn1], "N")
+    mn1 = row(MN1, [snap(x - act_width(MN1) / 2 - 0.4) for x in x_jn1], "N", names("cg_pair", "XMn1", MN1.n))
     join_gates(mp1)
     join_gates(mn1)
     tgo += [row_tgo(mp1), row_tgo(mn1)]
-    # in: Mp1's source rail with its ntap, Mn1's source bars, both run left to in's stacks
-    hbox(cell, "Metal1", X_IN[0], mp1[-1].sbar.right, (eP + RAIL_M1[0], eP + 2.37))
+    # in: Mp1's source rail with its ntap, Mn1's source bars joined over their whole height, both
+    # Metal1 and Metal2 (joined by the units' bars), run left to in's stacks; each carries I1
+    rail = hbox(cell, "Metal1", X_IN[0], mp1[-1].sbar.right, (eP + RAIL_M1[0], eP + 2.37))
+    box(cell, "Metal2", rail.left, rail.bottom, rail.right, rail.top)
+    EM.wire("in: Mp1's source rail", [("Metal1", rail.height()), ("Metal2", rail.height())], on(mp1))
     tap_row(cell, "ntap1", mp1[0].x1, mp1[-1].x2, eP + TAP[0])
     box(cell, "NWell", mp1[0].x1 - 0.62, CH - 0.62, mp1[-1].x2 + 0.62, eP + TAP[1] + 0.24)
-    hbox(cell, "Metal1", X_IN[0], mn1[-1].sbar.right, (mn1[0].sbar.bottom, mn1[0].sbar.top))
-    via(cell, X_IN[0], eP + 0.3, X_IN[1], eP + 3.3, "Metal1", "TopMetal1")
-    via(cell, X_IN[0], mn1[0].sbar.bottom, X_IN[1], mn1[0].sbar.bottom + 3.0, "Metal1", "TopMetal1")
-    ports["in"] = ("TopMetal1", hbox(cell, "TopMetal1", X_IN[0], X_IN[1], (mn1[0].sbar.bottom, eP + 3.3)))
+    sb = mn1[0].sbar
+    box(cell, "Metal1", X_IN[0], sb.bottom, mn1[-1].sbar.right, sb.top)
+    box(cell, "Metal2", X_IN[0], sb.bottom, mn1[-1].sbar.right, sb.top)
+    EM.wire("in: Mn1's source bars joined", [("Metal1", sb.height()), ("Metal2", sb.height())], on(mn1))
+    v = via(cell, X_IN[0], eP + 0.3, X_IN[1], eP + 3.3, "Metal1", "TopMetal1")
+    EM.stack("in: stack onto Mp1's source rail", counts(v), on(mp1))
+    v = via(cell, X_IN[0], sb.bottom, X_IN[1], sb.bottom + 3.0, "Metal1", "TopMetal1")
+    EM.stack("in: stack onto Mn1's source bars", counts(v), on(mn1))
+    ports["in"] = ("TopMetal1", hbox(cell, "TopMetal1", X_IN[0], X_IN[1], (sb.bottom, eP + 3.3)))
+    EM.wire("in: TopMetal1 strip from Mn1 to Mp1", [("TopMetal1", X_IN[1] - X_IN[0])], on(mn1))
     # drains: Mp1 -> gn (Metal3 track on the N side), Mn1 -> gp (Metal3 track on the P side)
-    jp1 = [jog(cell, u.dbar, N_TRK[0], x=x) for u, x in zip(mp1, x_jp1)]
-    for j in jp1:
-        via(cell, j.left, N_TRK[0], j.right, N_TRK[1], "Metal2", "Metal3")
-    jn1 = [jog(cell, u.dbar, P_TRK[1], x=x) for u, x in zip(mn1, x_jn1)]
-    for j in jn1:
-        via(cell, j.left, P_TRK[0], j.right, P_TRK[1], "Metal2", "Metal3")
+    jp1 = [drain_jog(u, N_TRK[0], N_TRK, x=x) for u, x in zip(mp1, x_jp1)]
+    jn1 = [drain_jog(u, P_TRK[1], P_TRK, x=x) for u, x in zip(mn1, x_jn1)]
     # gates: vbp (Mp1) and vbn (Mn1) strips run left to their Metal4 lines
     g = mp1[0].gstrip
     hbox(cell, "Metal1", X_VBP[0], g.left, (g.bottom, g.top))
@@ -375,17 +475,23 @@ def draw_band():
     X_RF = mp1[-1].x2 + 1.5                  # RF stands in the channel, left of the units
     x_cs = X_RF + RF.w + 3.4
     pitch2 = max(act_width(MP2), act_width(MN2)) + UNIT_GAP
-    mp2 = row(MP2, [x_cs + i * pitch2 + (pitch2 - act_width(MP2)) / 2 for i in range(MP2.n)], "P")
-    mn2 = row(MN2, [x_cs + i * pitch2 + (pitch2 - act_width(MN2)) / 2 for i in range(MN2.n)], "N")
+    mp2 = row(MP2, [x_cs + i * pitch2 + (pitch2 - act_width(MP2)) / 2 for i in range(MP2.n)], "P",
+              names("cs_inv", "XMp2", MP2.n))
+    mn2 = row(MN2, [x_cs + i * pitch2 + (pitch2 - act_width(MN2)) / 2 for i in range(MN2.n)], "N",
+              names("cs_inv", "XMn2", MN2.n))
     join_gates(mp2)
     join_gates(mn2)
     tgo += [row_tgo(mp2), row_tgo(mn2)]
-    for u in mp2:
-        j = jog(cell, u.dbar, OUT_BUS[1] - 1.2, width=1.2)
-        via(cell, j.left, OUT_BUS[1] - 1.2, j.right, OUT_BUS[1], "Metal2", "Metal3")
-    for u in mn2:
-        j = jog(cell, u.dbar, OUT_BUS[0] + 1.2, width=1.2)
-        via(cell, j.left, OUT_BUS[0], j.right, OUT_BUS[0] + 1.2, "Metal2", "Metal3")
+    bus_h = OUT_BUS[1] - OUT_BUS[0]
+    for k, (up, dn) in enumerate(zip(mp2, mn2)):
+        drain_jog(up, OUT_BUS[1] - JOG_CS[1], (OUT_BUS[1] - JOG_CS[1], OUT_BUS[1]), width=JOG_CS[0])
+        drain_jog(dn, OUT_BUS[0] + JOG_CS[1], (OUT_BUS[0], OUT_BUS[0] + JOG_CS[1]), width=JOG_CS[0])
+        # across the bus from the P unit's landing to the N unit's, and along it: the running sum
+        # of the P units' currents less the N units' (each pair nearly cancels)
+        for u in (up, dn):
+            EM.wire(f"out bus across, at {u.name}", [("Metal3", JOG_CS[0])], on([u]))
+        EM.wire(f"out bus along, right of CS column {k + 1}", [("Metal3", bus_h)],
+                [(u.name, 1) for u in mp2[:k + 1]] + [(u.name, -1) for u in mn2[:k + 1]])
     # RF (out -> x): its lower head on Mn2's gate strip, its upper head on the out bus
     y_rf = 2.0
     if y_rf + RF.l + 0.43 > OUT_BUS[1]:
@@ -412,56 +518,90 @@ def draw_band():
     order = ["D"] + centroid_order(MP3.n, MP4.n) + ["D"]
     if centroid_order(MN3.n, MN4.n) != order[1:-1]:
         raise RuntimeError("the N mirror's counts differ from the P mirror's")
+    unit_names = {("P", "R"): iter(names("cg_pair", "XMp3", MP3.n)),
+                  ("P", "O"): iter(names("mirrors", "XMp4", MP4.n)),
+                  ("N", "R"): iter(names("cg_pair", "XMn3", MN3.n)),
+                  ("N", "O"): iter(names("mirrors", "XMn4", MN4.n))}
     prow, nrow = [], []
     for i, kind in enumerate(order):
         mp, mn = (MP3, MN3) if kind == "R" else (MP4, MN4)
-        prow += [(kind, row(mp, [x_m + i * pitch_m + (pitch_m - act_width(mp)) / 2], "P")[0])]
-        nrow += [(kind, row(mn, [x_m + i * pitch_m + (pitch_m - act_width(mn)) / 2], "N")[0])]
+        pn = None if kind == "D" else next(unit_names["P", kind])
+        nn = None if kind == "D" else next(unit_names["N", kind])
+        prow += [(kind, row(mp, [x_m + i * pitch_m + (pitch_m - act_width(mp)) / 2], "P", [pn])[0])]
+        nrow += [(kind, row(mn, [x_m + i * pitch_m + (pitch_m - act_width(mn)) / 2], "N", [nn])[0])]
     tgo += [row_tgo([u for _, u in prow]), row_tgo([u for _, u in nrow])]
     first_out = {}
-    for units, trk, gate_net, arrive in ((prow, P_TRK, "gp", jn1[0].left), (nrow, N_TRK, "gn", jp1[0].left)):
+    outs = {}
+    for units, trk, gate_net, arrive, line in ((prow, P_TRK, "gp", jn1[0].left, GP_LINE),
+                                               (nrow, N_TRK, "gn", jp1[0].left, GN_LINE)):
         active = [u for k, u in units if k != "D"]
         join_gates(active)
         tie_dummy(cell, units[0][1], "left")
         tie_dummy(cell, units[-1][1], "right")
-        jogs = []
+        jogs, refs = [], []
         for k, u in units:
             if k == "R":
-                tie_diode(cell, u)
+                d = u.dbar
+                refs.append((u, via(cell, d.left, d.bottom, d.right, d.top, "Metal2", "Metal3")))
             elif k == "O":
-                jogs.append(jog(cell, u.dbar, trk[0] if trk is P_TRK else trk[1]))
+                jogs.append(drain_jog(u, trk[0] if trk is P_TRK else trk[1], trk))
         first_out[gate_net] = jogs[0].left
-        # gp/gn arrive on Metal3 from the CG column and drop onto the gate strip after the dummy
+        outs[gate_net] = [u for k, u in units if k == "O"]
+        # gp/gn arrive on Metal3 from the CG column: a drop onto the gate strip after the dummy (the
+        # gates' one tie to their net), and on up into a Metal3 line over the row's drain bars that
+        # meets each reference unit's drain bar (Via2): the diodes' current never runs in a gate
+        # strip, which would carry ~4 mA/um of Metal1
         g = active[0].gstrip
         drop = hbox(cell, "Metal1", g.left - 1.2, g.left, (g.bottom, g.top))
         via(cell, drop.left, drop.bottom, drop.right, drop.top, "Metal1", "Metal3")
-        hbox(cell, "Metal3", drop.left, drop.right, (min(drop.bottom, trk[0]), max(drop.top, trk[1])))
+        hbox(cell, "Metal3", drop.left, drop.right,
+             (min(drop.bottom, trk[0], line[0]), max(drop.top, trk[1], line[1])))
         hbox(cell, "Metal3", arrive, drop.right, trk)
+        hbox(cell, "Metal3", drop.left, refs[-1][0].dbar.right, line)
+        feeders = mn1 if gate_net == "gp" else mp1
+        EM.wire(f"{gate_net} track from the CG column", [("Metal3", trk[1] - trk[0])], on(feeders))
+        EM.wire(f"{gate_net} drop to the reference units' line", [("Metal3", drop.width())], on(feeders))
+        for i, (u, v) in enumerate(refs):
+            EM.wire(f"{gate_net} line up to {u.name}", [("Metal3", line[1] - line[0])],
+                    on([r for r, _ in refs[i:]]))
+            EM.stack(f"{gate_net} line onto {u.name}'s drain bar", counts(v), on([u]))
 
     # ---- cascodes beside their arrays ------------------------------------------------------
-    # Source faces the channel and meets the sp/sn track over its whole width; the drain bar
-    # (Metal1..Metal4, 2 um) on the far side returns to the out bus on Metal4 straps over the
-    # device; the gate strip beyond it, then the cascode's own tap.
+    # Source faces the channel: its bar (Metal1 and Metal2) reaches over the sp/sn track, where
+    # Via2 joins the track's Metal3; the drain bar (Metal1..Metal4, 2 um) on the far side returns to
+    # the out bus on Metal4 straps over the device; the gate strip beyond it, then its own tap.
     x_mir_end = x_m + len(order) * pitch_m
     x_c = x_mir_end + 3.0
-    mp5 = mos(cell, MP5, x_c, CH, "bottom", dbar=CASC_DBAR)
-    mn5 = mos(cell, MN5, x_c, -height(MN5), "top", dbar=CASC_DBAR)
+    reach = CH - P_TRK[0] - SRC_BAR[1]
+    if abs(N_TRK[1] - SRC_BAR[1] - reach) > 1e-6:
+        raise RuntimeError("the sp and sn tracks stand at different distances from their rows")
+    mp5 = mos(cell, MP5, x_c, CH, "bottom", "mirrors.XMp5", reach=reach, dbar=CASC_DBAR)
+    mn5 = mos(cell, MN5, x_c, -height(MN5), "top", "mirrors.XMn5", reach=reach, dbar=CASC_DBAR)
     tgo += [row_tgo([mp5]), row_tgo([mn5])]
     x_end = max(mp5.x2, mn5.x2) + 6.0
-    for u, trk, net, first in ((mp5, P_TRK, "sp", first_out["gp"]), (mn5, N_TRK, "sn", first_out["gn"])):
-        hbox(cell, "Metal1", u.sbar.left, u.sbar.right, (min(u.sbar.bottom, trk[0]), max(u.sbar.top, trk[1])))
-        via(cell, u.sbar.left, trk[0], u.sbar.right, trk[1], "Metal1", "Metal3")
+    for u, trk, net, first, units in ((mp5, P_TRK, "sp", first_out["gp"], outs["gp"]),
+                                      (mn5, N_TRK, "sn", first_out["gn"], outs["gn"])):
+        v = via(cell, u.sbar.left, trk[0], u.sbar.right, trk[1], "Metal2", "Metal3")
         hbox(cell, "Metal2", first, x_end, trk)
         hbox(cell, "Metal3", first, u.sbar.right, trk)
         ports[net] = ("Metal2", pya.DBox(x_end - 1.0, trk[0], x_end, trk[1]))
+        EM.wire(f"{net} track (Metal2 and Metal3) to {u.name}",
+                [("Metal2", trk[1] - trk[0]), ("Metal3", trk[1] - trk[0])], on(units))
+        EM.stack(f"{u.name} source onto the {net} track", counts(v), on([u]))
         d = u.dbar
-        via(cell, d.left, d.bottom, d.right, d.top, "Metal1", "Metal4")
+        v = via(cell, d.left, d.bottom, d.right, d.top, "Metal1", "Metal4")
+        EM.wire(f"{u.name} drain bar (Metal1 to Metal4)", [(m, d.height()) for m in METALS[:4]], on([u]))
         n_straps = 4
         for k in range(n_straps):
             xs = snap(d.left + (k + 0.5) * (d.right - d.left) / n_straps)
             yb = OUT_BUS[1] - 2.0 if net == "sp" else OUT_BUS[0]
             hbox(cell, "Metal4", xs - 1.5, xs + 1.5, (min(d.bottom, yb), max(d.top, yb + 2.0)))
-            via(cell, xs - 1.5, yb, xs + 1.5, yb + 2.0, "Metal3", "Metal4")
+            v = via(cell, xs - 1.5, yb, xs + 1.5, yb + 2.0, "Metal3", "Metal4")
+            # each strap counted as if it carried the whole current
+            EM.wire(f"{u.name} drain strap {k + 1} (Metal4)", [("Metal4", 3.0)], on([u]))
+            EM.stack(f"{u.name} drain strap {k + 1} onto the out bus", counts(v), on([u]))
+            EM.wire(f"out bus across, at {u.name}'s strap {k + 1}", [("Metal3", 3.0)], on([u]))
+        EM.wire(f"out bus along, at {u.name}'s straps", [("Metal3", bus_h)], on([u]))
     # cascode gates: vcp and vcn leave on Metal4 to the right
     for u, net in ((mp5, "vcp"), (mn5, "vcn")):
         g = u.gstrip
@@ -473,7 +613,9 @@ def draw_band():
 
     # ---- rails, taps and wells ---------------------------------------------------------------
     # P band: vdd rail over the Mp2 and mirror sources with one ntap row; Mp5 its own ntap beyond
-    # its gate strip, joined to the rail. N band likewise with vss and ptaps (Mn1 included).
+    # its gate strip, joined to the rail. N band likewise with vss and ptaps (Mn1 included). Each
+    # unit's source bar meets the rail's Metal1, Via1 and Via2 over it (the record counts the cuts
+    # over the unit's own width) lift its current to the Metal2 and Metal3 rail.
     tap_row(cell, "ntap1", mp2[0].x1, x_mir_end, eP + TAP[0])
     t5 = mp5.gstrip.top + 0.65
     if mp5.gstrip.top + 0.65 > eP + RAIL_UP[0] - 0.3:     # its gate's via pad under the vdd strap
@@ -482,8 +624,8 @@ def draw_band():
     hbox(cell, "Metal1", mp2[0].sbar.left, x_mir_end, (eP + RAIL_M1[0], eP + RAIL_M1[1]))
     hbox(cell, "Metal1", x_mir_end, mp5.x2, (t5 + 0.03, eP + RAIL_M1[1]))
     vdd = hbox(cell, "Metal3", mp2[0].sbar.left, x_end, (eP + RAIL_UP[0], eP + RAIL_UP[1]))
-    via(cell, mp2[0].sbar.left, eP + RAIL_UP[0], mp5.x2, eP + RAIL_M1[1], "Metal1", "Metal2")
-    via(cell, mp2[0].sbar.left, eP + RAIL_UP[0], x_end, eP + RAIL_UP[1], "Metal2", "Metal3")
+    v1 = via(cell, mp2[0].sbar.left, eP + RAIL_UP[0], mp5.x2, eP + RAIL_M1[1], "Metal1", "Metal2")
+    v2 = via(cell, mp2[0].sbar.left, eP + RAIL_UP[0], x_end, eP + RAIL_UP[1], "Metal2", "Metal3")
     ports["vdd"] = ("Metal3", vdd)
     box(cell, "NWell", mp2[0].x1 - 0.62, CH - 0.62, mp5.x2 + 0.62, max(eP + TAP[1], t5 + 1.0) + 0.24)
     tap_row(cell, "ptap1", mn1[0].x1 - 0.5, x_mir_end, eN - TAP[1])
@@ -495,13 +637,20 @@ def draw_band():
     hbox(cell, "Metal1", mn2[0].sbar.left, x_mir_end, (eN - RAIL_M1[1], eN - RAIL_M1[0]))
     hbox(cell, "Metal1", x_mir_end, mn5.x2, (eN - RAIL_M1[1], t5 - 0.03))
     vss = hbox(cell, "Metal3", X_IN[0], x_end, (eN - RAIL_UP[1], eN - RAIL_UP[0]))
-    via(cell, X_IN[0], eN - RAIL_M1[1], mn5.x2, eN - RAIL_UP[0], "Metal1", "Metal2")
-    via(cell, X_IN[0], eN - RAIL_UP[1], x_end, eN - RAIL_UP[0], "Metal2", "Metal3")
+    w1 = via(cell, X_IN[0], eN - RAIL_M1[1], mn5.x2, eN - RAIL_UP[0], "Metal1", "Metal2")
+    w2 = via(cell, X_IN[0], eN - RAIL_UP[1], x_end, eN - RAIL_UP[0], "Metal2", "Metal3")
     ports["vss"] = ("Metal3", vss)
+    for net, units, c1, c2 in (("vdd", mp2 + [u for k, u in prow if k != "D"], v1, v2),
+                               ("vss", mn2 + [u for k, u in nrow if k != "D"], w1, w2)):
+        for u in units:
+            EM.wire(f"{u.name} source into the {net} rail (Metal1)", [("Metal1", u.sbar.width())], on([u]))
+            cuts = {**counts(c1, u.sbar.left, u.sbar.right), **counts(c2, u.sbar.left, u.sbar.right)}
+            EM.stack(f"{u.name} source up to the {net} rail", cuts, on([u]))
+            on_rail[net].append((u.name, u.sbar.left, u.sbar.right))
     merged(cell, "ThickGateOx", tgo)
     ports["vbn"] = ("Metal4", hbox(cell, "Metal4", X_VBN[0], X_VBN[1], (eN - RAIL_UP[1], 2.0)))
     ports["vbp"] = ("Metal4", hbox(cell, "Metal4", X_VBP[0], X_VBP[1], (eN - RAIL_UP[1], CH - 1.0)))
-    return cell, ports
+    return cell, ports, on_rail
 
 
 # ---------------------------------------------------------------------------------------------
@@ -557,7 +706,7 @@ def res(cell, r, x, y):
 # Bias and test mux: layout/periphery.py draws them; each pin is (layer, DBox) at the block's edge
 # ---------------------------------------------------------------------------------------------
 def periphery():
-    return blocks.draw_bias(layout), blocks.draw_tmux(layout)
+    return blocks.draw_bias(layout, EM), blocks.draw_tmux(layout, EM)
 
 
 def block_size(cell):
@@ -591,7 +740,7 @@ def wire(cell, layer, pts, width):
 def draw_core():
     """The core: floorplan, the blocks and the wiring between them. Returns the top cell."""
     top = layout.create_cell("lipsa_core")
-    band, bp = draw_band()
+    band, bp, on_rail = draw_band()
     (bias, bias_pins), (tmux, tmux_pins) = periphery()
     bias_w, bias_h = block_size(bias)
     tmux_h = block_size(tmux)[1]                # the mux stands turned a quarter: its height is its width
@@ -660,14 +809,30 @@ def draw_core():
     # ---- supplies: TopMetal2 straps (16 mA/um) over the band's vdd and vss straps, on to the
     # right edge (the vdd and vss pins); stacks down to the Metal3 straps every 12 um
     straps = {}
+    bias_supply = {"vdd": [("bias." + d, 1) for d in blocks.BIAS_FROM_VDD],
+                   "vss": [("bias." + d, 1) for d in blocks.BIAS_TO_VSS]}
     for net in ("vdd", "vss"):
         p = port(net)
         ys = (p.top - 2.3, p.top - 0.1) if net == "vdd" else (p.bottom + 0.2, p.bottom + 2.4)
         straps[net] = hbox(top, "TopMetal2", XB, x_edge, (p.bottom, p.top))
         x = XB + 40.0                            # clear of in's, x's and gp2's stacks at the left
+        stacks = []
         while x + 6.0 < x_end - 2.0:
-            via(top, x, ys[0], x + 6.0, ys[1], "Metal3", "TopMetal2")
+            stacks.append((x, via(top, x, ys[0], x + 6.0, ys[1], "Metal3", "TopMetal2")))
             x += 12.0
+        # each unit's current runs along the band's rail (Metal2 and Metal3) to its nearest stack;
+        # the record counts every unit of a stack as if it came from one side
+        near = {}
+        for name, x1, x2 in on_rail[net]:
+            xc = XB + (x1 + x2) / 2
+            near.setdefault(min(stacks, key=lambda st: abs(st[0] + 3.0 - xc))[0], []).append((name, 1))
+        for x, v in stacks:
+            if x in near:
+                EM.wire(f"{net} rail (Metal2, Metal3) into the stack at x = {x:.0f}",
+                        [("Metal2", p.height()), ("Metal3", p.height())], near[x])
+                EM.stack(f"{net} stack at x = {x:.0f}", counts(v), near[x])
+        EM.wire(f"{net} strap (TopMetal2) at its pin", [("TopMetal2", p.height())],
+                [(name, 1) for name, _, _ in on_rail[net]] + bias_supply[net])
 
     # ---- bias block under the band, mirrored so that its vbp pin stands under the band's vbp
     # line and its cascode pins under the band's right end; its lines run in a channel of Metal3
@@ -703,22 +868,30 @@ def draw_core():
     drop("vcp", x_end + 1.5, p.center().y)
     drop("vbp2", *rb_vbp2)
     pin = bpin["iref"][1]
-    via(top, pin.left, pin.bottom, pin.right, pin.top, "Metal3", "Metal4")
+    v = via(top, pin.left, pin.bottom, pin.right, pin.top, "Metal3", "Metal4")
+    EM.stack("iref: into the bias pin", counts(v), [("bias.XMnr", 1)])
     wire(top, "Metal4", [(pin.center().x, pin.top - 0.4), (pin.center().x, track["iref"])], 0.8)
-    via(top, pin.center().x - 0.5, track["iref"] - 0.5, pin.center().x + 0.5, track["iref"] + 0.5,
-        "Metal3", "Metal4")
+    EM.wire("iref: drop to the bias pin", [("Metal4", 0.8)], [("bias.XMnr", 1)])
+    v = via(top, pin.center().x - 0.5, track["iref"] - 0.5, pin.center().x + 0.5, track["iref"] + 0.5,
+            "Metal3", "Metal4")
+    EM.stack("iref: track to its drop", counts(v), [("bias.XMnr", 1)])
     iref = hbox(top, "Metal3", pin.center().x - 0.5, x_edge, (track["iref"] - 0.5, track["iref"] + 0.5))
+    EM.wire("iref: track from the pin", [("Metal3", 1.0)], [("bias.XMnr", 1)])
     # bias supplies: its vdd and vss strips reach its right edge; Metal2 stubs beyond it, then
     # TopMetal1 (vdd) and TopMetal2 (vss) up to the straps
     xr = XB + bias_w
     for net, layer, x1 in (("vdd", "TopMetal1", xr + 0.5), ("vss", "TopMetal2", xr + 5.0)):
         b = bpin[net][1]
         box(top, "Metal2", b.right - 1.0, b.bottom, x1 + 3.0, b.top)
-        via(top, x1, b.bottom, x1 + 3.0, b.top, "Metal2", layer)
+        v = via(top, x1, b.bottom, x1 + 3.0, b.top, "Metal2", layer)
         s_ = straps[net]
         box(top, layer, x1, b.bottom, x1 + 3.0, s_.top)
+        EM.wire(f"bias {net}: Metal2 out of the block", [("Metal2", b.height())], bias_supply[net])
+        EM.stack(f"bias {net}: stack up to {layer}", counts(v), bias_supply[net])
+        EM.wire(f"bias {net}: {layer} to the strap", [(layer, 3.0)], bias_supply[net])
         if layer == "TopMetal1":
-            via(top, x1, s_.bottom, x1 + 3.0, s_.top, "TopMetal1", "TopMetal2")
+            v = via(top, x1, s_.bottom, x1 + 3.0, s_.top, "TopMetal1", "TopMetal2")
+            EM.stack(f"bias {net}: onto the strap", counts(v), bias_supply[net])
 
     # ---- test mux beside the band's end, turned a quarter: its sense pins (sn low, sp high) face
     # the band's sp/sn tracks, its select and vddd pins face the right edge
@@ -776,6 +949,18 @@ def write_png(path, width=900):
     print(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
+def write_em(path):
+    """The electromigration record of the drawing (generated with the GDS, read by lipsa/em.py)."""
+    import json
+    with open(path, "w") as f:
+        json.dump({"generator": "layout/lipsa_core.py", "cell": "lipsa_core",
+                   "about": "every conductor that carries DC as drawn: metal layers in parallel with "
+                            "their widths across the current (um), or a cut layer and its number of "
+                            "cuts; the device drain currents through it with their shares",
+                   "conductors": EM.items}, f, indent=1)
+    print(f"wrote {path}: {len(EM.items)} conductors")
+
+
 def main(argv):
     top = draw_core()
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
@@ -785,6 +970,7 @@ def main(argv):
     layout.write(GDS, options)
     bb = top.dbbox()
     print(f"wrote {GDS}: {bb.width():.1f} x {bb.height():.1f} um")
+    write_em(EM_JSON)
     if "--png" in argv:
         write_png(PNG)
 

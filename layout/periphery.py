@@ -1,8 +1,13 @@
 """Periphery of the Lipsa core, drawn from the IHP SG13G2 kit's PCells (library SG13_dev).
 
-draw_bias(layout) -> (cell, pins)   cells/bias.spice: the bias network, as a subcell named "bias"
-draw_tmux(layout) -> (cell, pins)   cells/tmux.spice: the DC test mux and its two level shifters,
-                                    as a subcell named "tmux"
+draw_bias(layout, em) -> (cell, pins)   cells/bias.spice: the bias network, as a subcell named "bias"
+draw_tmux(layout, em) -> (cell, pins)   cells/tmux.spice: the DC test mux and its two level shifters,
+                                        as a subcell named "tmux"
+
+em (an EmRecord, optional) receives the block's conductors that carry DC, under the schematic's
+device names; the record and the source/drain strap (Column) are shared with layout/lipsa_core.py.
+Every MOS unit is drawn with its schematic instance name (Sketch.mos), and its columns are entered
+once the block is drawn (Sketch.record_devices).
 
 pins maps each port of the subcircuit to (layer, pya.DBox): Metal2 or Metal3 at the block's edge, in the
 subcell's own coordinates (origin at its lower left), large enough to land a via stack on. The subcells
@@ -48,6 +53,128 @@ THICK_OXIDE = (44, 0)
 MIM = (36, 0)
 MIM_MAX_UM2 = 5625.0   # MIM.g: largest MIM device
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+VIA1 = (19, 0)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Electromigration: the record of every conductor that carries DC, and the source/drain column strap.
+# Both layout scripts draw through these, so that the record holds what was drawn.
+# ----------------------------------------------------------------------------------------------------
+EM_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+EM_CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+
+
+class EmRecord:
+    """The conductors that carry DC, as drawn. Each entry names where it is, and holds either its metal
+    layers in parallel with their widths across the current (um) or a cut layer with its number of
+    cuts, and the device currents that flow through it, each with its share of that device's drain
+    current (a negative share flows against the others, as along a bus between sources and sinks).
+    Devices are named as in the schematic, "block.instance" ("cs_inv.XMn2a", "tmux.Xlsn.XMnx").
+    lipsa/em.py judges it against the operating point's currents and the kit's limits; parallel layers
+    share a current by their sheet conductance."""
+
+    def __init__(self):
+        self.items = []
+
+    @staticmethod
+    def _currents(currents):
+        out = [[str(d), float(s)] for d, s in currents]
+        if not out or any(s == 0 for _, s in out):
+            raise RuntimeError(f"em record: no device current or a zero share in {currents}")
+        return out
+
+    def wire(self, where, layers, currents):
+        """A conductor on one or more metal layers in parallel: layers = [(layer, width um), ...]."""
+        if not layers or any(l not in EM_METALS or w <= 0 for l, w in layers):
+            raise RuntimeError(f"em record: {where}: bad layers {layers}")
+        self.items.append({"where": where, "layers": [[l, round(w, 4)] for l, w in layers],
+                           "currents": self._currents(currents)})
+
+    def cuts(self, where, layer, n, currents):
+        """n cuts of one cut layer side by side, sharing the current."""
+        if layer not in EM_CUTS or int(n) < 1:
+            raise RuntimeError(f"em record: {where}: {n} cuts of {layer}")
+        self.items.append({"where": where, "cut": layer, "cuts": int(n),
+                           "currents": self._currents(currents)})
+
+    def stack(self, where, counts, currents):
+        """A via stack: {cut layer: number of cuts}, each level carrying the whole current."""
+        for layer, n in counts.items():
+            self.cuts(f"{where}, {layer}", layer, n, currents)
+
+    def merge(self, other, rename, prefix=""):
+        """Copy another cell's entries in: device names through rename() ("XMTp1" -> "tmux.XMTp2"),
+        places prefixed and led by the device's name within its block ("Xlsp.XMpx drain bar")."""
+        for item in other.items:
+            where = item["where"]
+            for d, _ in item["currents"]:
+                if where.startswith(d + " "):
+                    where = rename(d).split(".", 1)[-1] + where[len(d):]
+            copy = dict(item, where=prefix + where)
+            copy["currents"] = [[rename(d), s] for d, s in item["currents"]]
+            self.items.append(copy)
+
+
+def column_shares(ng):
+    """Share of a unit's drain current in each of its ng + 1 source/drain columns, left to right: an end
+    column serves one finger, an inner column two."""
+    return [(1.0 if k in (0, ng) else 2.0) / ng for k in range(ng + 1)]
+
+
+class Column:
+    """One source/drain column of a MOS PCell as a conductor: the kit's Metal1 column (0.16 um), and
+    where strap() draws it, Metal1 widened (at least 0.21 um: 0.01 um beside a Via1 cut) with Metal2
+    over it and Via1 cuts along it. Its whole current has gathered where it leaves the Activ; a
+    strap that stops short of the far end leaves that end to the PCell's Metal1, which there carries
+    what the finger gathers over the bare length. record() enters it as it is."""
+
+    CUT, SPACE, END = 0.19, 0.29, 0.05   # Via1 cut, its space, its Metal1/Metal2 end enclosure
+
+    def __init__(self, box):
+        self.box = box
+        self.layers = {"Metal1": box.width()}
+        self.n_cuts = self.n_land = 0
+        self.bare = 0.0           # the fraction of the column's length beyond its strap
+
+    def _cuts(self, rect, xc, y1, y2):
+        """A line of Via1 cuts centred in y1..y2 at x = xc; returns their number."""
+        pitch = self.CUT + self.SPACE
+        n = int((y2 - y1 - 2 * self.END - self.CUT + 1e-6) // pitch) + 1
+        y0 = round(round(((y1 + y2) / 2 - (n * self.CUT + (n - 1) * self.SPACE) / 2) / 0.005) * 0.005, 4)
+        xa = round(round((xc - self.CUT / 2) / 0.005) * 0.005, 4)
+        for k in range(n):
+            rect("Via1", xa, y0 + k * pitch, xa + self.CUT, y0 + k * pitch + self.CUT)
+        return n
+
+    def strap(self, rect, y1, y2, m1, m2, m2_to=None, land=None):
+        """Metal1 widened to m1 and Metal2 of width m2 over the column from y1 to y2 (the Activ) and
+        on to m2_to (beyond the Activ, to its bar), Via1 cuts all along y1..y2, and where `land` (a
+        y span beyond the Activ) is given, cuts there too onto a Metal1 bar. rect(layer name, x1,
+        y1, x2, y2) draws. Returns the column."""
+        if m1 < self.CUT + 0.02 or m2 < 0.2:
+            raise RuntimeError(f"strap {m1} / {m2} um: too narrow for Via1 (0.21 / 0.20 um)")
+        xc = (self.box.left + self.box.right) / 2
+        lo, hi = (y1, y2) if m2_to is None else (min(y1, m2_to), max(y2, m2_to))
+        rect("Metal1", xc - m1 / 2, lo, xc + m1 / 2, hi)
+        rect("Metal2", xc - m2 / 2, lo, xc + m2 / 2, hi)
+        self.n_cuts = self._cuts(rect, xc, y1, y2)
+        if self.n_cuts < 2:
+            raise RuntimeError(f"strap over a {y2 - y1:.2f} um column: fewer than two Via1 cuts")
+        if land is not None:
+            self.n_land = self._cuts(rect, xc, min(land), max(land))
+        self.bare = round(1 - (y2 - y1) / self.box.height(), 4)
+        self.layers = {"Metal1": max(self.layers["Metal1"], m1), "Metal2": m2}
+        return self
+
+    def record(self, em, where, currents):
+        em.wire(where, sorted(self.layers.items()), currents)
+        if self.bare > 0:
+            em.wire(f"{where}, its far end beyond the strap ({100 * self.bare:.0f}% of it)",
+                    [("Metal1", self.box.width())], [(d, s * self.bare) for d, s in currents])
+        if self.n_cuts:
+            em.cuts(f"{where}, Via1 along it", "Via1", self.n_cuts, currents)
+        if self.n_land:
+            em.cuts(f"{where}, Via1 onto its bar", "Via1", self.n_land, currents)
 
 
 class Sketch:
@@ -57,11 +184,17 @@ class Sketch:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.pins = {}
+        self.em = EmRecord()     # the conductors that carry DC, device names local to the block
+        self.devices = []
 
     def rect(self, layer, x1, y1, x2, y2):
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(self.layout.layer(*layer)).insert(box)
         return box
+
+    def draw(self, layer, x1, y1, x2, y2):
+        """rect() by layer name, for the shared strap helper."""
+        return self.rect({"Metal1": METAL1, "Metal2": METAL2, "Via1": VIA1}[layer], x1, y1, x2, y2)
 
     def pin(self, name, layer, x1, y1, x2, y2):
         self.pins[name] = (layer, self.rect(layer, x1, y1, x2, y2))
@@ -130,11 +263,22 @@ class Sketch:
         return sorted((trans * b.to_dtype(self.layout.dbu) for b in (p.bbox() for p in region.each())),
                       key=lambda b: (b.left, b.bottom))
 
-    def mos(self, kind, x, y, w, l, ng, up):
-        """One MOS unit with its Activ's lower left at (x, y); `up`: its gap side (drain, gate) is above."""
+    def mos(self, kind, x, y, w, l, ng, up, name):
+        """One MOS unit with its Activ's lower left at (x, y); `up`: its gap side (drain, gate) is above.
+        name: its instance in the block's schematic, for the electromigration record."""
         cell = self.place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-        return Mos(self, x, y, w / ng, self._boxes(cell, METAL1, pya.DTrans(x, y)),
-                   self._boxes(cell, GATPOLY, pya.DTrans(x, y)), up)
+        m = Mos(self, x, y, w / ng, self._boxes(cell, METAL1, pya.DTrans(x, y)),
+                self._boxes(cell, GATPOLY, pya.DTrans(x, y)), up, name)
+        self.devices.append(m)
+        return m
+
+    def record_devices(self):
+        """Enter every MOS unit's source/drain columns in the record, strapped or not (call once, when
+        the block is drawn)."""
+        for m in self.devices:
+            for k, (col, share) in enumerate(zip(m.cols, column_shares(len(m.cols) - 1))):
+                kind = "source" if k % 2 == 0 else "drain"
+                col.record(self.em, f"{m.name} {kind} column {k}", [(m.name, share)])
 
     def finish(self):
         """Move the drawing so that its bounding box starts at (0, 0); the pins move with it."""
@@ -153,9 +297,11 @@ class Mos:
     DRAIN = (0.35, 0.75)  # drain bar, from the Activ's gap-side edge
     GATE = (1.05, 1.45)   # gate bar, from the same edge, beyond the drain bar
 
-    def __init__(self, sketch, x, y, height, columns, fingers, up):
-        self.s, self.x, self.up = sketch, x, up
+    def __init__(self, sketch, x, y, height, columns, fingers, up, name):
+        self.s, self.x, self.up, self.name = sketch, x, up, name
         self.sources, self.drains = columns[0::2], columns[1::2]
+        self.cols = [Column(c) for c in columns]
+        self.y1, self.y2 = y, y + height
         self.fingers = fingers
         self.edge = y + height if up else y    # Activ edge that faces the gap
         self.outer = y if up else y + height   # Activ edge on the supply side
@@ -172,7 +318,16 @@ class Mos:
             self.s.rect(METAL1, c.left, self.edge, c.right, self.at(self.DRAIN[1]))
         x1 = self.drains[0].left if left is None else left
         x2 = self.drains[-1].right if right is None else right
+        self.s.em.wire(f"{self.name} drain bar", [("Metal1", self.DRAIN[1] - self.DRAIN[0])],
+                       [(self.name, 1)])
         return self.s.rect(METAL1, x1, self.at(self.DRAIN[0]), x2, self.at(self.DRAIN[1]))
+
+    def strap_drains(self, m1=0.21, m2=0.3):
+        """Metal2 over each drain column with Via1 cuts along it, on to the drain bar's far edge: for a
+        unit whose drain column carries more than Metal1's 1 mA/um."""
+        for k in range(1, len(self.cols), 2):
+            self.cols[k].strap(self.s.draw, self.y1, self.y2, m1, m2, m2_to=self.at(self.DRAIN[1]),
+                               land=(self.at(self.DRAIN[0]), self.at(self.DRAIN[1])))
 
     def gate_bar(self, left, right=None):
         """Poly fingers into the gap, joined by a bar that runs from x=left to the last finger (or right)."""
@@ -191,6 +346,7 @@ class Mos:
         if bar:
             x1 = self.sources[0].left if left is None else left
             x2 = self.sources[-1].right if right is None else right
+            self.s.em.wire(f"{self.name} source bar", [("Metal1", bar)], [(self.name, 1)])
             return self.s.rect(METAL1, x1, to, x2, to - self.sign * bar)
 
 
@@ -227,17 +383,17 @@ def _tmux_channel(layout):
         s.rect(METAL2, x1, y - 0.15, x2, y + 0.15)
 
     # PMOS row: Activ tops on YP, sources down to the n-tap row
-    pc = s.mos("pmosHV", XC, YP - P_BUF["w"], **P_BUF, up=True)      # XMpb1: on  = not x
-    pa = s.mos("pmosHV", XA, YP - P_LATCH["w"], **P_LATCH, up=True)  # XMpx:  x, gate y
-    pb = s.mos("pmosHV", XB, YP - P_LATCH["w"], **P_LATCH, up=True)  # XMpy:  y, gate x
-    pd = s.mos("pmosHV", XD, YP - P_BUF["w"], **P_BUF, up=True)      # XMpb2: onb = not y
-    pe = s.mos("pmosHV", XE, YP - P_TG["w"] / P_TG["ng"], **P_TG, up=True)  # XMTp1: tn-tmon, gate onb
+    pc = s.mos("pmosHV", XC, YP - P_BUF["w"], **P_BUF, up=True, name="XMpb1")        # on  = not x
+    pa = s.mos("pmosHV", XA, YP - P_LATCH["w"], **P_LATCH, up=True, name="XMpx")     # x, gate y
+    pb = s.mos("pmosHV", XB, YP - P_LATCH["w"], **P_LATCH, up=True, name="XMpy")     # y, gate x
+    pd = s.mos("pmosHV", XD, YP - P_BUF["w"], **P_BUF, up=True, name="XMpb2")        # onb = not y
+    pe = s.mos("pmosHV", XE, YP - P_TG["w"] / P_TG["ng"], **P_TG, up=True, name="XMTp1")  # tn-tmon, gate onb
     # NMOS row: Activ bottoms on YN, sources up to the p-tap row
-    nc = s.mos("nmosHV", XC, YN, **N_BUF, up=False)                  # XMnb1
-    na = s.mos("nmosHV", XA, YN, **N_PULL, up=False)                 # XMnx: x, gate in (sel)
-    nb = s.mos("nmosHV", XB, YN, **N_PULL, up=False)                 # XMny: y, gate inb (selb)
-    nd = s.mos("nmosHV", XD, YN, **N_BUF, up=False)                  # XMnb2
-    ne = s.mos("nmosHV", XE, YN, **N_TG, up=False)                   # XMTn1: tn-tmon, gate on
+    nc = s.mos("nmosHV", XC, YN, **N_BUF, up=False, name="XMnb1")
+    na = s.mos("nmosHV", XA, YN, **N_PULL, up=False, name="XMnx")     # x, gate in (sel)
+    nb = s.mos("nmosHV", XB, YN, **N_PULL, up=False, name="XMny")     # y, gate inb (selb)
+    nd = s.mos("nmosHV", XD, YN, **N_BUF, up=False, name="XMnb2")
+    ne = s.mos("nmosHV", XE, YN, **N_TG, up=False, name="XMTn1")      # tn-tmon, gate on
 
     # taps and rails: n-tap row (vdd) under the PMOS row, p-tap row (vss) over the NMOS row,
     # each under a Metal2 rail that runs to the centre line
@@ -346,13 +502,24 @@ def _tmux_channel(layout):
     # sel and selb: Metal3 from the bottom edge up to the pull-down gates
     s.rect(METAL3, XA - 0.4, 0.0, XA, na.gate_y())
     s.rect(METAL3, XB - 0.4, 0.0, XB, nb.gate_y())
-    return s.cell, dict(WC=WC, T_TMON=T_TMON, sel=XA - 0.2, selb=XB - 0.2, sn=XR + 0.5, top=Y_TOP,
+    s.record_devices()
+    return s.cell, dict(em=s.em, WC=WC, T_TMON=T_TMON, sel=XA - 0.2, selb=XB - 0.2, sn=XR + 0.5, top=Y_TOP,
                         vdd=Y_VDD, vss=Y_VSS)
 
 
-def draw_tmux(layout):
-    """cells/tmux.spice drawn as the subcell "tmux"; returns (cell, pins)."""
+# the channel's devices in each drawn channel, as the schematic names them (cells/tmux.spice)
+TMUX_NAMES = {"N": {"XMTn1": "XMTn1", "XMTp1": "XMTp1", "ls": "Xlsn"},
+              "P": {"XMTn1": "XMTn2", "XMTp1": "XMTp2", "ls": "Xlsp"}}
+
+
+def draw_tmux(layout, em=None):
+    """cells/tmux.spice drawn as the subcell "tmux"; returns (cell, pins). Its DC conductors join `em`
+    (an EmRecord) under their schematic names, once for each channel."""
     channel, at = _tmux_channel(layout)
+    if em is not None:
+        for side, names in TMUX_NAMES.items():
+            em.merge(at["em"], lambda d, n=names: "tmux." + n.get(d, f"{n['ls']}.{d}"),
+                     f"tmux channel {side}: ")
     s = Sketch(layout, "tmux")
     wc, top = at["WC"], at["top"]
     s.cell.insert(pya.DCellInstArray(channel.cell_index(), pya.DTrans(0, 0)))                 # N
@@ -381,13 +548,19 @@ def draw_tmux(layout):
 # above the 82 um caps. The bias lines leave on Metal3 at the top edge.
 # ----------------------------------------------------------------------------------------------------
 
+# the bias devices whose drain currents the block's supplies carry (IREF adds XMnr's to vss)
+BIAS_FROM_VDD = ("XMpbr", "XMpbd", "XMpbc", "XMp2r", "XMp3r")
+BIAS_TO_VSS = ("XMnbe", "XMnba", "XMnr", "XMnbc", "XMnbp", "XMn3r", "XMn5r")
+
+
 def mos_width(l, ng):
     """Activ width of an hv MOS PCell: a contacted column (0.38 um with its spacing) per finger, plus one."""
     return ng * (l + 0.38) + 0.3
 
 
-def draw_bias(layout):
-    """cells/bias.spice drawn as the subcell "bias"; returns (cell, pins)."""
+def draw_bias(layout, em=None):
+    """cells/bias.spice drawn as the subcell "bias"; returns (cell, pins). Its DC conductors join `em`
+    (an EmRecord) as "bias.<instance>"."""
     # sizes, as in cells/bias.spice
     N_REF = dict(w=80.0, l=4.0, ng=4)       # XMnr, reference diode (iref)
     N_PB = dict(w=80.0, l=4.0, ng=4)        # XMnba -> pb
@@ -445,21 +618,30 @@ def draw_bias(layout):
     y_ntap = YP + h_p + 1.0                 # n-tap row over the PMOS row, under the vdd rail
     y_top = y_ntap + 1.7                    # top edge: NWell 0.7 um over the n-taps
 
-    def track(y, *xs):
-        """A Metal2 track at y through the drops at xs."""
+    # the device whose drain current each line carries between its drops (the electromigration record)
+    LINE_CURRENT = {"pb": "XMnba", "vcp": "XMnbc", "vbp2": "XMnbe", "vbp": "XMnbp", "vcn": "XMpbc",
+                    "vbn": "XMpbr"}
+
+    def track(y, *xs, net=None):
+        """A Metal2 track at y through the drops at xs (net: the line whose current it carries)."""
         s.rect(METAL2, min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+        if net:
+            s.em.wire(f"{net} track", [("Metal2", 0.3)], [(LINE_CURRENT[net], 1)])
 
-    stubs = []                              # (x, y1, y2, net): Metal1 drops from straps to tracks
+    stubs = []                              # (x, y1, y2, net, width): Metal1 drops from straps to tracks
 
-    def stub(x, y1, y2, net):
-        """Metal1 from a strap at y1 to a track at y2, with its via."""
-        s.rect(METAL1, x - 0.1, y1, x + 0.1, y2)
+    def stub(x, y1, y2, net, w=0.2):
+        """Metal1 of width w from a strap at y1 to a track at y2, with its via."""
+        s.rect(METAL1, x - w / 2, y1, x + w / 2, y2)
         s.via("Metal1", "Metal2", x, y2)
-        stubs.append((x, min(y1, y2) - 0.1, max(y1, y2) + 0.1, net))
+        stubs.append((x, min(y1, y2) - 0.1, max(y1, y2) + 0.1, net, w))
+        s.em.wire(f"{net} drop at x = {x:.2f}", [("Metal1", w)], [(LINE_CURRENT[net], 1)])
+        s.em.cuts(f"{net} drop at x = {x:.2f}, its via", "Via1", 1, [(LINE_CURRENT[net], 1)])
 
     def diode(m):
         """Drain to gate: a Metal1 block over the drain bar and the gate bar, poly contacts under it."""
         s.rect(METAL1, m.x, m.at(Mos.DRAIN[0]), m.right + 0.07, m.at(Mos.GATE[1]))
+        s.em.wire(f"{m.name} diode block", [("Metal1", Mos.GATE[1] - Mos.DRAIN[0])], [(m.name, 1)])
         for f in m.fingers:
             s.via("GatPoly", "Metal1", (f.left + f.right) / 2, m.gate_y())
 
@@ -482,20 +664,22 @@ def draw_bias(layout):
     if min(x_n, x_pr) < 3.0:
         raise RuntimeError(f"bias: the mirrors no longer fit the band ({x_n:.1f}, {x_pr:.1f})")
 
-    def pmos(x, d):                         # gap side down, sources up to the n-taps
-        return s.mos("pmosHV", x, YP, d["w"], d["l"], d["ng"], up=False)
+    def pmos(x, d, name):                   # gap side down, sources up to the n-taps
+        return s.mos("pmosHV", x, YP, d["w"], d["l"], d["ng"], up=False, name=name)
 
-    def nmos(x, d, y=None):                 # gap side up, sources down to the p-taps
-        return s.mos("nmosHV", x, YN - d["w"] / d["ng"] if y is None else y, d["w"], d["l"], d["ng"], up=True)
+    def nmos(x, d, name, y=None):           # gap side up, sources down to the p-taps
+        return s.mos("nmosHV", x, YN - d["w"] / d["ng"] if y is None else y, d["w"], d["l"], d["ng"], up=True,
+                     name=name)
 
-    p_vbn, p_ref, p_vcn = pmos(x_pr, P_VBN), pmos(x_pd, P_REF), pmos(x_pc, P_VCN)
-    p_2r, p_5r, p_3r, p_1r = pmos(x_p2, P_2R), pmos(x_p5, P_5R), pmos(x_p3, P_3R), pmos(x_p1, P_1R)
+    p_vbn, p_ref, p_vcn = pmos(x_pr, P_VBN, "XMpbr"), pmos(x_pd, P_REF, "XMpbd"), pmos(x_pc, P_VCN, "XMpbc")
+    p_2r, p_5r = pmos(x_p2, P_2R, "XMp2r"), pmos(x_p5, P_5R, "XMp5r")
+    p_3r, p_1r = pmos(x_p3, P_3R, "XMp3r"), pmos(x_p1, P_1R, "XMp1r")
     n_mirror = []
-    for d in n_units:
-        n_mirror.append(nmos(x_n, d, Y_B))
+    for d, name in zip(n_units, ("XMnbe", "XMnba", "XMnr", "XMnbc", "XMnbp")):
+        n_mirror.append(nmos(x_n, d, name, Y_B))
         x_n += width(d) + 1.5
     n_vbp2, n_pb, n_ref, n_vcp, n_vbp = n_mirror
-    n_5r, n_3r, n_1r = nmos(x_p5, N_5R), nmos(x_p3, N_3R), nmos(x_p1, N_1R)
+    n_5r, n_3r, n_1r = nmos(x_p5, N_5R, "XMn5r"), nmos(x_p3, N_3R, "XMn3r"), nmos(x_p1, N_1R, "XMn1r")
     for m, d in ((p_vbn, P_VBN), (n_vbp2, N_VBP2), (p_1r, P_1R), (n_1r, N_1R)):
         if abs(m.right + 0.07 - m.x - width(d)) > 0.01:   # the width formula placed the rest
             raise RuntimeError("bias: MOS PCell width differs from mos_width()")
@@ -506,11 +690,19 @@ def draw_bias(layout):
     s.rect(METAL2, 0.0, Y_VSS[0], band_right, Y_VSS[1])                       # vss rail
     for xv in range(int(x_tap) + 2, int(x_p1), 6):
         s.via("Metal1", "Metal2", xv, Y_PTAP + 0.5, columns=3, rows=2)
+    to_vss = [(d, 1) for d in BIAS_TO_VSS if d != "XMn5r"]          # XMn5r's reaches vss through XRcn
+    s.em.wire("p-tap row (the NMOS sources)", [("Metal1", 1.0)], to_vss)
+    s.em.cuts("each p-tap row to vss rail via (3 x 2)", "Via1", 6, to_vss)
+    s.em.wire("vss rail", [("Metal2", Y_VSS[1] - Y_VSS[0])], to_vss + [("XMn5r", 1)])
     s.place("ntap1", x_pr - 0.3, y_ntap, w=f"{x_p3 + 1.08 - (x_pr - 0.3):.2f}u", l="1u")
     s.place("ntap1", x_p1, y_ntap, w="2u", l="1u")                             # inr well's tap
     s.rect(METAL2, 0.0, y_ntap - 0.4, band_right, y_top)                       # vdd rail
     for xv in range(int(x_pr) + 1, int(x_p3), 6):
         s.via("Metal1", "Metal2", xv, y_ntap + 0.5, columns=3, rows=2)
+    from_vdd = [(d, 1) for d in BIAS_FROM_VDD]
+    s.em.wire("n-tap row (the PMOS sources)", [("Metal1", 1.0)], from_vdd)
+    s.em.cuts("each n-tap row to vdd rail via (3 x 2)", "Via1", 6, from_vdd)
+    s.em.wire("vdd rail", [("Metal2", y_top - y_ntap + 0.4)], from_vdd)
     # wells and thick oxide: one NWell (vdd) over the mirror and the vdd-bulk replicas; XMp1r in its
     # own NWell on inr (its bulk), 3 um away; one ThickGateOx over the whole band, taps included
     s.rect(NWELL, x_pr - 1.0, YP - 0.8, x_p3 + 1.88, y_top)
@@ -528,6 +720,7 @@ def draw_bias(layout):
     p_1r.source_strap(p_1r.outer + 0.35, right=x_p1 + 1.8)                     # inr
     x_inr = x_p1 + 1.65                                                        # inr: Metal1 riser
     s.rect(METAL1, x_inr - 0.15, n_1r.outer - 0.75, x_inr + 0.15, y_ntap + 0.5)
+    s.em.wire("inr riser", [("Metal1", 0.3)], [("XMn1r", 1)])
     # latch-up (LU.b: every part of an N+ Activ within 20 um of a p-tie): a p-tap strip in each space
     # between the mirror's units, tied to the p-tap row below
     for m_l, m_r in zip(n_mirror, n_mirror[1:]):
@@ -539,6 +732,7 @@ def draw_bias(layout):
     y_lt = cnr_bar.bottom - 1.5
     s.place("ptap1", x_p5 - 0.3, y_lt, w=f"{x_p1 + 1.3 - x_p5:.2f}u", l="1u")
     s.rect(METAL1, x_p5 + 2.4, Y_PTAP + 0.5, x_p5 + 2.8, y_lt + 0.5)
+    s.em.wire("local p-tap to the p-tap row", [("Metal1", 0.4)], [("XMn3r", 1)])
     n_3r.source_strap(y_lt + 0.9, bar=0)
 
     # ---- gates: one poly bar along each mirror; the replicas' own bars
@@ -554,6 +748,7 @@ def draw_bias(layout):
     # ---- drains, diodes, and the lines' tracks
     for m in devices:
         m.drain_strap()
+    p_2r.strap_drains()     # its one drain column carries ~0.19 mA: 1.2 mA/um on the column's Metal1 alone
     diodes = (n_ref, p_ref, p_2r, p_5r, p_3r, p_1r, n_5r, n_3r, n_1r)
     for m in diodes:
         diode(m)
@@ -565,18 +760,18 @@ def draw_bias(layout):
     stub(mid(n_pb), n_pb.at(0.75), T_PB, "pb")            # XMnba
     stub(mid(p_ref), YP - 0.35, T_PB, "pb")               # XMpbd's block
     stub(mid(n_vcp), n_vcp.at(0.75), T_VCP, "vcp")        # XMnbc
-    stub(mid(n_vbp2), n_vbp2.at(0.75), T_VBP2, "vbp2")    # XMnbe
+    stub(mid(n_vbp2), n_vbp2.at(0.75), T_VBP2, "vbp2", w=0.4)   # XMnbe: ~0.19 mA, wide for Metal1
     stub(mid(n_vbp), n_vbp.at(0.75), T_VBP, "vbp")        # XMnbp
     stub(x_p5 + 0.95, YN + 0.35, T_VCN, "vcn")            # XMn5r's block
     stub(x_p1 + 0.2, YN + 0.35, T_VBN, "vbn")             # XMn1r's block
     stub(x_p5 + 0.2, YP - 0.35, T_VCP, "vcp")             # XMp5r's block
     x_2r = (p_2r.x + p_2r.right) / 2
-    stub(x_2r, YP - 0.35, T_VBP2, "vbp2")                 # XMp2r's block
+    stub(x_2r, YP - 0.35, T_VBP2, "vbp2", w=0.4)          # XMp2r's block
     stub(x_p1 + 0.6, YP - 0.35, T_VBP, "vbp")             # XMp1r's block
 
     def clear(cols, net, y1, y2):
         """The drain column farthest from other nets' drops in the same span of y."""
-        others = [x for x, a, b, n in stubs if n != net and a < y2 and b > y1] or [-1e9]
+        others = [x for x, a, b, n, _ in stubs if n != net and a < y2 and b > y1] or [-1e9]
         return max(((c.left + c.right) / 2 for c in cols), key=lambda xc: min(abs(xc - o) for o in others))
 
     x_vcn = clear(p_vcn.drains, "vcn", T_VCN, YP)
@@ -586,20 +781,21 @@ def draw_bias(layout):
     # no drop may touch another net's drop, nor reach into another net's diode block
     blocks = ((p_ref, "pb"), (p_2r, "vbp2"), (p_5r, "vcp"), (p_3r, "cpr"), (p_1r, "vbp"),
               (n_ref, "iref"), (n_5r, "vcn"), (n_3r, "gnr"), (n_1r, "vbn"))
-    for i, (xa, a1, a2, na) in enumerate(stubs):
-        for xb, b1, b2, nb in stubs[i + 1:]:
-            if na != nb and abs(xa - xb) < 0.5 and a1 < b2 and b1 < a2:
+    for i, (xa, a1, a2, na, wa) in enumerate(stubs):
+        for xb, b1, b2, nb, wb in stubs[i + 1:]:
+            if na != nb and abs(xa - xb) < 0.3 + (wa + wb) / 2 and a1 < b2 and b1 < a2:
                 raise RuntimeError(f"bias: drops of {na} and {nb} meet at x = {xa:.2f}")
         for m, nb in blocks:
             y1, y2 = sorted((m.at(Mos.DRAIN[0]), m.at(Mos.GATE[1])))
             if na != nb and m.x - 0.3 < xa < m.right + 0.4 and a1 < y2 + 0.2 and y1 - 0.2 < a2:
                 raise RuntimeError(f"bias: the {na} drop at x = {xa:.2f} runs into the {nb} diode")
 
-    track(T_PB, mid(n_pb), mid(p_ref))
+    track(T_PB, mid(n_pb), mid(p_ref), net="pb")
     # cpr: XMp5r's source bar over to XMp3r's diode block, Metal1 down between them
     x_cpr = x_p5 + width(P_5R) + 1.3
     s.rect(METAL1, x_cpr - 0.2, YP - 0.75, x_cpr + 0.2, cpr_bar.top)
     s.rect(METAL1, x_cpr - 0.2, YP - 0.75, x_p3 + 0.5, YP - 0.35)
+    s.em.wire("cpr line", [("Metal1", 0.4)], [("XMp5r", 1)])
 
     # ---- the 58 um caps' top plates: TopMetal1 up past the plate's edge to a stack down to Metal3,
     # then Metal3 up to the line's track and on to the top edge (the line's pin)
@@ -611,11 +807,11 @@ def draw_bias(layout):
         s.via("Metal3", "TopMetal1", xl, y_stack, columns=2, rows=2, vt1_columns=2, vt1_rows=2)
         s.rect(METAL3, xl - 0.2, y_stack, xl + 0.2, y_top)
     s.via("Metal2", "Metal3", x_cap_line["vcp"], T_VCP)
-    track(T_VCP, x_cap_line["vcp"], mid(n_vcp), x_p5 + 0.2)
+    track(T_VCP, x_cap_line["vcp"], mid(n_vcp), x_p5 + 0.2, net="vcp")
     s.via("Metal2", "Metal3", x_cap_line["vbp2"], T_VBP2)
-    track(T_VBP2, x_cap_line["vbp2"], mid(n_vbp2), x_2r)
+    track(T_VBP2, x_cap_line["vbp2"], mid(n_vbp2), x_2r, net="vbp2")
     s.via("Metal2", "Metal3", x_cap_line["vcn"], T_VCN)
-    track(T_VCN, x_cap_line["vcn"], x_vcn, x_p5 + 0.95)
+    track(T_VCN, x_cap_line["vcn"], x_vcn, x_p5 + 0.95, net="vcn")
 
     # ---- bottom plates: vdd by a Metal3 strap from the vdd rail down to the vdd pair's Metal5;
     # vss by stacks from the vss rail onto the vss three's Metal5
@@ -628,6 +824,8 @@ def draw_bias(layout):
     s.rect(METAL5, x_vss - 1.0, caps["vcn"].top, x_p1, Y_VSS[1] - 0.2)
     for xv in (x_vss, x_vss + 4.0, x_vss + 8.0, x_vss + 12.0):
         s.via("Metal2", "Metal5", xv, (Y_VSS[0] + Y_VSS[1]) / 2, columns=2, rows=2)
+    s.em.stack("vss plate to the vss rail (4 stacks of 2 x 2)", {"Via2": 16, "Via3": 16, "Via4": 16},
+               [("XMn5r", 1)])
 
     # ---- resistors: together, lying above the 82 um caps at a 2 um pitch. XRcn: cnr at the left head,
     # vss at the right (a Metal5 tongue of the 82 um plates). XRin: inr at the left head, gnr at the
@@ -647,11 +845,17 @@ def draw_bias(layout):
     s.via("Metal2", "Metal3", x_cnr, y_hc)
     s.rect(METAL2, x_cnr, y_hc - 0.15, left["cnr"].right, y_hc + 0.15)
     s.via("Metal1", "Metal2", left["cnr"].center().x, y_hc, rows=2)
+    s.em.stack("cnr, XMn5r's source up to Metal3", {"Via1": 1, "Via2": 1}, [("XMn5r", 1)])
+    s.em.wire("cnr line", [("Metal3", 0.4)], [("XMn5r", 1)])
+    s.em.wire("cnr line to XRcn", [("Metal2", 0.3)], [("XMn5r", 1)])
+    s.em.stack("cnr line's vias", {"Via2": 1, "Via1": 2}, [("XMn5r", 1)])
     # inr: the riser -> Metal2 east to the head
     y_hi = left["inr"].center().y
     s.via("Metal1", "Metal2", x_inr, y_hi)
     s.rect(METAL2, x_inr, y_hi - 0.15, left["inr"].right, y_hi + 0.15)
     s.via("Metal1", "Metal2", left["inr"].center().x, y_hi, rows=2)
+    s.em.wire("inr line to XRin", [("Metal2", 0.3)], [("XMn1r", 1)])
+    s.em.cuts("inr riser's via", "Via1", 1, [("XMn1r", 1)])
     # gnr: the far head up to a Metal2 line back west, Metal3 down onto XMn3r's block
     y_g = T_VBP + 6.0
     rg = right["inr"]
@@ -661,11 +865,16 @@ def draw_bias(layout):
     s.via("Metal2", "Metal3", x_gnr, y_g)
     s.rect(METAL3, x_gnr - 0.2, YN + 0.7, x_gnr + 0.2, y_g)
     s.via_pad("Metal1", "Metal3", x_gnr, YN + 0.7)
+    s.em.wire("gnr line", [("Metal2", 0.3)], [("XMn3r", 1)])
+    s.em.wire("gnr drop", [("Metal3", 0.4)], [("XMn3r", 1)])
+    s.em.stack("gnr line's vias", {"Via1": 1, "Via2": 1}, [("XMn3r", 1)])
     # vss head: a stack down to a Metal5 tongue of the 82 um plates
     c = right["cnr"].center()
     s.rect(METAL1, right["cnr"].left, c.y - 0.35, c.x + 1.2, c.y + 0.35)
     s.via("Metal1", "Metal5", c.x + 0.8, c.y, columns=2, rows=2)
     s.rect(METAL5, right["cnr"].left - 0.6, caps["vbn"].top + 0.4, c.x + 1.6, right["cnr"].top + 0.2)
+    s.em.stack("XRcn's vss head down to Metal5", {"Via1": 4, "Via2": 4, "Via3": 4, "Via4": 4}, [("XMn5r", 1)])
+    s.em.wire("XRcn's vss head", [("Metal1", 0.7)], [("XMn5r", 1)])
 
     # ---- the 82 um caps' top plates: stacks to Metal2 on their lines' tracks, Metal3 up to the pins
     x_line = {"vbn": caps["vbn"].left + 2.0, "vbp": caps["vbp"].right - 2.0}   # either side of the rppd
@@ -676,8 +885,8 @@ def draw_bias(layout):
         s.rect(TOPMETAL1, xl - 1.05, caps[name].top - 1.0, xl + 1.05, yt + 1.05)
         s.via("Metal2", "TopMetal1", xl, yt, columns=2, rows=2, vt1_columns=2, vt1_rows=2)
         s.rect(METAL3, xl - 0.2, yt, xl + 0.2, y_top)
-    track(T_VBN, x_vbn_d, x_p1 + 0.2, x_line["vbn"])
-    track(T_VBP, mid(n_vbp), x_p1 + 0.6, x_line["vbp"])
+    track(T_VBN, x_vbn_d, x_p1 + 0.2, x_line["vbn"], net="vbn")
+    track(T_VBP, mid(n_vbp), x_p1 + 0.6, x_line["vbp"], net="vbp")
 
     # ---- iref: Metal3 from the reference diode's block up to the top edge, at the point of the block
     # farthest from the other Metal3 lines
@@ -686,6 +895,8 @@ def draw_bias(layout):
                  key=lambda xc: min(abs(xc - o) for o in others))
     s.via_pad("Metal1", "Metal3", x_iref, n_ref.at(0.55))
     s.rect(METAL3, x_iref - 0.2, n_ref.at(0.55), x_iref + 0.2, y_top)
+    s.em.stack("iref onto XMnr's block", {"Via1": 1, "Via2": 1}, [("XMnr", 1)])
+    s.em.wire("iref line", [("Metal3", 0.4)], [("XMnr", 1)])
 
     # ---- pins: the Metal3 lines end on the top edge; vdd along the top, vss from the left edge
     lines = {"vcp": x_cap_line["vcp"], "vbp2": x_cap_line["vbp2"], "vcn": x_cap_line["vcn"],
@@ -697,6 +908,9 @@ def draw_bias(layout):
         s.pin(name, METAL3, xp - 0.4, y_top - 0.8, xp + 0.4, y_top)
     s.pin("vdd", METAL2, 0.0, y_ntap - 0.4, band_right, y_top)
     s.pin("vss", METAL2, 0.0, Y_VSS[0], band_right, Y_VSS[1])
+    s.record_devices()
+    if em is not None:
+        em.merge(s.em, lambda d: "bias." + d, "bias: ")
     return s.finish()
 
 
