@@ -64,13 +64,8 @@ def probe(path, model, param):
     return f"@n.xcore.{path}.{inner}[{param}]"
 
 
-def deck(header, netlist):
-    """The deck text: models, the five blocks, the core renamed, the bench body, the probes."""
-    core = open(os.path.join(ROOT, "cells", "lipsa_core.spice")).read()
-    core = re.sub(r"(?im)^(\.(subckt|ends)\s+)lipsa_core\b", r"\1lipsa_core_op", core)
-    body = open(os.path.join(ROOT, "benches", "op.sp")).read()
-    stdcell = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                           "spice", "sg13g2_stdcell.spice")
+def op_probes():
+    """The op bench's probe lines: Vdsat and current of the signal path, current of the bias block."""
     probes = []
     for cell, (inst, prefixes) in SIGNAL.items():
         for name, (model, _) in devices(cell).items():
@@ -81,25 +76,38 @@ def deck(header, netlist):
     for name, (model, _) in devices("bias").items():
         path = f"xbias.{name.lower()}"
         probes.append(f"echo \"BIAS {name} $&{probe(path, model, 'ids')}\"")
-    control = "\n".join(probes)
-    return (f"Lipsa op (written by lipsa/op.py from benches/op.sp)\n"
+    return probes
+
+
+def deck(header, netlist, probes=None, by="lipsa/op.py"):
+    """The deck text: models, the five blocks, the core renamed, the bench body, the probes (the
+    op bench's own unless others are given; `by` names the script for the deck's title)."""
+    core = open(os.path.join(ROOT, "cells", "lipsa_core.spice")).read()
+    core = re.sub(r"(?im)^(\.(subckt|ends)\s+)lipsa_core\b", r"\1lipsa_core_op", core)
+    body = open(os.path.join(ROOT, "benches", "op.sp")).read()
+    stdcell = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                           "spice", "sg13g2_stdcell.spice")
+    control = "\n".join(op_probes() if probes is None else probes)
+    return (f"Lipsa op (written by {by} from benches/op.sp)\n"
             f".include {header}\n.include {netlist}\n.include {stdcell}\n{core}\n"
             + body.replace("* @PROBES@", control))
 
 
-def run(dirname, text):
-    with open(os.path.join(dirname, "op_run.sp"), "w") as f:
+def run(dirname, text, name="op_run"):
+    """Run the deck in dirname as NAME.sp (log NAME.log); returns ngspice's output."""
+    with open(os.path.join(dirname, name + ".sp"), "w") as f:
         f.write(text)
     pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(os.path.join(dirname, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
         for osdi in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
             f.write(f"osdi {os.path.join(pdk, osdi)}\n")
-    r = subprocess.run(["ngspice", "-b", "op_run.sp"], cwd=dirname, capture_output=True, text=True)
-    with open(os.path.join(dirname, "op_run.log"), "w") as f:
+    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=dirname, capture_output=True, text=True)
+    with open(os.path.join(dirname, name + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
     if r.returncode != 0 or "OP_DONE" not in r.stdout:
-        raise OpError(f"ngspice failed (exit {r.returncode}); see op_run.log:\n{r.stdout[-800:]}{r.stderr[-800:]}")
+        raise OpError(f"ngspice failed (exit {r.returncode}); see {name}.log:\n"
+                      f"{r.stdout[-800:]}{r.stderr[-800:]}")
     return r.stdout
 
 
