@@ -20,9 +20,10 @@
 #   make multitone the model fitted at tt, then 137 carriers at -40 dBm: CSO, and CTB on every
 #                  channel (lipsa/multitone.py); `make multitone-png` redraws doc/lipsa_multitone.png
 #   make tester    the production IM2 screen (lipsa/tester.py, benches/tester.toml): test mode
-#                  through the controller as transistors, both channels read into 100 pF, pass/fail
-#                  on their ratio, scored against each sample's IIP2; recorded, not in CI (~2 h on
-#                  3 cores, schematic)
+#                  through the controller as transistors, every channel read into 100 pF, pass/fail
+#                  on RFOUT's level against the replica, scored against each part's IIP2 over the
+#                  mismatch run, the five corners' nominal parts, planted imbalances and a defect
+#                  set; recorded, not in CI (schematic)
 #
 # Benches are plain ngspice decks in benches/; `signoff sim` supplies the kit's models, the
 # corner's temperature and supplies, and the listed cells (signoff/lipsa.toml).
@@ -155,8 +156,9 @@ multitone: build
 multitone-png:
 	python3 -m lipsa.multitone --plot doc/lipsa_multitone.png --dir $(MULTITONE_DIR)
 
-# The screen: every run of lipsa/tester.py's plan (clean chip, the two planted cases, the
-# 20-sample mismatch run, the enlarged-mismatch set, the planted-imbalance ladders; both tester
+# The screen: every run of lipsa/tester.py's plan (clean chip, the other corners' nominal chips,
+# the two planted cases, the 20-sample mismatch run, the enlarged-mismatch set, the
+# planted-imbalance ladders, the defect set of one open unit each; both tester
 # decks each, schematic, at most 3 ngspice processes at once), then the table and the misses,
 # kept in build/tester.txt. Exit 1 only if a run failed, a figure is missing or the two
 # decks drew different mismatch; listed misses do not fail it.

@@ -3,14 +3,16 @@
 * production screen per mismatch sample: clk_gated = 1). Each deck sets clk_gated before including it.
 * Sequence (pins through 50 ohm, 1 ns edges): RST_N low until 0.2 us; TEST_SEL = 6 (test mode, no
 * channel) at 0.25 us; TEST_EN high at ten = 0.5 us: test mode on (the replica powered, vcn and vcp
-* stiffened), nothing selected for tpre = 3 us; TMON from .ic 0 V must stay there (> 100 mV before
-* the first selection: not high impedance outside a channel, an error).
-* Then six slots of tslot = 11 us, slot k starting at ts_k = ten + tpre + k*tslot:
+* stiffened), nothing selected for tpre = 3 us (entering test mode kicks vbn and vbp by ~16 mV
+* through the stiffening sources' drain switches; 0.1 mV is left after 3 us, tt); TMON from .ic 0 V
+* must stay there (> 100 mV before the first selection: not high impedance outside a channel, an
+* error).
+* Then six slots of tslot = 10.5 us, slot k starting at ts_k = ten + tpre + k*tslot:
 *   TEST_SEL = channel (slot order: 2 sp, 0 sn, 1 vcn, 3 vcp, 4 rfout, 5 rep; sp first, the longest
 *   step from 0 V), the relay open; reading at ts_k + tread (tread = 10 us; the controller's
 *   synchroniser and break-before-make gap, ~5 clock cycles, count inside it); TEST_SEL = 6 at
 *   ts_k + tread + 50 ns; the tester's discharge relay closes (10 ohm) from ts_k + 10.3 us to
-*   ts_k + 11 us and brings TMON back to 0 V for the next slot.
+*   ts_k + 10.5 us (200 time constants) and brings TMON back to 0 V for the next slot.
 * The relay is the tester's (a bench switch outside the macro), as is the 100 pF.
 * The deck checks the operating point (RFOUT biased, sense nodes in their ranges) and that the
 * transient starts from it and reaches its end, and writes mon.raw in its run folder on a 5 ns grid
@@ -23,7 +25,7 @@
 .include cells/lipsa.spice
 .include benches/fixture.spice
 
-.param ten=0.5u tpre=3u tslot=11u tread=10u tsel0=0.25u
+.param ten=0.5u tpre=3u tslot=10.5u tread=10u tsel0=0.25u
 .param ts0={ten+tpre} ts1={ts0+tslot} ts2={ts1+tslot} ts3={ts2+tslot} ts4={ts3+tslot} ts5={ts4+tslot}
 .param toff=50n tdis0=10.3u tend={ts5+tread+20n}
 .csparam tend=tend

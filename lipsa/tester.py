@@ -1,32 +1,43 @@
-"""The production IM2 screen of Lipsa (`make tester`): both branches read through TMON, pass/fail
-on their ratio, scored against each sample's IIP2.
+"""The production IM2 screen of Lipsa (`make tester`): every mux channel read through TMON, a
+pass/fail on RFOUT's level against the on-die replica, scored against each part's IIP2.
 
     python3 -m lipsa.tester run [-j CORES] [--out DIR]      every run of the plan, then the score
     python3 -m lipsa.tester score [--out DIR]               the score of runs already made in DIR
 
-The screen. In test mode (entered through the controller as transistors, benches/tester.sp) the
-tester reads channel N, V(TMON) = V(sn), and channel P, V(TMON) = V(sp), each into its 100 pF,
-and refers the PMOS reading to its own VDD:
+The screen. In test mode (entered through the controller as transistors, benches/tester.sp: the
+monitor row's sequence, benches/mon_body.spice, with CLK stopped between the bursts that carry
+each pin change) the tester reads the six channels into its 100 pF, each 10 us after its
+selection, and lipsa.mon --post forms three figures from the readings alone:
 
-    vn = V(TMON | N)        vp = VDD - V(TMON | P)        ratio = vn / vp
+    d_rfout_mv = V(TMON | rfout) - V(TMON | rep)     the screen's figure
+    vgs5n_mv   = V(TMON | vcn) - V(TMON | sn)        Vgs(Mn5) at the NMOS branch current
+    vsg5p_mv   = V(TMON | sp) - V(TMON | vcp)        Vsg(Mp5) at the PMOS branch current
 
-sn and sp are the drains of the mirror output units under their cascodes: vn = V(vcn) - Vgs(Mn5)
-and vp = VDD - V(vcp) - Vsg(Mp5) at each branch's own current, so the ratio moves with the
-balance of the two mirrored branches. A part passes if its ratio lies within the limits
+RFOUT's DC level is V(x) = Vgs(Mn2) at the current Mn2 sinks, Mp2's current plus the PMOS branch's
+less the NMOS branch's: it moves with the inverter's N/P balance, which sets most of the IM2
+residue, and with the mirrors' balance. The replica (one Mp2 unit feeding one Mn2 unit, powered in
+test mode only, cells/bias.spice) gives a balanced part's level at the die's own process and
+temperature, so d_rfout needs no limit per corner. The branch readings are printed beside it (with
+their correlation and their place at each corner) but do not gate: Vgs(Mn5) and Vsg(Mp5) follow
+the process and temperature, which static limits cannot.
+
+A part passes if d_rfout lies within the limits
 
     median +- K_PAT x robust sigma (IQR / 1.349)        of the kit-mismatch population
 
 the part-average rule of automotive production test (static PAT, K = 6), set from the 20
-samples of the mismatch run (mm_scale = 1) before any set is scored, and never from IIP2. The
-screen is scored against IIP2 from the two-tone run of the same sample: a part is good if its
-IIP2 holds the mismatch row's limit (IIP2_BAR, at least 22 dBm: iip2_mismatch, tt); parts under
-the every-corner limit (IIP2_CORNER_BAR, 20 dBm: iip2) are named too. A bad part accepted or a
-good part rejected is a miss: listed, never a failure.
+samples of the mismatch run (mm_scale = 1, tt) before any set is scored, and never from IIP2. The
+screen is scored against IIP2 from the two-tone run of the same part: a part is good if its IIP2
+holds the mismatch row's limit (IIP2_BAR, at least 22 dBm: iip2_mismatch, tt), or at another
+corner the every-corner limit (IIP2_CORNER_BAR, 20 dBm: iip2); parts under 20 dBm are named. A bad
+part accepted or a good part rejected is a miss: listed, never a failure.
 
 The plan (PLAN), one run folder each under --out, every run through `signoff sim
-benches/tester.toml BENCH --corner tt --schematic`, both benches (tester and tester_twotone) for
+benches/tester.toml BENCH --corner C --schematic`, both benches (tester and tester_twotone) for
 every part:
   clean      the typical chip, no mismatch (--samples 0): the planted cases' reference
+  corner_*   the nominal chip at each other locked corner (ss_hot, ff_cold, sf_cold, fs_hot):
+             each must pass (a production lot comes from anywhere in the process window)
   mirror     tests/cases/tester/mirror_imbalance.patch on a copy: the NMOS mirror's output
              units 10% narrow (tb_mirror = 0.9: the NMOS mirror's ratio 10% low)
   inverter   tests/cases/tester/inverter_imbalance.patch on a copy: the inverter's Mn2 units 10%
@@ -35,25 +46,23 @@ every part:
   enlarged   10 samples of another draw (--seed 2) at 4 x the kit's MOS mismatch (mm_scale = 4)
   ladder_*   the planted N/P imbalance set, no mismatch (--at tb_mirror / tb_inverter on the
              patched copies): the mirror's alone at 0.7 and 1.3, the inverter's alone at 0.5 and
-             0.3, and both together (tb_mirror 0.6 and 0.5 with tb_inverter 0.3), the parts
-             that fall under 20 dBm
+             0.3, and both together (tb_mirror 0.6 and 0.5 with tb_inverter 0.3)
+  open_*     the defect set: one unit open (an open via on its drain) in each of Mn2, Mp2, Mn4,
+             Mp4, Mn1 and Mp1 (tests/cases/tester/open_*.patch on a copy), no mismatch; a
+             defect that the screen accepts is listed as a miss, with its IIP2
 A planted case moves the screen if it leaves the limits; one that stays inside is a miss of the
-screen, listed with the misses, with its shift in robust sigmas and how many of the mismatch
-run's samples limits tight enough to reject it would reject. The report also gives, over the
-mismatch run, the correlation with IIP2 of the ratio and of V(RFOUT) at the operating point
-(printed by the tester deck; RFOUT is no mux channel): what the screen reads against what sets
-the IM2 residue.
+screen, listed with the misses, with its shift in robust sigmas. The report also gives, over the
+mismatch run, the correlation with IIP2 of d_rfout, of the branch readings and of V(RFOUT) at the
+operating point.
 
 Why the schematic (--schematic): the specification holds the mismatch row on the schematic
 ("schematic, typical"), the tester's two decks must simulate one netlist (review S3), and the
-planted cases patch the cells, which the drawn core's extraction would not see (a circuit fault
-on the extraction needs its layout patched too). A tester run takes ~7 min on the schematic and
-~20 min on the extraction (the controller as transistors at 27 MHz). Both decks run the
-schematic here, so the score is against a schematic mismatch run, not against signoff/lipsa.toml's
-extracted one (make mc); the extracted core is not scored by this run.
+planted cases and defects patch the cells, which the drawn core's extraction would not see. Both
+decks run the schematic here, so the score is against a schematic mismatch run, not against
+signoff/lipsa.toml's extracted one; the extracted core is not scored by this run.
 
 Same part in both decks (review S3): each deck expands the core first and prints the mismatch
-drawn for 72 named core devices (benches/tester_draws.spice: threshold shift, mobility factor,
+drawn for the named core devices (benches/tester_draws.spice: threshold shift, mobility factor,
 drawn width and length, by schematic path below the core); the score refuses any sample whose
 two decks drew differently (exit 1), and any mismatch sample that drew none. Before running,
 the kit's one-sigma MOS mismatch values are read from its file and held against
@@ -81,34 +90,49 @@ IIP2_BAR = 22.0            # iip2_mismatch: at least 22 dBm, every sample of the
 IIP2_CORNER_BAR = 20.0     # iip2: at least 20 dBm at every corner
 K_PAT = 6.0                # static part-average limits: median +- 6 robust sigma
 LIMITS_FROM = "mismatch"   # the population the limits are set from
+SCREEN = "d_rfout"         # the screen's figure (mV); the branch readings are printed beside it
+BRANCH = ("vgs5n", "vsg5p")
 KIT_MM = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 MM_FILE = "benches/tester_mm.spice"
 PATCHES = "tests/cases/tester"
 # what a copy for a planted case needs (the decks' includes, the cells, the configurations)
 COPY = ("cells", "benches", "lipsa", "signoff", "rtl", "layout", "Makefile",
         "build/ctrl/lipsa_ctrl.spice", "build/layout/lipsa_core.gds")
+NOMINAL = ["--samples", "0"]
+OTHER_CORNERS = ("ss_hot", "ff_cold", "sf_cold", "fs_hot")
+OPENS = (("mn2", "Mn2, one of 12 units"), ("mp2", "Mp2, one of 12 units"),
+         ("mn4", "Mn4, one of 8 units"), ("mp4", "Mp4, one of 8 units"),
+         ("mn1", "Mn1, one of 3 units"), ("mp1", "Mp1, one of 4 units"))
 
-# name, patch (or None), signoff sim arguments after the bench, what the set is
+# name, patch (or None), corner, signoff sim arguments after the bench, what the set is
 PLAN = (
-    ("clean", None, ["--samples", "0"], "typical chip, no mismatch"),
-    ("mirror", "mirror_imbalance.patch", ["--samples", "0"],
+    ("clean", None, CORNER, NOMINAL, "typical chip, no mismatch"),
+    *((f"corner_{c}", None, c, NOMINAL, f"nominal chip at {c}") for c in OTHER_CORNERS),
+    ("mirror", "mirror_imbalance.patch", CORNER, NOMINAL,
      "planted mirror mismatch: NMOS mirror output units 10% narrow"),
-    ("inverter", "inverter_imbalance.patch", ["--samples", "0"],
+    ("inverter", "inverter_imbalance.patch", CORNER, NOMINAL,
      "planted inverter mismatch: Mn2 units 10% narrow"),
-    ("mismatch", None, ["--samples", "20"], "20-sample fixed-seed mismatch run, kit mismatch"),
-    ("ladder_mirror", "mirror_imbalance.patch", ["--samples", "0", "--at", "tb_mirror=0.7,1.3"],
+    ("mismatch", None, CORNER, ["--samples", "20"],
+     "20-sample fixed-seed mismatch run, kit mismatch"),
+    ("ladder_mirror", "mirror_imbalance.patch", CORNER,
+     ["--samples", "0", "--at", "tb_mirror=0.7,1.3"],
      "planted mirror imbalance, larger and reversed, no mismatch"),
-    ("ladder_inverter", "inverter_imbalance.patch",
+    ("ladder_inverter", "inverter_imbalance.patch", CORNER,
      ["--samples", "0", "--at", "tb_inverter=0.5,0.3"],
      "planted inverter imbalance, larger, no mismatch"),
-    ("ladder_both", "mirror_imbalance.patch+inverter_imbalance.patch",
+    ("ladder_both", "mirror_imbalance.patch+inverter_imbalance.patch", CORNER,
      ["--samples", "0", "--at", "tb_mirror=0.6,0.5", "--at", "tb_inverter=0.3"],
      "both planted imbalances together, no mismatch: parts under 20 dBm"),
-    ("enlarged", None, ["--samples", "10", "--seed", "2", "--at", "mm_scale=4"],
+    ("enlarged", None, CORNER, ["--samples", "10", "--seed", "2", "--at", "mm_scale=4"],
      "10 samples, seed 2, 4 x the kit's MOS mismatch"),
+    *((f"open_{d}", f"open_{d}.patch", CORNER, NOMINAL, f"defect: an open via in {what}")
+      for d, what in OPENS),
 )
 PLANTED = ("mirror", "inverter")
 SCORED = ("mismatch", "enlarged", "ladder_mirror", "ladder_inverter", "ladder_both")
+CORNER_SETS = ("clean",) + tuple(f"corner_{c}" for c in OTHER_CORNERS)
+DEFECTS = tuple(f"open_{d}" for d, _ in OPENS)
+SET_CORNER = {name: corner for name, _, corner, _, _ in PLAN}
 
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 DRAW = re.compile(r"^draw (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
@@ -162,14 +186,15 @@ def read_draws(path):
     return out
 
 
-def part_name(folder):
+def part_name(folder, corner=CORNER):
     """The part a run folder holds: 'tt' -> 'typ', 'tt_sample_3' -> 's3',
     'tt_mm_scale_4.0_sample_1' -> 's1', 'tt_tb_inverter_0.6_tb_mirror_0.7' ->
-    'tb_inverter=0.6,tb_mirror=0.7' (a point of an --at sweep)."""
+    'tb_inverter=0.6,tb_mirror=0.7' (a point of an --at sweep); at another corner the same with
+    that corner's name ('ss_hot' -> 'typ')."""
     name = os.path.basename(folder)
-    if name == CORNER:
+    if name == corner:
         return "typ"
-    rest = name[len(CORNER) + 1:] if name.startswith(CORNER + "_") else name
+    rest = name[len(corner) + 1:] if name.startswith(corner + "_") else name
     m = re.search(r"(?:^|_)sample_(\d+)$", rest)
     if m:
         return f"s{m.group(1)}"
@@ -179,25 +204,33 @@ def part_name(folder):
     return rest
 
 
-def read_set(out):
-    """{part: {'ratio', 'vn', 'vp', 'err_n_mv', 'err_p_mv', 'iip2', 'draws_t', 'draws_w'}} of
-    one set's folder (OUT/BENCH/spec/BENCH/<run>/)."""
+# the tester run's figures (its post script, lipsa.mon --post) and the deck's own line
+TESTER_FIGS = (("d_rfout", "d_rfout_mv"), ("vgs5n", "vgs5n_mv"), ("vsg5p", "vsg5p_mv"),
+               ("err_mv", "err_mv"), ("shift_mv", "shift_mv"))
+
+
+def read_set(out, corner=CORNER):
+    """{part: {'d_rfout', 'vgs5n', 'vsg5p', 'err_mv', 'shift_mv', 'rfout', 'iip2', 'draws_t',
+    'draws_w'}} of one set's folder (OUT/BENCH/spec/BENCH/<run>/)."""
     parts = {}
     for bench in BENCHES:
         runs = sorted(glob.glob(os.path.join(out, bench, "spec", bench, "*")))
         if not runs:
             raise TesterError(f"{out}: no runs of {bench}")
         for run in runs:
-            p = parts.setdefault(part_name(run), {})
+            p = parts.setdefault(part_name(run, corner), {})
             log = os.path.join(run, "run.log")
             if bench == "tester":
-                f = read_figures(log)
-                for k, name in (("vn", "vn_v"), ("vp", "vp_v"), ("ratio", "ratio"),
-                                ("err_n_mv", "err_n_mv"), ("err_p_mv", "err_p_mv"),
-                                ("rfout", "op_rfout_v")):
+                f = read_figures(os.path.join(run, "post.log"))
+                for k, name in TESTER_FIGS:
                     if name not in f:
-                        raise TesterError(f"{log}: no {name}: the tester run did not finish")
+                        raise TesterError(f"{run}/post.log: no {name}: the tester run did not "
+                                          "finish")
                     p[k] = f[name]
+                f = read_figures(log)
+                if "op_rfout_v" not in f:
+                    raise TesterError(f"{log}: no op_rfout_v: the tester run did not finish")
+                p["rfout"] = f["op_rfout_v"]
                 p["draws_t"] = read_draws(log)
             else:
                 f = read_figures(os.path.join(run, "post.log"))
@@ -206,7 +239,7 @@ def read_set(out):
                 p["iip2"] = f["iip2_dbm"]
                 p["draws_w"] = read_draws(log)
     for name, p in parts.items():
-        missing = {"ratio", "iip2"} - set(p)
+        missing = {SCREEN, "iip2"} - set(p)
         if missing:
             raise TesterError(f"{out}: part {name} has no {', '.join(sorted(missing))}: "
                               "one of its decks did not run")
@@ -236,46 +269,46 @@ def compare_draws(parts, mismatch):
     return bad
 
 
-def limits(ratios, k=K_PAT):
-    """(low, high, median, robust sigma) of the static part-average rule on ratios."""
-    if len(ratios) < 8:
-        raise TesterError(f"limits need at least 8 parts, got {len(ratios)}")
-    q = statistics.quantiles(ratios, n=4, method="inclusive")
-    med = statistics.median(ratios)
+def limits(values, k=K_PAT):
+    """(low, high, median, robust sigma) of the static part-average rule on a population."""
+    if len(values) < 8:
+        raise TesterError(f"limits need at least 8 parts, got {len(values)}")
+    q = statistics.quantiles(values, n=4, method="inclusive")
+    med = statistics.median(values)
     rs = (q[2] - q[0]) / 1.349
     if not rs > 0:
-        raise TesterError("the population's ratios have no spread: limits cannot be set")
+        raise TesterError("the population's figures have no spread: limits cannot be set")
     return med - k * rs, med + k * rs, med, rs
 
 
 def verdict(p, lo, hi, bar=IIP2_BAR):
     """(accepted, good, miss) of one part: miss is '', 'bad accepted' or 'good rejected'."""
-    accepted = lo <= p["ratio"] <= hi
+    accepted = lo <= p[SCREEN] <= hi
     good = p["iip2"] >= bar
     miss = "" if accepted == good else ("bad accepted" if accepted else "good rejected")
     return accepted, good, miss
 
 
-def score(parts, lo, hi):
+def score(parts, lo, hi, bar=IIP2_BAR):
     """Counts and misses of a set: {'good accepted', 'bad rejected', 'bad accepted',
-    'good rejected', 'below 20'}, [(part, miss, ratio, iip2)]."""
+    'good rejected', 'below 20'}, [(part, miss, figure, iip2)]."""
     counts = dict.fromkeys(("good accepted", "bad rejected", "bad accepted", "good rejected"), 0)
     misses, below = [], 0
     for name in sorted(parts, key=_order):
         p = parts[name]
-        accepted, good, miss = verdict(p, lo, hi)
+        accepted, good, miss = verdict(p, lo, hi, bar)
         counts[("good " if good else "bad ") + ("accepted" if accepted else "rejected")] += 1
         below += p["iip2"] < IIP2_CORNER_BAR
         if miss:
-            misses.append((name, miss, p["ratio"], p["iip2"]))
+            misses.append((name, miss, p[SCREEN], p["iip2"]))
     counts["below 20"] = below
     return counts, misses
 
 
 def planted_effect(clean, case, lo, hi, rs):
     """(shift in robust sigmas, accepted, moves) of a planted case against the clean chip."""
-    shift = (case["ratio"] - clean["ratio"]) / rs
-    accepted = lo <= case["ratio"] <= hi
+    shift = (case[SCREEN] - clean[SCREEN]) / rs
+    accepted = lo <= case[SCREEN] <= hi
     return shift, accepted, not accepted
 
 
@@ -329,9 +362,9 @@ def apply_patch(dest, patch):
         raise TesterError(f"{patch} does not apply: {r.stdout}{r.stderr}")
 
 
-def sim(cwd, bench, args, out, cores):
+def sim(cwd, bench, corner, args, out, cores):
     """One signoff sim of a bench; (command, exit status), its lines kept in out/BENCH.txt."""
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--schematic",
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic",
            "-j", str(cores), "--out", os.path.join(out, bench), *args]
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, f"{bench}.txt"), "w") as log:
@@ -344,7 +377,7 @@ def run_plan(out, cores):
     min(its runs, cores) cores, and a job starts only while the cores in use leave it room, so
     no more than `cores` ngspice processes run at once."""
     jobs = []
-    for name, patch, args, _ in PLAN:
+    for name, patch, corner, args, _ in PLAN:
         set_out = os.path.abspath(os.path.join(out, name))
         cwd = ROOT
         if patch:
@@ -354,16 +387,16 @@ def run_plan(out, cores):
             for one in more:
                 apply_patch(cwd, one)
         for bench in BENCHES:
-            jobs.append((name, cwd, bench, args, set_out, min(_runs_of(args), cores)))
+            jobs.append((name, cwd, bench, corner, args, set_out, min(_runs_of(args), cores)))
     failed, running = [], {}
     with ThreadPoolExecutor(max_workers=cores) as pool:
         while jobs or running:
-            used = sum(j[5] for j in running.values())
+            used = sum(j[6] for j in running.values())
             for j in [j for j in jobs]:               # in the plan's order, each that fits
-                if used + j[5] <= cores:
+                if used + j[6] <= cores:
                     jobs.remove(j)
-                    running[pool.submit(sim, j[1], j[2], j[3], j[4], j[5])] = j
-                    used += j[5]
+                    running[pool.submit(sim, *j[1:])] = j
+                    used += j[6]
             done = next(as_completed(list(running)))
             name, _, bench, *_ = running.pop(done)
             cmd, rc = done.result()
@@ -385,56 +418,86 @@ def _runs_of(args):
 
 # ---- the report ----------------------------------------------------------------------------
 
+def _corr(pop, key):
+    """Correlation over a population of one figure with IIP2."""
+    return statistics.correlation([p[key] for p in pop.values()],
+                                  [p["iip2"] for p in pop.values()])
+
+
 def report(out):
     """Print the score of the runs in out; returns the errors (empty: the score stands)."""
     errors = []
     sets = {}
-    for name, patch, args, what in PLAN:
+    for name, *_ in PLAN:
         try:
-            sets[name] = read_set(os.path.join(out, name))
+            sets[name] = read_set(os.path.join(out, name), SET_CORNER[name])
         except TesterError as e:
             errors.append(f"{name}: {e}")
     for name, parts in sets.items():
-        mism = "--samples" in PLAN_ARGS[name] and PLAN_ARGS[name][
-            PLAN_ARGS[name].index("--samples") + 1] != "0"
+        args = PLAN_ARGS[name]
+        mism = "--samples" in args and args[args.index("--samples") + 1] != "0"
         for d in compare_draws(parts, mism):
             errors.append(f"{name}: draws differ between the decks: {d}")
     if LIMITS_FROM not in sets:
         print("no limits: the mismatch run is missing")
         return errors
     pop = sets[LIMITS_FROM]
-    lo, hi, med, rs = limits([p["ratio"] for p in pop.values()])
-    print(f"screen: ratio = V(TMON|N) / (VDD - V(TMON|P)), readings 8 us after each selection, "
-          f"100 pF; schematic, {CORNER}")
-    print(f"limits: {lo:.6f} .. {hi:.6f} (median {med:.6f} +- {K_PAT:g} x robust sigma "
-          f"{rs:.6f}, from the {len(pop)} samples of the mismatch run)")
-    print(f"good: IIP2 >= {IIP2_BAR:g} dBm (iip2_mismatch); under {IIP2_CORNER_BAR:g} dBm "
-          "(iip2) counted apart")
-    iip2 = [p["iip2"] for p in pop.values()]
-    print(f"over the mismatch run, correlation with IIP2: ratio "
-          f"{statistics.correlation([p['ratio'] for p in pop.values()], iip2):+.2f}, "
-          f"V(RFOUT) at the operating point (not a mux channel) "
-          f"{statistics.correlation([p['rfout'] for p in pop.values()], iip2):+.2f}")
+    lo, hi, med, rs = limits([p[SCREEN] for p in pop.values()])
+    branch = {}
+    for k in BRANCH:                   # the branch readings' own spread, for the corners' table
+        try:
+            branch[k] = limits([p[k] for p in pop.values()])
+        except TesterError:
+            branch[k] = None
+    print("screen: d_rfout = V(TMON | rfout) - V(TMON | rep), each read 10 us after its "
+          "selection into 100 pF; schematic")
+    print(f"limits: {lo:.3f} .. {hi:.3f} mV (median {med:.3f} +- {K_PAT:g} x robust sigma "
+          f"{rs:.3f} mV, from the {len(pop)} samples of the mismatch run, {CORNER})")
+    print(f"good: IIP2 >= {IIP2_BAR:g} dBm (iip2_mismatch) at {CORNER}, >= {IIP2_CORNER_BAR:g} "
+          "dBm (iip2) at the other corners; under 20 dBm counted apart")
+    print("over the mismatch run, correlation with IIP2: " + ", ".join(
+        f"{k} {_corr(pop, k):+.2f}" for k in (SCREEN,) + BRANCH) +
+        f", V(RFOUT) at the operating point {_corr(pop, 'rfout'):+.2f}")
     for name in sets:
-        errs = [max(p["err_n_mv"], p["err_p_mv"]) for p in sets[name].values()]
-        dr = [p["ratio"] * 1e-3 * (p["err_n_mv"] / p["vn"] + p["err_p_mv"] / p["vp"]) / rs
-              for p in sets[name].values()]
-        print(f"settling error left at the reading, {name}: worst {max(errs):.4f} mV, at most "
-              f"{max(dr):.4f} robust sigma of the ratio")
+        errs = [p["err_mv"] for p in sets[name].values()]
+        shifts = [p["shift_mv"] for p in sets[name].values()]
+        print(f"settling error left at the readings, {name}: worst {max(errs):.4f} mV "
+              f"({max(errs) / rs:.3f} robust sigma of d_rfout); bias moved by a reading: "
+              f"worst {max(shifts):.4f} mV")
     print()
     wp = max([len(part) for parts in sets.values() for part in parts] + [4])
-    print(f"{'set':16} {'part':{wp}} {'vn (V)':>9} {'vp (V)':>9} {'ratio':>9} {'dev/rs':>7} "
-          f"{'IIP2':>7} {'screen':>7} {'part is':>7} miss")
+    print(f"{'set':16} {'part':{wp}} {'corner':7} {'d_rfout':>8} {'dev/rs':>7} "
+          f"{'vgs5n':>8} {'vsg5p':>8} {'IIP2':>7} {'screen':>7} {'part is':>7} miss")
     for name in sets:
+        bar = IIP2_BAR if SET_CORNER[name] == CORNER else IIP2_CORNER_BAR
         for part in sorted(sets[name], key=_order):
             p = sets[name][part]
-            accepted, good, miss = verdict(p, lo, hi)
-            print(f"{name:16} {part:{wp}} {p['vn']:9.6f} {p['vp']:9.6f} {p['ratio']:9.6f} "
-                  f"{(p['ratio'] - med) / rs:7.2f} {p['iip2']:7.2f} "
-                  f"{'pass' if accepted else 'reject':>7} {'good' if good else 'bad':>7} {miss}")
+            accepted, good, miss = verdict(p, lo, hi, bar)
+            if name in DEFECTS:
+                miss = "defect accepted" if accepted else ""
+            print(f"{name:16} {part:{wp}} {SET_CORNER[name]:7} {p[SCREEN]:8.3f} "
+                  f"{(p[SCREEN] - med) / rs:7.2f} {p['vgs5n']:8.2f} {p['vsg5p']:8.2f} "
+                  f"{p['iip2']:7.2f} {'pass' if accepted else 'reject':>7} "
+                  f"{'good' if good else 'bad':>7} {miss}")
+    print()
+    all_misses = []
+    print("the nominal part at each locked corner (each must pass):")
+    for name in CORNER_SETS:
+        if name not in sets or "typ" not in sets[name]:
+            print(f"  {name}: not run")
+            continue
+        p = sets[name]["typ"]
+        accepted = lo <= p[SCREEN] <= hi
+        dev = ", ".join(f"{k} {(p[k] - branch[k][2]) / branch[k][3]:+.1f}" if branch[k]
+                        else f"{k} (no spread)" for k in BRANCH)
+        print(f"  {SET_CORNER[name]}: d_rfout {p[SCREEN]:.3f} mV, {(p[SCREEN] - med) / rs:+.2f} "
+              f"robust sigma: {'pass' if accepted else 'REJECTED'}; IIP2 {p['iip2']:.2f} dBm; "
+              f"the branch readings, in robust sigmas of their own mismatch spread: {dev}")
+        if not accepted:
+            all_misses.append((name, "typ", "nominal part rejected at its corner", p[SCREEN],
+                               p["iip2"]))
     print()
     print("planted cases against the clean chip:")
-    planted_misses = []
     if "clean" in sets and "typ" in sets["clean"]:
         clean = sets["clean"]["typ"]
         for name in PLANTED:
@@ -443,24 +506,30 @@ def report(out):
                 continue
             c = sets[name]["typ"]
             shift, accepted, moves = planted_effect(clean, c, lo, hi, rs)
-            cost = sum(abs(p["ratio"] - med) >= abs(c["ratio"] - clean["ratio"])
-                       for p in pop.values())
-            print(f"  {name}: vn {1e3 * (c['vn'] - clean['vn']):+.2f} mV, vp "
-                  f"{1e3 * (c['vp'] - clean['vp']):+.2f} mV, ratio {c['ratio']:.6f} against "
-                  f"{clean['ratio']:.6f}: {shift:+.2f} robust sigma; IIP2 {c['iip2']:.2f} "
-                  f"against {clean['iip2']:.2f} dBm; " +
-                  ("rejected: the screen sees it" if moves else
-                   f"MISS: inside the limits (limits that reject a shift this size would "
-                   f"reject {cost} of the {len(pop)} mismatch samples)"))
+            print(f"  {name}: d_rfout {c[SCREEN]:.3f} against {clean[SCREEN]:.3f} mV: "
+                  f"{shift:+.2f} robust sigma; IIP2 {c['iip2']:.2f} against {clean['iip2']:.2f} "
+                  "dBm; " + ("rejected: the screen sees it" if moves else
+                             "MISS: inside the limits"))
             if not moves:
-                planted_misses.append((name, f"planted case inside the limits, shift {shift:+.2f} "
-                                             "robust sigma from the clean chip", c["ratio"],
-                                       c["iip2"]))
+                all_misses.append((name, "typ", f"planted case inside the limits, shift "
+                                                 f"{shift:+.2f} robust sigma from the clean chip",
+                                   c[SCREEN], c["iip2"]))
+        print()
+        print("defect set (one unit open), against the clean chip:")
+        for name in DEFECTS:
+            if name not in sets or "typ" not in sets[name]:
+                print(f"  {name}: not run")
+                continue
+            c = sets[name]["typ"]
+            shift, accepted, moves = planted_effect(clean, c, lo, hi, rs)
+            print(f"  {name}: d_rfout {c[SCREEN]:.3f} mV, {shift:+.2f} robust sigma; IIP2 "
+                  f"{c['iip2']:.2f} dBm; " + ("rejected" if moves else "MISS: accepted"))
+            if not moves:
+                all_misses.append((name, "typ", "defect accepted", c[SCREEN], c["iip2"]))
     else:
         errors.append("the clean chip is missing: the planted cases cannot be measured")
     print()
     print("score (good: IIP2 >= 22 dBm):")
-    all_misses = [(name, "typ", *m) for name, *m in planted_misses]
     for name in SCORED:
         if name not in sets:
             print(f"  {name}: not run")
@@ -472,13 +541,13 @@ def report(out):
         all_misses += [(name, *m) for m in misses]
     print()
     print(f"misses ({len(all_misses)}):" if all_misses else "misses: none")
-    for name, part, miss, ratio, iip2 in all_misses:
-        print(f"  {name} {part}: {miss} (ratio {ratio:.6f}, {(ratio - med) / rs:+.2f} robust "
+    for name, part, miss, fig, iip2 in all_misses:
+        print(f"  {name} {part}: {miss} (d_rfout {fig:.3f} mV, {(fig - med) / rs:+.2f} robust "
               f"sigma from the median; IIP2 {iip2:.2f} dBm)")
     return errors
 
 
-PLAN_ARGS = {name: args for name, _, args, _ in PLAN}
+PLAN_ARGS = {name: args for name, _, _, args, _ in PLAN}
 
 
 def main(argv):

@@ -24,11 +24,10 @@ def _draws(seed, zero=False):
     return out
 
 
-def _part(ratio, iip2, seed=1):
+def _part(fig, iip2, seed=1):
     d = _draws(seed)
-    return {"ratio": ratio, "vn": 0.55, "vp": 0.55 / ratio, "err_n_mv": 0.005,
-            "err_p_mv": 0.03, "rfout": 1.13, "iip2": iip2, "draws_t": dict(d),
-            "draws_w": dict(d)}
+    return {"d_rfout": fig, "vgs5n": 1000.0, "vsg5p": 1490.0, "err_mv": 0.07, "shift_mv": 0.06,
+            "rfout": 1.13, "iip2": iip2, "draws_t": dict(d), "draws_w": dict(d)}
 
 
 # ---- limits and verdicts ------------------------------------------------------------------
@@ -62,7 +61,7 @@ def test_limits_refuse_a_population_they_cannot_stand_on(ratios):
     (0.65, 22.0, (True, True, "")),                   # on both edges: limit and bar are held
 ])
 def test_verdict(ratio, iip2, want):
-    assert tester.verdict({"ratio": ratio, "iip2": iip2}, 0.55, 0.65) == want
+    assert tester.verdict({"d_rfout": ratio, "iip2": iip2}, 0.55, 0.65) == want
 
 
 def test_score_counts_and_lists_misses():
@@ -76,10 +75,11 @@ def test_score_counts_and_lists_misses():
 
 
 def test_planted_effect():
-    clean = {"ratio": 0.598}
-    shift, accepted, moves = tester.planted_effect(clean, {"ratio": 0.610}, 0.59, 0.606, 0.001)
+    clean = {"d_rfout": 0.598}
+    shift, accepted, moves = tester.planted_effect(clean, {"d_rfout": 0.610}, 0.59, 0.606, 0.001)
     assert shift == pytest.approx(12.0) and not accepted and moves
-    shift, accepted, moves = tester.planted_effect(clean, {"ratio": 0.5985}, 0.59, 0.606, 0.001)
+    shift, accepted, moves = tester.planted_effect(clean, {"d_rfout": 0.5985}, 0.59, 0.606,
+                                                   0.001)
     assert shift == pytest.approx(0.5) and accepted and not moves
 
 
@@ -128,18 +128,26 @@ def test_part_names(folder, part):
     assert tester.part_name(f"/x/{folder}") == part
 
 
-def _write_run(root, set_name, folder, ratio, iip2, seed, zero=False, skip=None, wdraws=None):
-    """One part of a set: the tester run and the tester_twotone run (log and post)."""
+def test_part_names_at_another_corner():
+    assert tester.part_name("/x/ss_hot", "ss_hot") == "typ"
+    assert tester.part_name("/x/fs_hot_sample_2", "fs_hot") == "s2"
+
+
+def _write_run(root, set_name, folder, fig, iip2, seed, zero=False, skip=None, wdraws=None):
+    """One part of a set: the tester run (log with the draws, post with the figures) and the
+    tester_twotone run (log and post). fig is the screen's figure, d_rfout in mV."""
     draws = _draws(seed, zero)
     lines = [f"draw {d} {v[0]:g} {v[1]:g} {v[2]:g} {v[3]:g}" for d, v in draws.items()]
     t = os.path.join(root, set_name, "tester", "spec", "tester", folder)
     w = os.path.join(root, set_name, "tester_twotone", "spec", "tester_twotone", folder)
     os.makedirs(t)
     os.makedirs(w)
-    figs = {"vn_v": 0.55, "vp_v": 0.55 / ratio, "ratio": ratio, "err_n_mv": 0.0047,
-            "err_p_mv": 0.033, "op_rfout_v": 1.13 - 0.001 * iip2}
+    figs = {"d_rfout_mv": fig, "vgs5n_mv": 1000 + 0.1 * iip2, "vsg5p_mv": 1490.0 + 0.1 * seed,
+            "err_mv": 0.07, "shift_mv": 0.06}
     with open(os.path.join(t, "run.log"), "w") as f:
         f.write("\n".join(lines) + "\n")
+        f.write(f"op_rfout_v = {1.13 - 0.001 * iip2:g}\n")
+    with open(os.path.join(t, "post.log"), "w") as f:
         f.write("".join(f"{k} = {v:g}\n" for k, v in figs.items() if k != skip))
     with open(os.path.join(w, "run.log"), "w") as f:
         f.write("\n".join(wdraws if wdraws is not None else lines) + "\n")
@@ -148,26 +156,33 @@ def _write_run(root, set_name, folder, ratio, iip2, seed, zero=False, skip=None,
 
 
 def _write_plan(root, edit=None):
-    """A whole synthetic plan: the clean chip, the planted cases, the mismatch run of 20
-    samples, the enlarged set and the two ladders. edit(set, part) may return overrides."""
+    """A whole synthetic plan: the clean chip and the other corners' nominal chips, the planted
+    cases, the mismatch run of 20 samples, the enlarged set, the ladders and the defect set.
+    edit(set, part) may return overrides."""
     edit = edit or (lambda s, p: {})
-    spec = {"clean": [("tt", 0.5980, 34.9, True)],
-            "mirror": [("tt", 0.6150, 33.3, True)],                 # leaves the limits
-            "inverter": [("tt", 0.5982, 31.5, True)],               # stays inside: a miss
-            "mismatch": [(f"tt_sample_{k}", 0.598 + 0.0004 * ((k * 7) % 11 - 5),
+    spec = {"clean": [("tt", 2.75, 34.9, True)],
+            "corner_ss_hot": [("ss_hot", 2.80, 33.0, True)],
+            "corner_ff_cold": [("ff_cold", 2.47, 36.0, True)],
+            "corner_sf_cold": [("sf_cold", 2.41, 31.0, True)],
+            "corner_fs_hot": [("fs_hot", 9.00, 29.0, True)],         # rejected: listed
+            "mirror": [("tt", 12.0, 33.3, True)],                     # leaves the limits
+            "inverter": [("tt", 2.80, 31.5, True)],                   # stays inside: a miss
+            "mismatch": [(f"tt_sample_{k}", 2.75 + 0.1 * ((k * 7) % 11 - 5),
                           34.5 + 0.1 * (k % 5), False) for k in range(1, 21)],
-            "enlarged": [(f"tt_mm_scale_4.0_sample_{k}", 0.598 + 0.003 * (k - 5), 33.0, False)
+            "enlarged": [(f"tt_mm_scale_4.0_sample_{k}", 2.75 + 3.0 * (k - 5), 33.0, False)
                          for k in range(1, 11)],
-            "ladder_mirror": [("tt_tb_mirror_0.7", 0.650, 30.6, True),
-                              ("tt_tb_mirror_1.3", 0.560, 38.0, True)],
-            "ladder_inverter": [("tt_tb_inverter_0.6", 0.5985, 25.0, True),
-                                ("tt_tb_inverter_0.4", 0.5990, 21.0, True),
-                                ("tt_tb_inverter_0.25", 0.5995, 19.0, True)],
-            "ladder_both": [("tt_tb_inverter_0.3_tb_mirror_0.6", 0.640, 19.5, True)]}
+            "ladder_mirror": [("tt_tb_mirror_0.7", 50.0, 30.6, True),
+                              ("tt_tb_mirror_1.3", -40.0, 38.0, True)],
+            "ladder_inverter": [("tt_tb_inverter_0.6", 2.9, 25.0, True),
+                                ("tt_tb_inverter_0.4", 3.0, 21.0, True),
+                                ("tt_tb_inverter_0.25", 3.1, 19.0, True)],
+            "ladder_both": [("tt_tb_inverter_0.3_tb_mirror_0.6", 40.0, 19.5, True)]}
+    for d, _ in tester.OPENS:
+        spec[f"open_{d}"] = [("tt", 30.0 if d == "mn2" else 3.0, 30.0, True)]
     for set_name, parts in spec.items():
-        for seed, (folder, ratio, iip2, zero) in enumerate(parts, 1):
+        for seed, (folder, fig, iip2, zero) in enumerate(parts, 1):
             kw = edit(set_name, folder)
-            _write_run(root, set_name, folder, kw.pop("ratio", ratio), kw.pop("iip2", iip2),
+            _write_run(root, set_name, folder, kw.pop("fig", fig), kw.pop("iip2", iip2),
                        seed, zero, **kw)
 
 
@@ -177,13 +192,20 @@ def test_score_of_a_whole_plan(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     out = r.stdout
     assert "from the 20 samples of the mismatch run" in out
-    assert "V(RFOUT) at the operating point (not a mux channel) -1.00" in out
-    assert "ratio 0.615000 against 0.598000" in out and "rejected: the screen sees it" in out
-    assert "ratio 0.598200 against 0.598000" in out and "MISS: inside the limits" in out
+    assert "V(RFOUT) at the operating point -1.00" in out and "vgs5n +1.00" in out
+    assert "d_rfout 12.000 against 2.750 mV" in out and "rejected: the screen sees it" in out
+    assert "d_rfout 2.800 against 2.750 mV" in out and "MISS: inside the limits" in out
     assert "inverter typ: planted case inside the limits" in out       # listed with the misses
     assert "mirror typ:" not in out
+    # every corner's nominal part is judged: fs_hot's leaves the limits and is a listed miss
+    assert "  ss_hot: d_rfout 2.800 mV" in out and "pass; IIP2 33.00 dBm" in out
+    assert "  fs_hot: d_rfout 9.000 mV" in out and "REJECTED" in out
+    assert "corner_fs_hot typ: nominal part rejected at its corner" in out
+    # the defect set: the Mn2 open is rejected, the others accepted and listed
+    assert "open_mn2: d_rfout 30.000 mV" in out and "open_mn2 typ: defect accepted" not in out
+    assert "open_mp1 typ: defect accepted" in out
     # the ladders: tb_mirror=0.7 and 1.3 are good parts rejected; tb_inverter=0.4 and 0.25 are bad
-    # parts accepted (listed, exit 0); the enlarged set's far samples are good parts rejected
+    # parts accepted (listed, exit 0)
     assert "ladder_inverter tb_inverter=0.25: bad accepted" in out
     assert "ladder_mirror tb_mirror=0.7: good rejected" in out
     assert "ladder_inverter: 3 parts: good accepted 1, bad rejected 0, bad accepted 2, " \
@@ -202,10 +224,10 @@ def test_a_draw_that_differs_fails_the_score(tmp_path):
 
 
 def test_a_run_that_did_not_finish_fails_the_score(tmp_path):
-    _write_plan(tmp_path, lambda s, p: {"skip": "ratio"} if p == "tt_sample_3" else {})
+    _write_plan(tmp_path, lambda s, p: {"skip": "d_rfout_mv"} if p == "tt_sample_3" else {})
     r = run_module("tester", "score", "--out", str(tmp_path))
     assert r.returncode == 1
-    assert "no ratio: the tester run did not finish" in r.stdout
+    assert "no d_rfout_mv: the tester run did not finish" in r.stdout
 
 
 def test_a_missing_set_fails_the_score(tmp_path):
@@ -266,11 +288,11 @@ def test_run_plan_runs_every_set_within_its_cores(tmp_path, monkeypatch):
     import time
     lock, now, peak, calls = threading.Lock(), [0], [0], []
 
-    def fake_sim(cwd, bench, args, out, cores):
+    def fake_sim(cwd, bench, corner, args, out, cores):
         with lock:
             now[0] += cores
             peak[0] = max(peak[0], now[0])
-            calls.append((os.path.basename(out), bench, cores, tuple(args)))
+            calls.append((os.path.basename(out), bench, cores, tuple(args), corner))
         time.sleep(0.02)
         with lock:
             now[0] -= cores
@@ -287,3 +309,5 @@ def test_run_plan_runs_every_set_within_its_cores(tmp_path, monkeypatch):
     cores = {(c[0], c[1]): c[2] for c in calls}
     assert cores[("mismatch", "tester")] == 3 and cores[("clean", "tester")] == 1
     assert cores[("ladder_both", "tester")] == 2             # two sweep points, two cores
+    corners = {(c[0], c[1]): c[4] for c in calls}
+    assert corners[("corner_fs_hot", "tester")] == "fs_hot" and corners[("open_mn2", "tester")] == "tt"
