@@ -43,28 +43,29 @@ Cref VDD IREF 1p
 
 * ---- logic pins: sources with 1 ns edges through 50 ohm ----
 * CLK 27 MHz (period 37.037 ns), 0 to VDDD
-* clk_gated = 1 (the tester's program, benches/tester.sp) stops CLK low between its bursts: the
-* controller holds its state in static flops, and the die is quiet while TMON settles. A burst of
-* ~16 cycles runs from before each pin change until the change has passed the synchroniser, the
-* gap and tm; gate edges fall in the clock's low phase, so no runt pulse reaches a flop.
+* clk_gated = 1 (the tester's program, benches/tester.sp) runs CLK only in bursts, from before each
+* pin change until the change has passed the synchroniser, the gap and tm, and holds it low in
+* between: the controller keeps its state in static flops, and the die is quiet while TMON settles.
+* Each burst is a PULSE with its own count of cycles on the free-running clock's grid (first rise
+* at 10 ns + k x tclk), the bursts in series and never overlapping, so no runt pulse reaches a flop
+* and no clock edge is left for the solver to step through between them.
 * clk_gated = 0 (mon): CLK runs throughout, the monitor row's worst case (clock feedthrough).
 .param tclk=37.037n
-.func lowat(t) {10n + tclk*floor((t-10n)/tclk) + 28n}
-.param goff={1-clk_gated}
-Vclkr clk_r 0 PULSE(0 {vddd} 10n 1n 1n 17.5185n {tclk})
-Vgate clk_g 0 PWL(0 1 {lowat(ten+0.6u)} 1 {lowat(ten+0.6u)+1n} {goff}
-+ {lowat(ts0-0.1u)} {goff} {lowat(ts0-0.1u)+1n} 1 {lowat(ts0+0.6u)} 1 {lowat(ts0+0.6u)+1n} {goff}
-+ {lowat(ts0+tread+10n)} {goff} {lowat(ts0+tread+10n)+1n} 1 {lowat(ts0+tread+toff+0.6u)} 1 {lowat(ts0+tread+toff+0.6u)+1n} {goff}
-+ {lowat(ts1-0.1u)} {goff} {lowat(ts1-0.1u)+1n} 1 {lowat(ts1+0.6u)} 1 {lowat(ts1+0.6u)+1n} {goff}
-+ {lowat(ts1+tread+10n)} {goff} {lowat(ts1+tread+10n)+1n} 1 {lowat(ts1+tread+toff+0.6u)} 1 {lowat(ts1+tread+toff+0.6u)+1n} {goff}
-+ {lowat(ts2-0.1u)} {goff} {lowat(ts2-0.1u)+1n} 1 {lowat(ts2+0.6u)} 1 {lowat(ts2+0.6u)+1n} {goff}
-+ {lowat(ts2+tread+10n)} {goff} {lowat(ts2+tread+10n)+1n} 1 {lowat(ts2+tread+toff+0.6u)} 1 {lowat(ts2+tread+toff+0.6u)+1n} {goff}
-+ {lowat(ts3-0.1u)} {goff} {lowat(ts3-0.1u)+1n} 1 {lowat(ts3+0.6u)} 1 {lowat(ts3+0.6u)+1n} {goff}
-+ {lowat(ts3+tread+10n)} {goff} {lowat(ts3+tread+10n)+1n} 1 {lowat(ts3+tread+toff+0.6u)} 1 {lowat(ts3+tread+toff+0.6u)+1n} {goff}
-+ {lowat(ts4-0.1u)} {goff} {lowat(ts4-0.1u)+1n} 1 {lowat(ts4+0.6u)} 1 {lowat(ts4+0.6u)+1n} {goff}
-+ {lowat(ts4+tread+10n)} {goff} {lowat(ts4+tread+10n)+1n} 1 {lowat(ts4+tread+toff+0.6u)} 1 {lowat(ts4+tread+toff+0.6u)+1n} {goff}
-+ {lowat(ts5-0.1u)} {goff} {lowat(ts5-0.1u)+1n} 1 {lowat(ts5+0.6u)} 1 {lowat(ts5+0.6u)+1n} {goff})
-Bclk clk_s 0 V = v(clk_r) * v(clk_g)
+.func rise_after(t) {10n + tclk*(floor((t-10n)/tclk)+1)}
+.func cycles(a,b) {floor((b-a)/tclk)+1}
+.if (clk_gated == 0)
+Vclk clk_s 0 PULSE(0 {vddd} 10n 1n 1n 17.5185n {tclk})
+.else
+* reset, TEST_SEL = 6 and TEST_EN; then slot 0's selection; then each slot's end with the next
+* slot's selection
+Vcb0 clk_s cb1 PULSE(0 {vddd} 10n 1n 1n 17.5185n {tclk} {cycles(10n, ten+0.6u)})
+Vcb1 cb1 cb2 PULSE(0 {vddd} {rise_after(ts0-0.1u)} 1n 1n 17.5185n {tclk} {cycles(ts0-0.1u, ts0+0.6u)})
+Vcb2 cb2 cb3 PULSE(0 {vddd} {rise_after(ts0+tread+10n)} 1n 1n 17.5185n {tclk} {cycles(ts0+tread+10n, ts1+0.6u)})
+Vcb3 cb3 cb4 PULSE(0 {vddd} {rise_after(ts1+tread+10n)} 1n 1n 17.5185n {tclk} {cycles(ts1+tread+10n, ts2+0.6u)})
+Vcb4 cb4 cb5 PULSE(0 {vddd} {rise_after(ts2+tread+10n)} 1n 1n 17.5185n {tclk} {cycles(ts2+tread+10n, ts3+0.6u)})
+Vcb5 cb5 cb6 PULSE(0 {vddd} {rise_after(ts3+tread+10n)} 1n 1n 17.5185n {tclk} {cycles(ts3+tread+10n, ts4+0.6u)})
+Vcb6 cb6 0 PULSE(0 {vddd} {rise_after(ts4+tread+10n)} 1n 1n 17.5185n {tclk} {cycles(ts4+tread+10n, ts5+0.6u)})
+.endif
 Rclk clk_s CLK 50
 Vrst rst_s 0 PWL(0 0 200n 0 201n {vddd})
 Rrst rst_s RST_N 50

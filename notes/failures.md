@@ -256,3 +256,32 @@ bench deck at the named corner.
 - Fix: layout/periphery.py, where both layout scripts now load the kit's library, gives it a
   temp folder of its own for each run (removed at exit). Four drawings at once then all passed,
   and the GDS equals the clean build's (KLayout's LayoutDiff against the CI clone's).
+
+## 25. A stiffening leg's diode left on its line moved the line (schematic, op)
+- Failed: with the vcn and vcp test-mode legs first drawn as a switched current source feeding a
+  diode that sat on the line itself, the `op` bench out of test mode read headroom -131 to
+  -215 mV and the NMOS mirror's ratio 0.95 instead of 1.88 at tt (3.0/3.6 V x -40/105 C).
+- Cause: the leg's diode (XMn5rs, 4x XMn5r over 4x less resistance) stayed on vcn with its
+  source switched off: it took most of the line's own 50 uA, vcn fell ~0.35 V and sn fell into
+  Mn4's triode; the vcp leg's diodes did the same from VDD.
+- Fix: each leg has its own node, is off outside test mode (a switch in its current path) and
+  joins its line through a thick-oxide TG only in test mode; at the line's own density the TG
+  then carries only the tester's charge. `op` is back to 107.9 mV and 3.73% (schematic, five
+  corners).
+
+## 26. The controller's bench counted unknowns on known outputs (Icarus)
+- Failed: the extended self-checking bench of lipsa_ctrl counted 15,112 unknown outputs on an
+  RTL whose outputs were all known.
+- Cause: in Icarus 13, `$isunknown` on a concatenation of nets sometimes returned 1 for known
+  values.
+- Fix: the bench checks each of the 14 output bits with `=== 0` / `=== 1`; a test confirms that
+  a real x or z is still counted.
+
+## 27. A gated tester clock that saved nothing (make tester)
+- Failed: the tester deck, which stops CLK between the bursts that carry each pin change, took as
+  long as the monitor's deck with CLK running (15 min and more for the 69 us sequence at tt,
+  schematic), against 4 min for the same analog sequence with ideal select lines.
+- Cause: the clock was a free-running PULSE multiplied by a gate: the PULSE source still set a
+  breakpoint at every edge, so the solver stepped through every clock edge of the run.
+- Fix: the gated clock is a chain of PULSE sources in series, one a burst with its own count of
+  cycles (ngspice's NP) on the free-running clock's grid, so no edge exists between bursts.
