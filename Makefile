@@ -158,13 +158,14 @@ multitone-png:
 
 # The screen: every run of lipsa/tester.py's plan (clean chip, the other corners' nominal chips,
 # the two planted cases, the 20-sample mismatch run, the enlarged-mismatch set, the
-# planted-imbalance ladders, the defect set of one open unit each; both tester
-# decks each, schematic, at most 3 ngspice processes at once), then the table and the misses,
-# kept in build/tester.txt. Exit 1 only if a run failed, a figure is missing or the two
+# planted-imbalance ladders, the defect set of one open unit each; both tester decks each,
+# schematic, at most TESTER_JOBS ngspice processes at once), then the table and the misses, kept
+# in build/tester.txt. Exit 1 only if a run failed, a figure is missing or the two
 # decks drew different mismatch; listed misses do not fail it.
+TESTER_JOBS ?= 3
 tester: build
 	@mkdir -p build; set -o pipefail; \
-	python3 -m lipsa.tester run -j 3 --out build/tester | tee build/tester.txt
+	python3 -m lipsa.tester run -j $(TESTER_JOBS) --out build/tester | tee build/tester.txt
 
 clean:
 	rm -rf build

@@ -6,6 +6,6 @@ Lipsa mon: every test-mux channel read through TMON into the tester's 100 pF, co
 * its blocks' schematics, runs this deck and reads its figures from mon.raw.
 * Sequence, readings and checks: benches/mon_body.spice. CLK runs throughout (clk_gated = 0): the
 * monitor row's reading with the controller clocking beside the mux.
-.param clk_gated=0
+.param clk_gated=0 nslots=6
 .include benches/mon_body.spice
 .end

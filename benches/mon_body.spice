@@ -7,9 +7,11 @@
 * through the stiffening sources' drain switches; 0.1 mV is left after 3 us, tt); TMON from .ic 0 V
 * must stay there (> 100 mV before the first selection: not high impedance outside a channel, an
 * error).
-* Then six slots of tslot = 10.5 us, slot k starting at ts_k = ten + tpre + k*tslot:
-*   TEST_SEL = channel (slot order: 2 sp, 0 sn, 1 vcn, 3 vcp, 4 rfout, 5 rep; sp first, the longest
-*   step from 0 V), the relay open; reading at ts_k + tread (tread = 10 us; the controller's
+* Then nslots slots (set by the deck: 6, every channel, in mon; 2 in the tester's program) of
+* tslot = 10.5 us, slot k starting at ts_k = ten + tpre + k*tslot; the run ends at the last
+* slot's reading:
+*   TEST_SEL = channel (slot order: 4 rfout, 5 rep, 2 sp, 0 sn, 1 vcn, 3 vcp: the screen's two
+*   first), the relay open; reading at ts_k + tread (tread = 10 us; the controller's
 *   synchroniser and break-before-make gap, ~5 clock cycles, count inside it); TEST_SEL = 6 at
 *   ts_k + tread + 50 ns; the tester's discharge relay closes (10 ohm) from ts_k + 10.3 us to
 *   ts_k + 10.5 us (200 time constants) and brings TMON back to 0 V for the next slot.
@@ -27,7 +29,7 @@
 
 .param ten=0.5u tpre=3u tslot=10.5u tread=10u tsel0=0.25u
 .param ts0={ten+tpre} ts1={ts0+tslot} ts2={ts1+tslot} ts3={ts2+tslot} ts4={ts3+tslot} ts5={ts4+tslot}
-.param toff=50n tdis0=10.3u tend={ts5+tread+20n}
+.param toff=50n tdis0=10.3u tend={ts0+(nslots-1)*tslot+tread+20n}
 .csparam tend=tend
 
 * ---- the macro first: its core's devices take the first mismatch draws (the tester's samples) ----
@@ -71,24 +73,24 @@ Vrst rst_s 0 PWL(0 0 200n 0 201n {vddd})
 Rrst rst_s RST_N 50
 Ven en_s 0 PWL(0 0 {ten} 0 {ten+1n} {vddd})
 Ren en_s TEST_EN 50
-* TEST_SEL, bit by bit: 6 (110) from tsel0; slot codes 2 (010), 0 (000), 1 (001), 3 (011), 4 (100),
-* 5 (101), each back to 6 at ts_k + tread + toff; every bit of a change moves at the same instant
+* TEST_SEL, bit by bit: 6 (110) from tsel0; slot codes 4 (100), 5 (101), 2 (010), 0 (000), 1 (001),
+* 3 (011), each back to 6 at ts_k + tread + toff; every bit of a change moves at the same instant
 Vsel0 s0_s 0 PWL(0 0
-+ {ts2} 0 {ts2+1n} {vddd} {ts2+tread+toff} {vddd} {ts2+tread+toff+1n} 0
-+ {ts3} 0 {ts3+1n} {vddd} {ts3+tread+toff} {vddd} {ts3+tread+toff+1n} 0
++ {ts1} 0 {ts1+1n} {vddd} {ts1+tread+toff} {vddd} {ts1+tread+toff+1n} 0
++ {ts4} 0 {ts4+1n} {vddd} {ts4+tread+toff} {vddd} {ts4+tread+toff+1n} 0
 + {ts5} 0 {ts5+1n} {vddd} {ts5+tread+toff} {vddd} {ts5+tread+toff+1n} 0)
 Rsel0 s0_s TEST_SEL0 50
 Vsel1 s1_s 0 PWL(0 0 {tsel0} 0 {tsel0+1n} {vddd}
-+ {ts1} {vddd} {ts1+1n} 0 {ts1+tread+toff} 0 {ts1+tread+toff+1n} {vddd}
-+ {ts2} {vddd} {ts2+1n} 0 {ts2+tread+toff} 0 {ts2+tread+toff+1n} {vddd}
-+ {ts4} {vddd} {ts4+1n} 0 {ts4+tread+toff} 0 {ts4+tread+toff+1n} {vddd}
-+ {ts5} {vddd} {ts5+1n} 0 {ts5+tread+toff} 0 {ts5+tread+toff+1n} {vddd})
-Rsel1 s1_s TEST_SEL1 50
-Vsel2 s2_s 0 PWL(0 0 {tsel0} 0 {tsel0+1n} {vddd}
 + {ts0} {vddd} {ts0+1n} 0 {ts0+tread+toff} 0 {ts0+tread+toff+1n} {vddd}
 + {ts1} {vddd} {ts1+1n} 0 {ts1+tread+toff} 0 {ts1+tread+toff+1n} {vddd}
++ {ts3} {vddd} {ts3+1n} 0 {ts3+tread+toff} 0 {ts3+tread+toff+1n} {vddd}
++ {ts4} {vddd} {ts4+1n} 0 {ts4+tread+toff} 0 {ts4+tread+toff+1n} {vddd})
+Rsel1 s1_s TEST_SEL1 50
+Vsel2 s2_s 0 PWL(0 0 {tsel0} 0 {tsel0+1n} {vddd}
 + {ts2} {vddd} {ts2+1n} 0 {ts2+tread+toff} 0 {ts2+tread+toff+1n} {vddd}
-+ {ts3} {vddd} {ts3+1n} 0 {ts3+tread+toff} 0 {ts3+tread+toff+1n} {vddd})
++ {ts3} {vddd} {ts3+1n} 0 {ts3+tread+toff} 0 {ts3+tread+toff+1n} {vddd}
++ {ts4} {vddd} {ts4+1n} 0 {ts4+tread+toff} 0 {ts4+tread+toff+1n} {vddd}
++ {ts5} {vddd} {ts5+1n} 0 {ts5+tread+toff} 0 {ts5+tread+toff+1n} {vddd})
 Rsel2 s2_s TEST_SEL2 50
 .include benches/logic_pads.spice
 

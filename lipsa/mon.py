@@ -1,8 +1,9 @@
 """The test mux read channel by channel through TMON: the monitor row and the screen's readings.
 
     python3 -m lipsa.mon            the `mon` command bench of signoff/lipsa.toml
-    python3 -m lipsa.mon --post     the post script of the tester deck (benches/tester.toml):
-                                    figures from $SIGNOFF_DIR/mon.raw
+    python3 -m lipsa.mon --post [--slots N]
+                                    the post script of the tester deck (benches/tester.toml):
+                                    figures from $SIGNOFF_DIR/mon.raw, of its first N slots
 
 The command bench wires the core from its five blocks' schematics ($SIGNOFF_NETLIST, the cells
 listed in its `cell` key, with the corner's models in $SIGNOFF_HEADER), the top lipsa around it
@@ -27,11 +28,15 @@ ts + tread, by index:
     tmon_before_sel_mv  the largest |V(TMON)| before the first selection (> 100 mV: not high
                     impedance outside a channel, an error)
 
-and the production screen's figures, from the readings alone (as a tester has them):
+and the production screen's figure, and the branch readings where the run read them, from the
+readings alone (as a tester has them):
 
     d_rfout_mv = read_rfout - read_rep      RFOUT against the replica of a balanced part
     vgs5n_mv   = read_vcn - read_sn         Vgs(Mn5) at the NMOS branch current
     vsg5p_mv   = read_sp - read_vcp         Vsg(Mp5) at the PMOS branch current
+
+The slots run in the order of SLOTS (the screen's two channels first); the tester's program reads
+its first two (--slots 2), the monitor row all six.
 
 A missing or short raw file, a missing vector, a run that failed, a channel that never closed or
 a TMON that left 0 V before any selection is an error (exit 1), never a figure.
@@ -52,7 +57,7 @@ BODY = os.path.join(ROOT, "benches", "mon_body.spice")
 DT = 5e-9
 # slot order of the sequence (benches/mon_body.spice): TEST_SEL code and the node it reads
 CHANNELS = {0: "sn", 1: "vcn", 2: "sp", 3: "vcp", 4: "rfout", 5: "rep"}
-SLOTS = (2, 0, 1, 3, 4, 5)
+SLOTS = (4, 5, 2, 0, 1, 3)
 NODE = {"sn": "xdut.xcore.sn", "vcn": "xdut.xcore.vcn", "sp": "xdut.xcore.sp",
         "vcp": "xdut.xcore.vcp", "rfout": "rfout", "rep": "xdut.xcore.rep"}
 LINES = {"vbn": "xdut.xcore.vbn", "vbp": "xdut.xcore.vbp", "vbp2": "xdut.xcore.vbp2",
@@ -78,8 +83,8 @@ def schedule(path=BODY):
     return out
 
 
-def figures(path, sched):
-    """The figures of one run from its mon.raw."""
+def figures(path, sched, nslots=len(SLOTS)):
+    """The figures of one run from its mon.raw, its first nslots slots."""
     names = ["time", "v(tmon)"] + [f"v({n})" for n in NODE.values()] + \
             [f"v({n})" for n in LINES.values()]
     names = list(dict.fromkeys(names))
@@ -112,7 +117,7 @@ def figures(path, sched):
     k_pre, k_tm = at(ten - 10e-9), at(ten + tpre - 10e-9)
     res["tm_shift_mv"] = max(1e3 * abs(v(n, k_tm) - v(n, k_pre)) for n in LINES.values())
     where = {}
-    for slot, code in enumerate(SLOTS):
+    for slot, code in enumerate(SLOTS[:nslots]):
         ch = CHANNELS[code]
         ts = ten + tpre + slot * tslot
         k0, k1, kr, kb = at(ts), at(ts + TMOVE), at(ts + tread), at(ts - 10e-9)
@@ -128,12 +133,13 @@ def figures(path, sched):
         worst = max(shifts, key=shifts.get)
         res[f"shift_{ch}_mv"] = shifts[worst]
         where[ch] = worst
-    chs = [CHANNELS[c] for c in SLOTS]
+    chs = [CHANNELS[c] for c in SLOTS[:nslots]]
     res["err_mv"] = max(res[f"err_{c}_mv"] for c in chs)
     res["shift_mv"] = max(res[f"shift_{c}_mv"] for c in chs)
-    res["d_rfout_mv"] = 1e3 * (res["read_rfout_v"] - res["read_rep_v"])
-    res["vgs5n_mv"] = 1e3 * (res["read_vcn_v"] - res["read_sn_v"])
-    res["vsg5p_mv"] = 1e3 * (res["read_sp_v"] - res["read_vcp_v"])
+    for name, a, b in (("d_rfout_mv", "rfout", "rep"), ("vgs5n_mv", "vcn", "sn"),
+                       ("vsg5p_mv", "sp", "vcp")):
+        if a in chs and b in chs:
+            res[name] = 1e3 * (res[f"read_{a}_v"] - res[f"read_{b}_v"])
     worst_ch = max(chs, key=lambda c: res[f"shift_{c}_mv"])
     notes = [f"mon: worst error on channel {max(chs, key=lambda c: res[f'err_{c}_mv'])}",
              f"mon: the largest bias shift while a line is read: {where[worst_ch]} while "
@@ -194,12 +200,14 @@ def run(dirname, text):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--post", action="store_true", help="only read $SIGNOFF_DIR/mon.raw")
+    ap.add_argument("--slots", type=int, default=len(SLOTS), choices=range(1, len(SLOTS) + 1),
+                    help="slots the deck ran (its nslots)")
     args = ap.parse_args(argv)
     dirname = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
         if not args.post:
             run(dirname, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-        res, notes = figures(os.path.join(dirname, "mon.raw"), schedule())
+        res, notes = figures(os.path.join(dirname, "mon.raw"), schedule(), args.slots)
     except (MonError, KeyError, OSError) as e:
         print(f"mon: error: {e}", file=sys.stderr)
         return 1

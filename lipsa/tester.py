@@ -6,20 +6,19 @@ pass/fail on RFOUT's level against the on-die replica, scored against each part'
 
 The screen. In test mode (entered through the controller as transistors, benches/tester.sp: the
 monitor row's sequence, benches/mon_body.spice, with CLK stopped between the bursts that carry
-each pin change) the tester reads the six channels into its 100 pF, each 10 us after its
-selection, and lipsa.mon --post forms three figures from the readings alone:
+each pin change) the tester reads RFOUT's channel and the replica's into its 100 pF, each 10 us
+after its selection, and lipsa.mon --post --slots 2 forms the screen's figure from the readings:
 
-    d_rfout_mv = V(TMON | rfout) - V(TMON | rep)     the screen's figure
-    vgs5n_mv   = V(TMON | vcn) - V(TMON | sn)        Vgs(Mn5) at the NMOS branch current
-    vsg5p_mv   = V(TMON | sp) - V(TMON | vcp)        Vsg(Mp5) at the PMOS branch current
+    d_rfout_mv = V(TMON | rfout) - V(TMON | rep)
 
 RFOUT's DC level is V(x) = Vgs(Mn2) at the current Mn2 sinks, Mp2's current plus the PMOS branch's
 less the NMOS branch's: it moves with the inverter's N/P balance, which sets most of the IM2
 residue, and with the mirrors' balance. The replica (one Mp2 unit feeding one Mn2 unit, powered in
 test mode only, cells/bias.spice) gives a balanced part's level at the die's own process and
-temperature, so d_rfout needs no limit per corner. The branch readings are printed beside it (with
-their correlation and their place at each corner) but do not gate: Vgs(Mn5) and Vsg(Mp5) follow
-the process and temperature, which static limits cannot.
+temperature, so d_rfout needs no limit per corner. The branch channels (sn against vcn, sp against
+vcp) are for diagnosis and are not read by this program: Vgs(Mn5) and Vsg(Mp5) follow process and
+temperature (915-1081 mV and 1390-1590 mV over the five corners, `mon`, schematic), which static
+limits cannot, and each reading costs 10 us a die.
 
 A part passes if d_rfout lies within the limits
 
@@ -52,8 +51,7 @@ every part:
              defect that the screen accepts is listed as a miss, with its IIP2
 A planted case moves the screen if it leaves the limits; one that stays inside is a miss of the
 screen, listed with the misses, with its shift in robust sigmas. The report also gives, over the
-mismatch run, the correlation with IIP2 of d_rfout, of the branch readings and of V(RFOUT) at the
-operating point.
+mismatch run, the correlation with IIP2 of d_rfout and of V(RFOUT) at the operating point.
 
 Why the schematic (--schematic): the specification holds the mismatch row on the schematic
 ("schematic, typical"), the tester's two decks must simulate one netlist (review S3), and the
@@ -90,8 +88,7 @@ IIP2_BAR = 22.0            # iip2_mismatch: at least 22 dBm, every sample of the
 IIP2_CORNER_BAR = 20.0     # iip2: at least 20 dBm at every corner
 K_PAT = 6.0                # static part-average limits: median +- 6 robust sigma
 LIMITS_FROM = "mismatch"   # the population the limits are set from
-SCREEN = "d_rfout"         # the screen's figure (mV); the branch readings are printed beside it
-BRANCH = ("vgs5n", "vsg5p")
+SCREEN = "d_rfout"         # the screen's figure (mV)
 KIT_MM = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 MM_FILE = "benches/tester_mm.spice"
 PATCHES = "tests/cases/tester"
@@ -205,13 +202,12 @@ def part_name(folder, corner=CORNER):
 
 
 # the tester run's figures (its post script, lipsa.mon --post) and the deck's own line
-TESTER_FIGS = (("d_rfout", "d_rfout_mv"), ("vgs5n", "vgs5n_mv"), ("vsg5p", "vsg5p_mv"),
-               ("err_mv", "err_mv"), ("shift_mv", "shift_mv"))
+TESTER_FIGS = (("d_rfout", "d_rfout_mv"), ("err_mv", "err_mv"), ("shift_mv", "shift_mv"))
 
 
 def read_set(out, corner=CORNER):
-    """{part: {'d_rfout', 'vgs5n', 'vsg5p', 'err_mv', 'shift_mv', 'rfout', 'iip2', 'draws_t',
-    'draws_w'}} of one set's folder (OUT/BENCH/spec/BENCH/<run>/)."""
+    """{part: {'d_rfout', 'err_mv', 'shift_mv', 'rfout', 'iip2', 'draws_t', 'draws_w'}} of one
+    set's folder (OUT/BENCH/spec/BENCH/<run>/)."""
     parts = {}
     for bench in BENCHES:
         runs = sorted(glob.glob(os.path.join(out, bench, "spec", bench, "*")))
@@ -443,21 +439,14 @@ def report(out):
         return errors
     pop = sets[LIMITS_FROM]
     lo, hi, med, rs = limits([p[SCREEN] for p in pop.values()])
-    branch = {}
-    for k in BRANCH:                   # the branch readings' own spread, for the corners' table
-        try:
-            branch[k] = limits([p[k] for p in pop.values()])
-        except TesterError:
-            branch[k] = None
     print("screen: d_rfout = V(TMON | rfout) - V(TMON | rep), each read 10 us after its "
           "selection into 100 pF; schematic")
     print(f"limits: {lo:.3f} .. {hi:.3f} mV (median {med:.3f} +- {K_PAT:g} x robust sigma "
           f"{rs:.3f} mV, from the {len(pop)} samples of the mismatch run, {CORNER})")
     print(f"good: IIP2 >= {IIP2_BAR:g} dBm (iip2_mismatch) at {CORNER}, >= {IIP2_CORNER_BAR:g} "
           "dBm (iip2) at the other corners; under 20 dBm counted apart")
-    print("over the mismatch run, correlation with IIP2: " + ", ".join(
-        f"{k} {_corr(pop, k):+.2f}" for k in (SCREEN,) + BRANCH) +
-        f", V(RFOUT) at the operating point {_corr(pop, 'rfout'):+.2f}")
+    print(f"over the mismatch run, correlation with IIP2: d_rfout {_corr(pop, SCREEN):+.2f}, "
+          f"V(RFOUT) at the operating point {_corr(pop, 'rfout'):+.2f}")
     for name in sets:
         errs = [p["err_mv"] for p in sets[name].values()]
         shifts = [p["shift_mv"] for p in sets[name].values()]
@@ -467,7 +456,7 @@ def report(out):
     print()
     wp = max([len(part) for parts in sets.values() for part in parts] + [4])
     print(f"{'set':16} {'part':{wp}} {'corner':7} {'d_rfout':>8} {'dev/rs':>7} "
-          f"{'vgs5n':>8} {'vsg5p':>8} {'IIP2':>7} {'screen':>7} {'part is':>7} miss")
+          f"{'IIP2':>7} {'screen':>7} {'part is':>7} miss")
     for name in sets:
         bar = IIP2_BAR if SET_CORNER[name] == CORNER else IIP2_CORNER_BAR
         for part in sorted(sets[name], key=_order):
@@ -476,8 +465,7 @@ def report(out):
             if name in DEFECTS:
                 miss = "defect accepted" if accepted else ""
             print(f"{name:16} {part:{wp}} {SET_CORNER[name]:7} {p[SCREEN]:8.3f} "
-                  f"{(p[SCREEN] - med) / rs:7.2f} {p['vgs5n']:8.2f} {p['vsg5p']:8.2f} "
-                  f"{p['iip2']:7.2f} {'pass' if accepted else 'reject':>7} "
+                  f"{(p[SCREEN] - med) / rs:7.2f} {p['iip2']:7.2f} {'pass' if accepted else 'reject':>7} "
                   f"{'good' if good else 'bad':>7} {miss}")
     print()
     all_misses = []
@@ -488,11 +476,8 @@ def report(out):
             continue
         p = sets[name]["typ"]
         accepted = lo <= p[SCREEN] <= hi
-        dev = ", ".join(f"{k} {(p[k] - branch[k][2]) / branch[k][3]:+.1f}" if branch[k]
-                        else f"{k} (no spread)" for k in BRANCH)
         print(f"  {SET_CORNER[name]}: d_rfout {p[SCREEN]:.3f} mV, {(p[SCREEN] - med) / rs:+.2f} "
-              f"robust sigma: {'pass' if accepted else 'REJECTED'}; IIP2 {p['iip2']:.2f} dBm; "
-              f"the branch readings, in robust sigmas of their own mismatch spread: {dev}")
+              f"robust sigma: {'pass' if accepted else 'REJECTED'}; IIP2 {p['iip2']:.2f} dBm")
         if not accepted:
             all_misses.append((name, "typ", "nominal part rejected at its corner", p[SCREEN],
                                p["iip2"]))

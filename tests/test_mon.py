@@ -72,11 +72,21 @@ def test_a_slow_channel_shows_its_error(tmp_path):
 
 
 def test_a_bias_line_moved_by_a_reading_is_named(tmp_path):
-    _run(tmp_path / "mon.raw", move_line=("xdut.xcore.vcn", 4e-3, 2))
+    _run(tmp_path / "mon.raw", move_line=("xdut.xcore.vcn", 4e-3, 4))
     res, notes = mon.figures(str(tmp_path / "mon.raw"), SCHED)
     assert res["shift_mv"] == pytest.approx(4.0, rel=1e-6)
-    assert res["shift_vcn_mv"] == pytest.approx(4.0, rel=1e-6)    # slot 2 reads vcn
+    assert res["shift_vcn_mv"] == pytest.approx(4.0, rel=1e-6)    # slot 4 reads vcn
     assert "vcn while vcn is read" in notes[1]
+
+
+def test_the_testers_two_slots_give_the_screen_alone(tmp_path):
+    _run(tmp_path / "mon.raw", short=True)          # ends long after slot 1's reading
+    res, _ = mon.figures(str(tmp_path / "mon.raw"), SCHED, 2)
+    assert res["d_rfout_mv"] == pytest.approx(3.0, abs=0.01)
+    assert "vgs5n_mv" not in res and "read_sp_v" not in res
+    assert res["err_mv"] == pytest.approx(max(res["err_rfout_mv"], res["err_rep_mv"]))
+    r = run_module("mon", "--post", "--slots", "2", signoff_dir=tmp_path)
+    assert r.returncode == 0 and "d_rfout_mv" in figures(r.stdout)
 
 
 def test_a_channel_that_never_closes_fails(tmp_path):

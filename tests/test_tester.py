@@ -26,8 +26,8 @@ def _draws(seed, zero=False):
 
 def _part(fig, iip2, seed=1):
     d = _draws(seed)
-    return {"d_rfout": fig, "vgs5n": 1000.0, "vsg5p": 1490.0, "err_mv": 0.07, "shift_mv": 0.06,
-            "rfout": 1.13, "iip2": iip2, "draws_t": dict(d), "draws_w": dict(d)}
+    return {"d_rfout": fig, "err_mv": 0.07, "shift_mv": 0.06, "rfout": 1.13, "iip2": iip2,
+            "draws_t": dict(d), "draws_w": dict(d)}
 
 
 # ---- limits and verdicts ------------------------------------------------------------------
@@ -142,8 +142,7 @@ def _write_run(root, set_name, folder, fig, iip2, seed, zero=False, skip=None, w
     w = os.path.join(root, set_name, "tester_twotone", "spec", "tester_twotone", folder)
     os.makedirs(t)
     os.makedirs(w)
-    figs = {"d_rfout_mv": fig, "vgs5n_mv": 1000 + 0.1 * iip2, "vsg5p_mv": 1490.0 + 0.1 * seed,
-            "err_mv": 0.07, "shift_mv": 0.06}
+    figs = {"d_rfout_mv": fig, "err_mv": 0.07, "shift_mv": 0.06}
     with open(os.path.join(t, "run.log"), "w") as f:
         f.write("\n".join(lines) + "\n")
         f.write(f"op_rfout_v = {1.13 - 0.001 * iip2:g}\n")
@@ -192,7 +191,7 @@ def test_score_of_a_whole_plan(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     out = r.stdout
     assert "from the 20 samples of the mismatch run" in out
-    assert "V(RFOUT) at the operating point -1.00" in out and "vgs5n +1.00" in out
+    assert "V(RFOUT) at the operating point -1.00" in out
     assert "d_rfout 12.000 against 2.750 mV" in out and "rejected: the screen sees it" in out
     assert "d_rfout 2.800 against 2.750 mV" in out and "MISS: inside the limits" in out
     assert "inverter typ: planted case inside the limits" in out       # listed with the misses
