@@ -4,8 +4,12 @@ Lipsa mon: every test-mux channel read through TMON into the tester's 100 pF, co
 * level while a line is read. The whole top lipsa: core + lipsa_ctrl (kit 1.2 V standard cells as
 * transistors). The `mon` command bench of signoff/lipsa.toml (lipsa/mon.py) wires the core from
 * its blocks' schematics, runs this deck and reads its figures from mon.raw.
-* Sequence, readings and checks: benches/mon_body.spice. CLK runs throughout (clk_gated = 0): the
-* monitor row's reading with the controller clocking beside the mux.
-.param clk_gated=0 nslots=6
+* Sequence, readings and checks: benches/mon_body.spice, all six channels (nslots = 6), under the
+* tester's program (clk_gated = 1: CLK in bursts that carry each pin change through the controller,
+* stopped low while TMON settles). With CLK running throughout the same sequence takes ~50 min a
+* corner on the schematic (the controller's 46 cells as transistors at 27 MHz); it is recorded by
+* `make mon-clk` (signoff sim ... mon --at clk_gated=0, tt and sf_cold: lipsa/mon.py sets the
+* parameter from SIGNOFF_CLK_GATED), not run in CI.
+.param clk_gated=1 nslots=6
 .include benches/mon_body.spice
 .end

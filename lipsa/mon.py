@@ -173,6 +173,15 @@ def deck(header, netlist):
 
     mon = open(os.path.join(ROOT, "benches", "mon.sp")).read().split("\n", 1)
     body = inline("benches/mon.sp").split("\n", 1)[1]
+    gated = os.environ.get("SIGNOFF_CLK_GATED")     # --at clk_gated=0: CLK running throughout
+    if gated is not None:
+        if gated not in ("0", "1", "0.0", "1.0"):
+            raise MonError(f"clk_gated = {gated}: 0 (CLK running) or 1 (the tester's bursts)")
+        body, n = re.subn(r"(?m)^(\.param clk_gated=)1\b", rf"\g<1>{int(float(gated))}", body)
+        if n != 1:
+            raise MonError("benches/mon.sp: no '.param clk_gated=1' line to set")
+        mode = "CLK in the tester program's bursts" if float(gated) else "CLK running throughout"
+        print(f"mon: clk_gated = {int(float(gated))} ({mode})")
     return (f"{mon[0]} (written by lipsa/mon.py)\n.include {header}\n.include {netlist}\n"
             f".include {stdcell}\n{body}\n.end\n")
 

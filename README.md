@@ -5,7 +5,9 @@ automotive infotainment chip, on IHP SG13G2 with sg13_hv MOS, 3.0-3.6 V, -40 to 
 its IIP2 without a balun by IM2 cancellation in complementary NMOS/PMOS push-pull, laid over
 thermal-noise cancelling by current amplification (Im, Nam, Kim and Lee, "A wideband CMOS low
 noise amplifier employing noise and IM2 distortion cancellation for a digital TV tuner", JSSC
-2009). A DC test mux lets a production tester read both branch currents through one pin.
+2009). A DC test mux lets a production tester read, through one pin, RFOUT's DC level against an
+on-die replica of a balanced part (the inverter's N/P balance, which sets most of the IM2 residue)
+and each mirrored branch against its cascode's gate line.
 
 The specification's rows and limits stand in its locked table `signoff/lipsa.limits.toml`,
 which the sign-off judges and the project never edits.
@@ -21,8 +23,9 @@ which the sign-off judges and the project never edits.
                                    (49 pF)   x -- C2 -- gp2 > Mp2 gate              |   |
                                              x <-------- RF (rppd, 1.1k) -----------+   +-- snubber 95R+0.54p
  IREF --> bias --> vbn, vbp (CG gates, replicas), vcp, vcn (cascodes), vbp2 -- Rb --> gp2
- sn, sp -- R_iso --> tmux: level shifters, thick-oxide TGs --> TMON (100 pF tester load)
- CLK, RST_N, TEST_EN, TEST_SEL --> lipsa_ctrl (1.2 V kit cells) --> seln/selnb, selp/selpb --> tmux
+          bias, test mode only: vcn/vcp stiffened (4x legs), rep (one Mp2 unit into one Mn2 unit)
+ sn, vcn, sp, vcp, RFOUT, rep -- R_iso --> tmux: level shifters, thick-oxide TGs --> TMON (100 pF)
+ CLK, RST_N, TEST_EN, TEST_SEL[2:0] --> lipsa_ctrl (1.2 V kit cells) --> tm/tmb, sel0-5/selb0-5 --> tmux
 ```
 
 The CG pair's two devices share one current; their currents reach RFOUT through the two N = 2
