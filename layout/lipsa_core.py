@@ -1,29 +1,33 @@
 """lipsa_core layout: the Lipsa LNA core drawn from the IHP SG13G2 kit's PCells (library SG13_dev).
 
-Draws cg_pair, mirrors and cs_inv device by device, places the bias and test-mux blocks drawn by
-layout/periphery.py, wires the five blocks as cells/lipsa_core.spice and labels the core's ports
-(vdd vss vddd rfin rfout iref tmon seln selnb selp selpb) on metal in the top cell.
+Draws cg_pair, mirrors and cs_inv device by device, places the bias block, its test band and the
+test mux drawn by layout/periphery.py, wires the five blocks as cells/lipsa_core.spice and labels
+the core's ports (vdd vss vddd rfin rfout iref tmon tm tmb sel0..sel5 selb0..selb5) on metal in
+the top cell.
 
     $PYTHON_EXE layout/lipsa_core.py           writes build/layout/lipsa_core.gds (cell lipsa_core)
     $PYTHON_EXE layout/lipsa_core.py --png     also writes doc/lipsa_core_layout.png
 
 Floorplan (x to the right, y up):
 
-    +-----------+---------------------------------+-------------------------+
-    |           |  C2 (top plate x, bottom gp2)   Rb                         |
-    |   C1      |  vdd ======================================== vdd pin ->  |
-    |  TM1 = in |  [Mp1 | Mp2 x12 | P mirror row | Mp5]                      |
-    |  M5 = x   |   channel: gp sp | out bus, RF | gn sn  -> snubber, mux   -> rfout, mux pins
-    |  RFIN on  |  [Mn1 | Mn2 x12 | N mirror row | Mn5]                      |
-    |  the left |  vss ======================================== vss pin ->  |
-    |  edge     |  bias lines (Metal3 tracks)                                |
-    |           |  bias block (mirrored), pins on its top edge     -> iref   |
-    +-----------+------------------------------------------------------------+
+    +-----------+---------------------------------+----------------------------+
+    |           |  C2 (top plate x, bottom gp2)   Rb   bias test band          |
+    |   C1      |  vdd ======================================== vdd pin ->     |
+    |  TM1 = in |  [Mp1 | Mp2 x12 | P mirror row | Mp5]       | shifter, mux   -> logic pins
+    |  M5 = x   |   channel: gp sp | out bus, RF | gn sn  -> snubber |  6 ch. -> rfout
+    |  RFIN on  |  [Mn1 | Mn2 x12 | N mirror row | Mn5]       node tracks      |
+    |  the left |  vss ======================================== vss pin ->     |
+    |  edge     |  bias lines (Metal3 tracks)                                   |
+    |           |  bias block (mirrored), pins on its top edge        -> iref   |
+    +-----------+---------------------------------------------------------------+
 
 The input's two paths leave C1 side by side: in (TopMetal1) to the common-gate column, x (Metal5)
 to the inverter's gates and on to C2. The output collects on one Metal3 bus in the channel, where
 every inverter unit pair and both cascodes meet it, and leaves on TopMetal2 to the right edge,
-away from the input; the mux and its logic pins stand at that edge too.
+away from the input. The test mux stands at that edge beside the snubber, its sensed nodes' R_iso
+heads along its lower edge just under the RFOUT bus (RFOUT's own channel takes the bus straight
+down); its logic pins leave at the right edge over it, and the bias block's test band (the
+stiffening legs of vcn and vcp and the RFOUT replica) stands over it across the vdd strap.
 
 Each schematic device is its own PCell instance with the schematic's w, l and ng (the kit's PSP
 card carries a fixed gate resistance per instance; LVS merges the parallel units again). A MIM
@@ -557,7 +561,7 @@ def res(cell, r, x, y):
 # Bias and test mux: layout/periphery.py draws them; each pin is (layer, DBox) at the block's edge
 # ---------------------------------------------------------------------------------------------
 def periphery():
-    return blocks.draw_bias(layout), blocks.draw_tmux(layout)
+    return blocks.draw_bias(layout), blocks.draw_tmux(layout), blocks.draw_bias_test(layout)
 
 
 def block_size(cell):
@@ -592,9 +596,9 @@ def draw_core():
     """The core: floorplan, the blocks and the wiring between them. Returns the top cell."""
     top = layout.create_cell("lipsa_core")
     band, bp = draw_band()
-    (bias, bias_pins), (tmux, tmux_pins) = periphery()
+    (bias, bias_pins), (tmux, tmux_pins), (btest, btest_pins) = periphery()
     bias_w, bias_h = block_size(bias)
-    tmux_h = block_size(tmux)[1]                # the mux stands turned a quarter: its height is its width
+    tmux_w, tmux_h = block_size(tmux)
 
     # ---- C1 on the left edge: its TopMetal1 plates are in (RFIN), its merged Metal5 bottom plate
     # is x; in and x go straight right into the band's CG column.
@@ -653,8 +657,8 @@ def draw_core():
     x5 = x_end + 14.0
     box(top, "Metal5", x5, vss.bottom, x5 + 3.0, csn_bot.bottom + 1.0)
     via(top, x5, vss.bottom + 0.5, x5 + 3.0, vss.top - 0.5, "Metal5", "TopMetal2")
-    x_tmux = csn_bot.right + 4.0
-    x_edge = max(XB + bias_w + 9.0, x_tmux + tmux_h + 6.0)
+    x_tmux = csn_bot.right + 7.2            # a corridor of vertical lines between Csn and the mux
+    x_edge = max(XB + bias_w + 9.0, x_tmux + tmux_w + 6.5)
     rfout = hbox(top, "TopMetal2", x_end - 5.0, x_edge, (p.bottom, p.top))
 
     # ---- supplies: TopMetal2 straps (16 mA/um) over the band's vdd and vss straps, on to the
@@ -709,9 +713,9 @@ def draw_core():
         "Metal3", "Metal4")
     iref = hbox(top, "Metal3", pin.center().x - 0.5, x_edge, (track["iref"] - 0.5, track["iref"] + 0.5))
     # bias supplies: its vdd and vss strips reach its right edge; Metal2 stubs beyond it, then
-    # TopMetal1 (vdd) and TopMetal2 (vss) up to the straps
+    # TopMetal1 (vdd, past the mux's right end) and TopMetal2 (vss) up to the straps
     xr = XB + bias_w
-    for net, layer, x1 in (("vdd", "TopMetal1", xr + 0.5), ("vss", "TopMetal2", xr + 5.0)):
+    for net, layer, x1 in (("vdd", "TopMetal1", x_tmux + tmux_w + 1.8), ("vss", "TopMetal2", xr + 5.0)):
         b = bpin[net][1]
         box(top, "Metal2", b.right - 1.0, b.bottom, x1 + 3.0, b.top)
         via(top, x1, b.bottom, x1 + 3.0, b.top, "Metal2", layer)
@@ -720,32 +724,131 @@ def draw_core():
         if layer == "TopMetal1":
             via(top, x1, s_.bottom, x1 + 3.0, s_.top, "TopMetal1", "TopMetal2")
 
-    # ---- test mux beside the band's end, turned a quarter: its sense pins (sn low, sp high) face
-    # the band's sp/sn tracks, its select and vddd pins face the right edge
-    mux_at = pya.DTrans(pya.DTrans.R90, x_tmux + tmux_h, YB - 12.0)
+    # ---- test mux beside the band's end, flipped: its bottom edge, where the sensed nodes' R_iso
+    # heads stand, lies just under the RFOUT bus (RFOUT's own channel takes the bus straight down
+    # at the right end); the nodes arrive on Metal3 tracks under the mux. Its logic strip is on
+    # top: select lines, tm/tmb and tmon leave on Metal4 to the right edge. The bias block's test
+    # band stands over it, across the vdd strap, fed through a corridor of vertical lines between
+    # Csn and the mux (Metal5: pb, iref, vcn, vcp up; Metal4: rep down; Metal2: sp, vcp down;
+    # TopMetal1: vss up).
+    y_mux = rfout.bottom + 0.5
+    mux_at = pya.DTrans(pya.DTrans.M0, x_tmux, y_mux + tmux_h)
     top.insert(pya.DCellInstArray(tmux.cell_index(), mux_at))
     mpin = {k: (layer_name(v[0]), mux_at * v[1]) for k, v in tmux_pins.items()}
-    for net, xj in (("sp", x_tmux - 5.0), ("sn", x_tmux - 3.0)):
-        p, pin = port(net), mpin[net][1]
-        yc = pin.center().y
-        wire(top, "Metal2", [(p.left, p.center().y), (xj, p.center().y), (xj, yc), (pin.right, yc)], 1.0)
-    pin = mpin["tmon"][1]
-    via(top, pin.left, pin.bottom, pin.right, pin.top, "Metal3", "Metal4")
-    y_tm = straps["vdd"].top + 2.0
-    wire(top, "Metal4", [(pin.right, pin.center().y), (x_tmux - 1.5, pin.center().y),
-                         (x_tmux - 1.5, y_tm), (x_edge, y_tm)], 1.0)
-    tmon = pya.DBox(x_edge - 1.0, y_tm - 0.5, x_edge, y_tm + 0.5)
-    edge_pins = {"iref": ("Metal3", iref), "tmon": ("Metal4", tmon)}
-    for net in ("seln", "selnb", "selp", "selpb", "vddd"):
+    x_pb = bpin["pb"][1].center().x
+    x_iref, x_vcn, x_vcp, x_rep = x_pb + 1.1, x_pb + 2.2, x_pb + 3.3, x_pb + 4.6
+    x_sp = x_pb
+    if x_pb - 0.25 < x_tmux - 6.7 or x_rep + 0.3 > x_tmux - 0.5:
+        raise RuntimeError(f"core: the corridor's lines no longer fit between Csn and the mux ({x_pb:.2f})")
+    # the nodes' Metal3 tracks under the mux, each with a Metal2 drop into its pin
+    y_node = {"vcn": port("vcn").center().y + 1.6, "rep": 0.0, "sp": 0.0, "vcp": 0.0,
+              "sn": port("sn").center().y}
+    for k, net in enumerate(("rep", "sp", "vcp")):
+        y_node[net] = y_node["vcn"] + 2.1 * (k + 1)
+    if y_node["vcp"] + 1.0 > y_node["sn"]:
+        raise RuntimeError("core: the node tracks under the mux overlap")
+    track_from = {"vcn": x_end - 0.8, "sn": x_end - 0.8, "sp": x_sp - 0.3, "vcp": x_vcp - 0.3,
+                  "rep": x_rep - 0.3}
+    for net, y in y_node.items():
+        pin = mpin[net][1]
+        box(top, "Metal3", track_from[net], y - 0.3, pin.center().x + 0.3, y + 0.3)
+        via(top, pin.center().x - 0.3, y - 0.3, pin.center().x + 0.3, y + 0.3, "Metal2", "Metal3")
+        box(top, "Metal2", pin.center().x - 0.3, y - 0.3, pin.center().x + 0.3, pin.bottom + 0.4)
+    # vcn: the band's Metal4 port (its drop to the bias block stays) up onto its track; sn: the
+    # band's Metal2 port onto its track
+    p = port("vcn")
+    box(top, "Metal4", x_end - 1.0, p.center().y, x_end, y_node["vcn"] + 0.3)
+    via(top, x_end - 0.8, y_node["vcn"] - 0.3, x_end - 0.2, y_node["vcn"] + 0.3, "Metal3", "Metal4")
+    p = port("sn")
+    via(top, x_end - 0.8, p.bottom, x_end, p.top, "Metal2", "Metal3")
+    # sp: the band's Metal2 port on to the corridor, then down to its track
+    p = port("sp")
+    box(top, "Metal2", p.left, p.center().y - 0.3, x_sp + 0.3, p.center().y + 0.3)
+    box(top, "Metal2", x_sp - 0.3, y_node["sp"] - 0.3, x_sp + 0.3, p.center().y + 0.3)
+    via(top, x_sp - 0.3, y_node["sp"] - 0.3, x_sp + 0.3, y_node["sp"] + 0.3, "Metal2", "Metal3")
+    # vcp: the band's Metal4 port onto Metal3 at the band's end, across to the corridor, down on
+    # Metal2 to its track (and up on Metal5, below)
+    p = port("vcp")
+    y_vcp = p.center().y
+    via(top, x_end - 0.8, y_vcp - 0.3, x_end - 0.2, y_vcp + 0.3, "Metal3", "Metal4")
+    box(top, "Metal3", x_end - 0.8, y_vcp - 0.3, x_vcp + 0.3, y_vcp + 0.3)
+    via(top, x_vcp - 0.3, y_vcp - 0.3, x_vcp + 0.3, y_vcp + 0.3, "Metal2", "Metal5")
+    box(top, "Metal2", x_vcp - 0.3, y_node["vcp"] - 0.3, x_vcp + 0.3, y_vcp + 0.3)
+    via(top, x_vcp - 0.3, y_node["vcp"] - 0.3, x_vcp + 0.3, y_node["vcp"] + 0.3, "Metal2", "Metal3")
+    # rfout: its channel's pin straight under the bus, a stack up to TopMetal2 beside it
+    pin = mpin["rfout"][1]
+    xc = pin.center().x
+    via(top, xc - 1.2, pin.bottom - 3.8, xc + 1.2, pin.bottom - 0.8, "Metal2", "TopMetal2")
+    box(top, "TopMetal2", xc - 1.2, pin.bottom - 1.5, xc + 1.2, rfout.bottom + 0.5)
+    box(top, "Metal2", xc - 0.5, pin.bottom - 1.5, xc + 0.5, pin.bottom + 0.4)
+    # the mux's supplies: vss down its stub to a stack on the vss strap; vdd up its stub into the
+    # test band's vdd rail (below)
+    pin = mpin["vss"][1]
+    s_ = straps["vss"]
+    box(top, "Metal2", pin.left, s_.top - 1.0, pin.right, pin.top)
+    via(top, pin.center().x - 1.2, s_.bottom + 0.3, pin.center().x + 1.2, s_.top - 0.3, "Metal2", "TopMetal2")
+    # logic pins: the mux's Metal4 tracks on to the right edge
+    edge_pins = {"iref": ("Metal3", iref)}
+    for net in ["tm", "tmb", "tmon", "vddd"] + [f"{s}{k}" for k in range(6) for s in ("sel", "selb")]:
         layer, pin = mpin[net]
         edge_pins[net] = (layer, hbox(top, layer, pin.left, x_edge, (pin.bottom, pin.top)))
-    for net in ("vdd", "vss"):                   # the mux's supply strips, at its top and bottom ends
-        b = mpin[net][1]
-        s_ = straps[net]
-        y1, y2 = (b.top, s_.bottom + 2.4) if net == "vdd" else (s_.top - 2.4, b.bottom)
-        box(top, "Metal2", b.left, min(y1, y2), b.right, max(y1, y2))
-        via(top, b.left - 0.6, s_.bottom + 0.2 if net == "vdd" else s_.top - 2.6,
-            b.right + 0.6, s_.bottom + 2.6 if net == "vdd" else s_.top - 0.2, "Metal2", "TopMetal2")
+
+    # ---- the bias block's test band over the mux: its vdd rail inside the vdd strap, its tmh/tmhb
+    # pins straight over the shifter's outputs
+    s_ = straps["vdd"]
+    x_bt = x_tmux + mpin["tmh"][1].center().x - x_tmux - btest_pins["tmh"][1].center().x
+    bt_at = pya.DTrans(x_bt, s_.bottom + 0.1)
+    top.insert(pya.DCellInstArray(btest.cell_index(), bt_at))
+    tpin = {k: (layer_name(v[0]), bt_at * v[1]) for k, v in btest_pins.items()}
+    if x_bt < x_rep + 1.5 or tpin["vdd"][1].top > s_.top - 0.2:
+        raise RuntimeError("core: the test band no longer fits over the mux")
+    for net in ("tmh", "tmhb"):
+        a, b = mpin[net][1], tpin[net][1]
+        box(top, "Metal3", b.left, a.top - 0.3, b.right, b.bottom + 0.3)
+    pin = mpin["vdd"][1]
+    box(top, "Metal2", pin.left, pin.bottom, pin.right, tpin["vdd"][1].bottom + 0.3)
+    # its vdd rail onto the strap: stacks clear of its tmh/tmhb lines
+    rail = tpin["vdd"][1]
+    x_clear = tpin["tmh"][1].left - 0.6
+    for x1 in [x_bt + 5.8] + [x_bt + 18.0 + 24.0 * k for k in range(5)]:
+        x2 = min(x1 + 4.0, x_clear) if x1 < x_clear else x1 + 4.0
+        if x2 > rail.right - 0.5:
+            break
+        via(top, x1, rail.bottom + 0.1, x2, rail.top - 0.1, "Metal2", "TopMetal2")
+    # vss: a TopMetal1 riser from the vss strap up the corridor and across onto its vss rail
+    rail = tpin["vss"][1]
+    xv = (x_pb + x_vcp) / 2 - 1.0
+    via(top, xv, straps["vss"].bottom + 0.3, xv + 2.0, straps["vss"].top - 0.3, "TopMetal1", "TopMetal2")
+    box(top, "TopMetal1", xv, straps["vss"].bottom + 0.3, xv + 2.0, rail.top)
+    box(top, "TopMetal1", xv, rail.bottom, rail.left + 3.0, rail.top)
+    via(top, rail.left + 0.2, rail.bottom, rail.left + 3.0, rail.top, "Metal2", "TopMetal1")
+    # pb, iref, vcn, vcp up the corridor on Metal5 to its left-edge tracks
+    pin = bpin["pb"][1]
+    via(top, pin.left, pin.bottom, pin.right, pin.top, "Metal3", "Metal5")
+    ys = {"pb": pin.bottom}
+    via(top, x_iref - 0.25, iref.bottom + 0.25, x_iref + 0.25, iref.top - 0.25, "Metal3", "Metal5")
+    ys["iref"] = iref.bottom + 0.25
+    via(top, x_vcn - 0.25, y_node["vcn"] - 0.25, x_vcn + 0.25, y_node["vcn"] + 0.25, "Metal3", "Metal5")
+    ys["vcn"] = y_node["vcn"] - 0.25
+    ys["vcp"] = y_vcp - 0.3
+    for net, x in (("pb", x_pb), ("iref", x_iref), ("vcn", x_vcn), ("vcp", x_vcp)):
+        b = tpin[net][1]
+        yc = b.center().y
+        box(top, "Metal5", x - 0.25, ys[net], x + 0.25, yc + 0.25)
+        via(top, x - 0.25, yc - 0.25, x + 0.25, yc + 0.25, "Metal2", "Metal5")
+        box(top, "Metal2", x - 0.25, b.bottom, b.right, b.top)
+    # rep: from its left-edge bar down the corridor on Metal4 to its track under the mux
+    b = tpin["rep"][1]
+    box(top, "Metal2", x_rep - 0.4, b.bottom, b.right, b.top)
+    via(top, x_rep - 0.4, b.bottom, x_rep + 0.4, b.top, "Metal2", "Metal4")
+    box(top, "Metal4", x_rep - 0.3, y_node["rep"] - 0.3, x_rep + 0.3, b.top)
+    via(top, x_rep - 0.3, y_node["rep"] - 0.3, x_rep + 0.3, y_node["rep"] + 0.3, "Metal3", "Metal4")
+    # vbp2 for the replica's gate pass: Metal3 from Rb's vbp2 stack across to its left-edge pin
+    b = tpin["vbp2"][1]
+    yc = b.center().y
+    box(top, "Metal3", rb_vbp2[0] - 0.5, rb_vbp2[1], rb_vbp2[0] + 0.5, yc + 0.25)
+    box(top, "Metal3", rb_vbp2[0] - 0.25, yc - 0.25, b.right, yc + 0.25)
+    via(top, b.left, b.bottom, b.right, b.top, "Metal1", "Metal3")
 
     # ---- port labels on the pins' metal, in the top cell
     label(top, "TopMetal1", "rfin", c1_top.left + 1.0, (c1_top.bottom + c1_top.top) / 2)

@@ -1,14 +1,17 @@
 """Periphery of the Lipsa core, drawn from the IHP SG13G2 kit's PCells (library SG13_dev).
 
-draw_bias(layout) -> (cell, pins)   cells/bias.spice: the bias network, as a subcell named "bias"
-draw_tmux(layout) -> (cell, pins)   cells/tmux.spice: the DC test mux and its two level shifters,
-                                    as a subcell named "tmux"
+draw_bias(layout) -> (cell, pins)       cells/bias.spice: the bias network, as a subcell named "bias"
+draw_bias_test(layout) -> (cell, pins)  cells/bias.spice's test-mode devices (the stiffening legs of
+                                        vcn and vcp, the RFOUT replica), as a subcell "bias_test"
+draw_tmux(layout) -> (cell, pins)       cells/tmux.spice: the DC test mux, six channels and the
+                                        test-mode shifter, as a subcell named "tmux"
 
-pins maps each port of the subcircuit to (layer, pya.DBox): Metal2 or Metal3 at the block's edge, in the
-subcell's own coordinates (origin at its lower left), large enough to land a via stack on. The subcells
-hold no labels; the level above labels its own ports.
+pins maps each port of the subcircuit to (layer, pya.DBox): Metal1 to Metal4 at the block's edge, in
+the subcell's own coordinates (origin at its lower left), large enough to land a via stack on. The
+subcells hold no labels; the level above labels its own ports and wires bias_test's pb, iref, tmh,
+tmhb and rep to the other two blocks.
 
-Stand-alone, for checks of one block:  $PYTHON_EXE layout/periphery.py {bias|tmux} OUT.gds
+Stand-alone, for checks of one block:  $PYTHON_EXE layout/periphery.py {bias|bias_test|tmux} OUT.gds
 writes the block as the top cell with its port labels.
 
 Every device is its own PCell with the schematic's w, l, ng (b for resistors). The MOS PCells draw no
@@ -47,7 +50,7 @@ NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 MIM = (36, 0)
 MIM_MAX_UM2 = 5625.0   # MIM.g: largest MIM device
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 
 class Sketch:
@@ -195,33 +198,37 @@ class Mos:
 
 
 # ----------------------------------------------------------------------------------------------------
-# tmux: two identical channels (R_iso, level shifter, thick-oxide TG), mirror images about the centre
-# line, tmon at the top edge on that line. Each channel, bottom to top: tn wire, vdd rail over the
-# n-tap row, PMOS row in one NWell, a routing gap (Metal2 tracks), NMOS row, vss rail over the p-tap
-# row, the power-up cmim; R_iso runs the full height on the outer edge.
+# tmux: six identical channels (R_iso, level shifter, thick-oxide TG) as three pairs of mirror images,
+# each pair's tmon on its centre line, and the test-mode shifter (Xlst) at the left end. Each channel,
+# bottom to top: tn wire, vdd rail over the n-tap row, PMOS row in one NWell, a routing gap (Metal2
+# tracks), NMOS row, vss rail over the p-tap row, the power-up cmim; R_iso runs the full height on the
+# outer edge. The bottom edge is the logic side: Metal4 tracks over the cells take each select line
+# and tmon to the block's right edge. The top edge holds the sensed nodes (R_iso's far heads).
 # ----------------------------------------------------------------------------------------------------
 
-def _tmux_channel(layout):
-    """One channel (drawn as channel N, at the left of the centre line x = WC)."""
+def _tmux_channel(layout, shifter=False):
+    """One channel (drawn at the left of its pair's centre line x = WC); with shifter=True the level
+    shifter alone (tmux_ls, no R_iso and no TG), its outputs on Metal3 down to the bottom edge."""
     # sizes, as in cells/tmux.spice
-    R_ISO = dict(w=1.0, l=24.0, b=0)            # XRn / XRp, rppd
+    R_ISO = dict(w=1.0, l=24.0, b=0)            # XR, rppd
     N_PULL = dict(w=3.0, l=0.45, ng=1)          # XMnx, XMny
     P_LATCH = dict(w=0.3, l=2.0, ng=1)          # XMpx, XMpy
     N_BUF = dict(w=1.0, l=0.45, ng=1)           # XMnb1, XMnb2
     P_BUF = dict(w=2.0, l=0.4, ng=1)            # XMpb1, XMpb2
-    N_TG = dict(w=4.0, l=0.45, ng=2)            # XMTn1, XMTn2
-    P_TG = dict(w=8.0, l=0.4, ng=2)             # XMTp1, XMTp2
+    N_TG = dict(w=4.0, l=0.45, ng=2)            # XMTn
+    P_TG = dict(w=8.0, l=0.4, ng=2)             # XMTp
     C_PU = dict(w=6.0, l=6.0)                   # XCpu, cmim
 
-    s = Sketch(layout, "tmux_channel")
+    s = Sketch(layout, "tmux_shifter" if shifter else "tmux_channel")
     # columns, outer edge to centre: R_iso | buffer 1 | latch x | latch y | buffer 2 | TG | centre
     XR, XC, XA, XB, XD, XE = 0.6, 3.5, 5.7, 9.4, 13.1, 15.5
-    WC = XE + 3.4                               # centre line of the tmux
+    WC = XE + 3.4                               # centre line of the pair
     YP, YN = 8.0, 13.0                          # gap-side Activ edges of the PMOS and NMOS rows
     Y_VDD, Y_VSS = (1.9, 3.1), (16.8, 18.0)     # Metal2 rails over the n-tap and p-tap rows
     Y_TOP = 26.2                                # top edge: R_iso's far head and the pins
     # Metal2 tracks in the gap (centres); 0.3 um wide
     T_X, T_Y, T_ON, T_ONB, T_TMON = 9.25, 9.95, 10.65, 11.35, 12.05
+    X_ON, X_ONB = XE + 0.4, XE + 1.6            # the shifter's outputs: Metal3 to the bottom edge
 
     def track(y, x1, x2):
         s.rect(METAL2, x1, y - 0.15, x2, y + 0.15)
@@ -231,13 +238,14 @@ def _tmux_channel(layout):
     pa = s.mos("pmosHV", XA, YP - P_LATCH["w"], **P_LATCH, up=True)  # XMpx:  x, gate y
     pb = s.mos("pmosHV", XB, YP - P_LATCH["w"], **P_LATCH, up=True)  # XMpy:  y, gate x
     pd = s.mos("pmosHV", XD, YP - P_BUF["w"], **P_BUF, up=True)      # XMpb2: onb = not y
-    pe = s.mos("pmosHV", XE, YP - P_TG["w"] / P_TG["ng"], **P_TG, up=True)  # XMTp1: tn-tmon, gate onb
     # NMOS row: Activ bottoms on YN, sources up to the p-tap row
     nc = s.mos("nmosHV", XC, YN, **N_BUF, up=False)                  # XMnb1
     na = s.mos("nmosHV", XA, YN, **N_PULL, up=False)                 # XMnx: x, gate in (sel)
     nb = s.mos("nmosHV", XB, YN, **N_PULL, up=False)                 # XMny: y, gate inb (selb)
     nd = s.mos("nmosHV", XD, YN, **N_BUF, up=False)                  # XMnb2
-    ne = s.mos("nmosHV", XE, YN, **N_TG, up=False)                   # XMTn1: tn-tmon, gate on
+    if not shifter:
+        pe = s.mos("pmosHV", XE, YP - P_TG["w"] / P_TG["ng"], **P_TG, up=True)  # XMTp: t-tmon, gate onb
+        ne = s.mos("nmosHV", XE, YN, **N_TG, up=False)                          # XMTn: t-tmon, gate on
 
     # taps and rails: n-tap row (vdd) under the PMOS row, p-tap row (vss) over the NMOS row,
     # each under a Metal2 rail that runs to the centre line
@@ -295,40 +303,48 @@ def _tmux_channel(layout):
     nb.gate_bar(XB - 0.35)
     s.gate_contact(XB - 0.2, nb.gate_y(), "Metal3")                   # selb, from the bottom edge
 
-    # TG (E): drains (middle column) on tmon, sources on tn
-    pe.drain_strap()
-    ne.drain_strap()
-    s.rect(METAL1, XE + 0.85, YP, XE + 1.06, YN)                       # tmon
-    s.via("Metal1", "Metal2", XE + 0.955, T_TMON)
-    pe.gate_bar(XE - 0.9)
-    s.gate_contact(XE - 0.75, pe.gate_y(), "Metal1")
-    s.rect(METAL1, XE - 0.83, pe.gate_y(), XE - 0.67, T_ONB)
-    s.via("Metal1", "Metal2", XE - 0.75, T_ONB)                        # onb
-    ne.gate_bar(XE - 0.35)
-    s.gate_contact(XE - 0.2, ne.gate_y(), "Metal1")
-    s.rect(METAL1, XE - 0.28, T_ON, XE - 0.12, ne.gate_y())
-    s.via("Metal1", "Metal2", XE - 0.2, T_ON)                          # on
-    x_tn = XE + 2.26                                                   # tn: Metal1 up the TG's right side
-    pe.source_strap(pe.outer - 0.35, right=x_tn + 0.3)
-    ne.source_strap(ne.outer + 0.35, right=x_tn + 0.3)
-    s.rect(METAL1, x_tn, 0.77, x_tn + 0.3, ne.outer + 0.75)
+    if shifter:
+        # the outputs leave on Metal3 to the bottom edge, where the TG would stand
+        track(T_ON, XC + 0.8, X_ON + 0.15)
+        track(T_ONB, XD + 0.8, X_ONB + 0.15)
+        for x, y in ((X_ON, T_ON), (X_ONB, T_ONB)):
+            s.via("Metal2", "Metal3", x, y)
+            s.rect(METAL3, x - 0.2, 0.0, x + 0.2, y + 0.2)
+    else:
+        # TG (E): drains (middle column) on tmon, sources on t
+        pe.drain_strap()
+        ne.drain_strap()
+        s.rect(METAL1, XE + 0.85, YP, XE + 1.06, YN)                       # tmon
+        s.via("Metal1", "Metal2", XE + 0.955, T_TMON)
+        pe.gate_bar(XE - 0.9)
+        s.gate_contact(XE - 0.75, pe.gate_y(), "Metal1")
+        s.rect(METAL1, XE - 0.83, pe.gate_y(), XE - 0.67, T_ONB)
+        s.via("Metal1", "Metal2", XE - 0.75, T_ONB)                        # onb
+        ne.gate_bar(XE - 0.35)
+        s.gate_contact(XE - 0.2, ne.gate_y(), "Metal1")
+        s.rect(METAL1, XE - 0.28, T_ON, XE - 0.12, ne.gate_y())
+        s.via("Metal1", "Metal2", XE - 0.2, T_ON)                          # on
+        x_tn = XE + 2.26                                                   # t: Metal1 up the TG's right side
+        pe.source_strap(pe.outer - 0.35, right=x_tn + 0.3)
+        ne.source_strap(ne.outer + 0.35, right=x_tn + 0.3)
+        s.rect(METAL1, x_tn, 0.77, x_tn + 0.3, ne.outer + 0.75)
+        track(T_ON, XC + 0.8, XE - 0.05)
+        track(T_ONB, XD + 0.8, XE - 0.6)
+        track(T_TMON, XE + 0.8, WC)
+
+        # R_iso: bottom end t, top end the sensed node (pin at the top edge)
+        y_r = 1.2
+        s.place("rppd", XR, y_r, w=f"{R_ISO['w']:g}u", l=f"{R_ISO['l']:g}u", b=R_ISO["b"])
+        s.via("Metal1", "Metal2", XR + 0.5, y_r - 0.28, columns=2)
+        s.rect(METAL2, XR, y_r - 0.43, x_tn + 0.3, y_r - 0.13)             # t, under the rows
+        s.via("Metal1", "Metal2", x_tn + 0.15, y_r - 0.28)
+        y_node = y_r + R_ISO["l"] + 0.28
+        s.via("Metal1", "Metal2", XR + 0.5, y_node, columns=2)
+        s.rect(METAL2, XR, y_node - 0.25, XR + 1.0, Y_TOP)                 # node pin
 
     # Metal2 tracks in the gap
     track(T_X, XC - 0.35, XB)
     track(T_Y, XA - 0.35, XD)
-    track(T_ON, XC + 0.8, XE - 0.05)
-    track(T_ONB, XD + 0.8, XE - 0.6)
-    track(T_TMON, XE + 0.8, WC)
-
-    # R_iso: bottom end tn, top end sn (pin at the top edge)
-    y_r = 1.2
-    s.place("rppd", XR, y_r, w=f"{R_ISO['w']:g}u", l=f"{R_ISO['l']:g}u", b=R_ISO["b"])
-    s.via("Metal1", "Metal2", XR + 0.5, y_r - 0.28, columns=2)
-    s.rect(METAL2, XR, y_r - 0.43, x_tn + 0.3, y_r - 0.13)             # tn, under the rows
-    s.via("Metal1", "Metal2", x_tn + 0.15, y_r - 0.28)
-    y_sn = y_r + R_ISO["l"] + 0.28
-    s.via("Metal1", "Metal2", XR + 0.5, y_sn, columns=2)
-    s.rect(METAL2, XR, y_sn - 0.25, XR + 1.0, Y_TOP)                   # sn pin
 
     # power-up cap over the NMOS row's rail, beside R_iso: bottom plate (Metal5) down to the vss
     # rail, top plate (TopMetal1) across to a stack and Metal3 down to the y track
@@ -346,29 +362,73 @@ def _tmux_channel(layout):
     # sel and selb: Metal3 from the bottom edge up to the pull-down gates
     s.rect(METAL3, XA - 0.4, 0.0, XA, na.gate_y())
     s.rect(METAL3, XB - 0.4, 0.0, XB, nb.gate_y())
-    return s.cell, dict(WC=WC, T_TMON=T_TMON, sel=XA - 0.2, selb=XB - 0.2, sn=XR + 0.5, top=Y_TOP,
-                        vdd=Y_VDD, vss=Y_VSS)
+    return s.cell, dict(WC=WC, T_TMON=T_TMON, sel=XA - 0.2, selb=XB - 0.2, node=XR + 0.5, top=Y_TOP,
+                        vdd=Y_VDD, vss=Y_VSS, sel_top=na.gate_y(), on=X_ON, onb=X_ONB)
+
+
+# the mux's physical order, left to right after the shifter: (schematic channel, sensed node), as
+# pairs of mirror images. The replica's channel stands next to the shifter, nearest the lines that
+# come down from the bias block's test band; RFOUT's channel at the right end, its R_iso's far head
+# under the RFOUT bus.
+TMUX_ORDER = ((5, "rep"), (0, "sn"), (1, "vcn"), (2, "sp"), (3, "vcp"), (4, "rfout"))
+TMUX_GAP = 3.0          # between the shifter and the pairs, and between pairs (supply stubs)
+TMUX_TRACK = 0.75       # pitch of the Metal4 logic tracks over the cells' bottom strip (0.35 wide)
 
 
 def draw_tmux(layout):
-    """cells/tmux.spice drawn as the subcell "tmux"; returns (cell, pins)."""
+    """cells/tmux.spice drawn as the subcell "tmux"; returns (cell, pins). The sensed nodes' pins
+    stand on the top edge, the select lines, tm/tmb and tmon on Metal4 at the right edge, tmh/tmhb
+    (the shifter's outputs) on Metal3 at the bottom edge; vdd and vss are Metal2 stubs off the rails
+    in two gaps (vdd to the bottom edge, vss to the top edge)."""
     channel, at = _tmux_channel(layout)
+    shifter, _ = _tmux_channel(layout, shifter=True)
     s = Sketch(layout, "tmux")
     wc, top = at["WC"], at["top"]
-    s.cell.insert(pya.DCellInstArray(channel.cell_index(), pya.DTrans(0, 0)))                 # N
-    s.cell.insert(pya.DCellInstArray(channel.cell_index(), pya.DTrans(pya.DTrans.M90, 2 * wc, 0)))  # P
-    # tmon: both TG drains meet on the centre line, then Metal3 up to the top edge
-    s.via("Metal2", "Metal3", wc, at["T_TMON"], columns=2)
-    s.rect(METAL3, wc - 0.4, at["T_TMON"] - 0.2, wc + 0.4, top)
-    s.pin("tmon", METAL3, wc - 0.4, top - 0.8, wc + 0.4, top)
-    s.pin("vddd", METAL2, wc - 0.4, 0.0, wc + 0.4, 0.8)   # no device uses vddd (see cells/tmux.spice)
-    s.pin("vdd", METAL2, 0.0, at["vdd"][0], 2 * wc, at["vdd"][1])   # the channels' rails, joined
-    s.pin("vss", METAL2, 0.0, at["vss"][0], 2 * wc, at["vss"][1])
-    for name, x in (("seln", at["sel"]), ("selnb", at["selb"]),
-                    ("selp", 2 * wc - at["sel"]), ("selpb", 2 * wc - at["selb"])):
-        s.pin(name, METAL3, x - 0.4, 0.0, x + 0.4, 0.8)
-    s.pin("sn", METAL2, at["sn"] - 0.5, top - 0.8, at["sn"] + 0.5, top)
-    s.pin("sp", METAL2, 2 * wc - at["sn"] - 0.5, top - 0.8, 2 * wc - at["sn"] + 0.5, top)
+    s.cell.insert(pya.DCellInstArray(shifter.cell_index(), pya.DTrans(0, 0)))
+    lines = [(at["sel"], "tm"), (at["selb"], "tmb")]        # Metal3 lines that the tracks take
+    pairs = [wc + TMUX_GAP + k * (2 * wc + TMUX_GAP) for k in range(3)]
+    for k, xp in enumerate(pairs):
+        s.cell.insert(pya.DCellInstArray(channel.cell_index(), pya.DTrans(xp, 0)))
+        s.cell.insert(pya.DCellInstArray(channel.cell_index(), pya.DTrans(pya.DTrans.M90, xp + 2 * wc, 0)))
+        (ia, node_a), (ib, node_b) = TMUX_ORDER[2 * k], TMUX_ORDER[2 * k + 1]
+        lines += [(xp + at["sel"], f"sel{ia}"), (xp + at["selb"], f"selb{ia}"),
+                  (xp + 2 * wc - at["selb"], f"selb{ib}"), (xp + 2 * wc - at["sel"], f"sel{ib}")]
+        s.pin(node_a, METAL2, xp + at["node"] - 0.5, top - 0.8, xp + at["node"] + 0.5, top)
+        s.pin(node_b, METAL2, xp + 2 * wc - at["node"] - 0.5, top - 0.8, xp + 2 * wc - at["node"] + 0.5, top)
+    right = pairs[-1] + 2 * wc
+    # rails across the gaps
+    s.rect(METAL2, 0.0, at["vdd"][0], right, at["vdd"][1])
+    s.rect(METAL2, 0.0, at["vss"][0], right, at["vss"][1])
+
+    # logic tracks: Metal4 over the cells' bottom strip (below the pull-down gates, where the cells
+    # hold no Metal4), from each line to the right edge; tmon on the top one, through the pairs'
+    # centre lines (each pair's two TG drains meet there on its tmon track)
+    y_track = [0.6 + TMUX_TRACK * k for k in range(len(lines) + 1)]
+    if y_track[-1] + 0.2 > at["sel_top"] - 0.3 or y_track[-1] + 0.2 > at["T_TMON"] - 0.3:
+        raise RuntimeError("tmux: the logic tracks no longer fit under the pull-down gates")
+    for (x, net), y in zip(sorted(lines), y_track):
+        s.via("Metal3", "Metal4", x, y)
+        s.rect(METAL4, x - 0.2, y - 0.175, right, y + 0.175)
+        s.pin(net, METAL4, right - 0.8, y - 0.175, right, y + 0.175)
+    y = y_track[-1]
+    for xp in pairs:
+        s.via("Metal2", "Metal3", xp + wc, at["T_TMON"], columns=2)
+        s.rect(METAL3, xp + wc - 0.4, y - 0.2, xp + wc + 0.4, at["T_TMON"] + 0.2)
+        s.via("Metal3", "Metal4", xp + wc, y)
+    s.rect(METAL4, pairs[0] + wc - 0.2, y - 0.175, right, y + 0.175)
+    s.pin("tmon", METAL4, right - 0.8, y - 0.175, right, y + 0.175)
+    # vddd: no device uses it (cells/tmux.spice); a stub pin beside the tracks
+    s.pin("vddd", METAL4, right - 2.0, y + 0.55, right, y + 0.9)
+
+    # the shifter's outputs, and the supply stubs: vdd down to the bottom edge in the last gap, vss
+    # up to the top edge in the first
+    s.pin("tmh", METAL3, at["on"] - 0.2, 0.0, at["on"] + 0.2, 0.8)
+    s.pin("tmhb", METAL3, at["onb"] - 0.2, 0.0, at["onb"] + 0.2, 0.8)
+    x_vdd, x_vss = pairs[-1] - TMUX_GAP / 2, pairs[0] - TMUX_GAP / 2
+    s.rect(METAL2, x_vdd - 0.3, 0.0, x_vdd + 0.3, at["vdd"][1])
+    s.pin("vdd", METAL2, x_vdd - 0.3, 0.0, x_vdd + 0.3, 0.8)
+    s.rect(METAL2, x_vss - 0.3, at["vss"][0], x_vss + 0.3, top)
+    s.pin("vss", METAL2, x_vss - 0.3, top - 0.8, x_vss + 0.3, top)
     return s.finish()
 
 
@@ -687,9 +747,17 @@ def draw_bias(layout):
     s.via_pad("Metal1", "Metal3", x_iref, n_ref.at(0.55))
     s.rect(METAL3, x_iref - 0.2, n_ref.at(0.55), x_iref + 0.2, y_top)
 
+    # ---- pb for the test band's vcn leg (draw_bias_test): Metal3 from its track up to the top edge,
+    # beside iref
+    x_pb = x_iref - 2.2
+    if not mid(n_pb) - 0.15 <= x_pb <= mid(p_ref) + 0.15:
+        raise RuntimeError(f"bias: the pb line at x = {x_pb:.2f} misses pb's track")
+    s.via("Metal2", "Metal3", x_pb, T_PB)
+    s.rect(METAL3, x_pb - 0.2, T_PB - 0.2, x_pb + 0.2, y_top)
+
     # ---- pins: the Metal3 lines end on the top edge; vdd along the top, vss from the left edge
     lines = {"vcp": x_cap_line["vcp"], "vbp2": x_cap_line["vbp2"], "vcn": x_cap_line["vcn"],
-             "iref": x_iref, "vbn": x_line["vbn"], "vbp": x_line["vbp"]}
+             "iref": x_iref, "vbn": x_line["vbn"], "vbp": x_line["vbp"], "pb": x_pb}
     near = sorted(list(lines.values()) + [x_vdd, x_cnr, x_gnr])
     if min(b - a for a, b in zip(near, near[1:])) < 2.0:
         raise RuntimeError(f"bias: Metal3 lines too close after a size change: {near}")
@@ -700,11 +768,278 @@ def draw_bias(layout):
     return s.finish()
 
 
+# ----------------------------------------------------------------------------------------------------
+# bias_test: cells/bias.spice's test-mode devices as their own band, which the core places beside the
+# mux (the bias block's own band is full). PMOS row at the bottom over the vdd rail, NMOS row at the
+# top under the vss rail, Metal2 tracks in the gap between. Left to right: the RFOUT replica (XMpg2,
+# XMpu2, XMp2s over XMn2r), the vcp leg's diodes and switch, the two legs' TGs, the vcn leg's switch
+# and diode, then the legs' mirror units (XMpcsa-d over XMnpsa-d); XRcns lies over the vss rail.
+# Electromigration: the replica's ~1.3 mA and the legs' ~0.25 mA run in Metal2 over each column that
+# carries them (columns widened to 0.36 um with a Via1 every 0.41 um) and in bars sized for it.
+# ----------------------------------------------------------------------------------------------------
+
+def draw_bias_test(layout):
+    """The test-mode part of cells/bias.spice drawn as the subcell "bias_test"; returns (cell, pins).
+    pb, iref, vcp, vcn (Metal2 tracks), rep (Metal2 bar) and vbp2 (Metal1) end on the left edge,
+    tmh and tmhb on Metal3 at the bottom edge; vdd and vss are the bottom and top rails (Metal2)."""
+    # sizes, as in cells/bias.spice
+    P_PG2 = dict(w=2.0, l=0.4, ng=1)        # XMpg2: g2s - vbp2, gate tmhb (on in test mode)
+    P_PU2 = dict(w=1.0, l=0.4, ng=1)        # XMpu2: g2s - vdd, gate tmh (on outside it)
+    P_2S = dict(w=60.0, l=0.4, ng=6)        # XMp2s: one Mp2 unit, rep <- vdd, gate g2s
+    N_2R = dict(w=30.0, l=0.45, ng=3)       # XMn2r: one Mn2 unit, diode on rep
+    P_5RS = dict(w=40.0, l=0.4, ng=4)       # XMp5rs: diode on vps, source on cprs
+    P_3RS = dict(w=20.4, l=0.4, ng=4)       # XMp3rs: diode on cprs
+    N_SWP = dict(w=10.0, l=0.45, ng=2)      # XMswp: vps - vpd, gate tmh
+    P_TG = dict(w=8.0, l=0.4, ng=2)         # XMtpp (vcp - vps), XMtpn (vcn - vcs), gate tmhb
+    N_TG = dict(w=4.0, l=0.45, ng=2)        # XMtnp (vcp - vps), XMtnn (vcn - vcs), gate tmh
+    P_SWN = dict(w=10.0, l=0.4, ng=2)       # XMswn: vcs - vcd, gate tmhb
+    N_5RS = dict(w=20.0, l=0.45, ng=4)      # XMn5rs: diode on vcs, source on cnrs
+    P_CS = dict(w=160.0, l=1.0, ng=16)      # XMpcsa-d: vcd <- vdd, gate pb
+    N_PS = dict(w=80.0, l=4.0, ng=4)        # XMnpsa-d: vpd -> vss, gate iref
+    R_CNS = dict(w=4.0, l=40.0, b=0)        # XRcns: cnrs - vss
+
+    s = Sketch(layout, "bias_test")
+    Y_VDD, Y_NTAP = (0.3, 2.7), 1.0          # vdd rail (Metal2) over the n-tap row
+    YP = 13.5                                # PMOS Activ tops (the tallest, 10 um, stands 1.5 over the taps)
+    T = [YP + 1.9 + 0.7 * k for k in range(9)]   # Metal2 tracks in the gap, 0.3 um wide
+    T_TMHB, T_PB, T_VCP, T_VPS, T_VCS, T_VCN, T_VPD, T_IREF, T_TMH = T
+    YN = T[-1] + 1.9                         # NMOS Activ bottoms
+    Y_PTAP = YN + N_PS["w"] / N_PS["ng"] + 1.0
+    Y_VSS = (Y_PTAP - 0.4, Y_PTAP + 1.4)     # vss rail (Metal2) over the p-tap row
+    X_TMH, X_TMHB = 12.0, 13.2               # tmh, tmhb: Metal3 up from the bottom edge
+
+    def track(y, *xs):
+        s.rect(METAL2, min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+
+    def pmos(x, d):
+        return s.mos("pmosHV", x, YP - d["w"] / d["ng"], d["w"], d["l"], d["ng"], up=True)
+
+    def nmos(x, d):
+        return s.mos("nmosHV", x, YN, d["w"], d["l"], d["ng"], up=False)
+
+    def stub(x, y1, y2, w=0.2):
+        """Metal1 from a bar or contact at y1 to a track at y2, with its via."""
+        s.rect(METAL1, x - w / 2, min(y1, y2), x + w / 2, max(y1, y2))
+        s.via("Metal1", "Metal2", x, y2)
+
+    def widen(cols, y1, y2):
+        """Metal1 of columns that carry the legs' current widened to 0.36 um (0.36 mA) from y1 to y2."""
+        for c in cols:
+            xc = (c.left + c.right) / 2
+            s.rect(METAL1, xc - 0.18, y1, xc + 0.18, y2)
+
+    def strap(cols, y1, y2, to, w):
+        """Columns that carry the replica's current: Metal1 widened to 0.36 um over the Activ (y1..y2),
+        a Via1 every 0.41 um along it, and a Metal2 strap w wide from the column on to y=to."""
+        n = int((y2 - y1 - 0.4) / 0.41) + 1
+        for c in cols:
+            xc = (c.left + c.right) / 2
+            s.rect(METAL1, xc - 0.18, y1, xc + 0.18, y2)
+            s.via("Metal1", "Metal2", xc, (y1 + y2) / 2, rows=n)
+            s.rect(METAL2, xc - w / 2, min(y1, to), xc + w / 2, max(y2, to))
+
+    def diode(m):
+        """Drain to gate: a Metal1 block over the drain bar and the gate bar, poly contacts under it."""
+        s.rect(METAL1, m.x, m.at(Mos.DRAIN[0]), m.right + 0.07, m.at(Mos.GATE[1]))
+        for f in m.fingers:
+            s.via("GatPoly", "Metal1", (f.left + f.right) / 2, m.gate_y())
+
+    # ---- the replica: XMpg2 and XMpu2 make g2s (vbp2 in test mode, vdd outside it), XMp2s over XMn2r
+    pg2 = pmos(1.0, P_PG2)
+    pu2 = pmos(3.28, P_PU2)
+    p2s = pmos(6.3, P_2S)
+    n2r = nmos(6.3 + (mos_width(0.4, 6) - mos_width(0.45, 3)) / 2, N_2R)
+    vbp2_bar = pg2.source_strap(pg2.outer - 0.35, left=0.0)          # vbp2, to the left edge
+    s.rect(METAL1, 0.0, vbp2_bar.center().y - 0.4, 0.8, vbp2_bar.center().y + 0.4)
+    s.pin("vbp2", METAL1, 0.0, vbp2_bar.center().y - 0.4, 0.8, vbp2_bar.center().y + 0.4)
+    pu2.source_strap(Y_NTAP + 0.9, bar=0)                             # vdd
+    g2s = pg2.drain_strap(right=p2s.x - 0.29)                         # g2s: both drains ...
+    pu2.drain_strap()
+    pg2.gate_bar(pg2.x - 0.35)
+    s.gate_contact(pg2.x - 0.2, pg2.gate_y(), "Metal1")
+    stub(pg2.x - 0.2, pg2.gate_y(), T_TMHB)                          # tmhb
+    pu2.gate_bar(pu2.x - 0.35)
+    s.gate_contact(pu2.x - 0.2, pu2.gate_y(), "Metal1")
+    stub(pu2.x - 0.2, pu2.gate_y(), T_TMH)                           # tmh
+    p2s.gate_bar(p2s.x - 0.6)                                         # ... and XMp2s's gate
+    s.gate_contact(p2s.x - 0.45, p2s.gate_y(), "Metal1")
+    s.rect(METAL1, p2s.x - 0.61, g2s.bottom, p2s.x - 0.29, p2s.gate_y())
+    # XMp2s: sources on Metal2 straps down to the vdd rail, drains on straps up to a Metal2 bar
+    strap(p2s.sources, p2s.outer, p2s.edge, Y_VDD[0] + 0.1, 0.5)
+    strap(p2s.drains, p2s.outer, p2s.edge, YP + 1.3, 0.5)
+    rep_p = s.rect(METAL2, p2s.drains[0].left - 0.17, YP + 0.3, p2s.drains[-1].right + 0.17, YP + 1.3)
+    # XMn2r: sources on straps up to the vss rail, drains down to a Metal2 bar, which runs on to the
+    # left edge (rep) and takes the gate (a diode)
+    strap(n2r.sources, n2r.edge, n2r.outer, Y_VSS[1] - 0.1, 0.55)
+    strap(n2r.drains, n2r.edge, n2r.outer, YN - 1.3, 0.55)
+    rep_n = s.rect(METAL2, 0.0, YN - 1.3, n2r.drains[-1].right + 0.19, YN - 0.3)
+    n2r.gate_bar(n2r.x - 0.6)
+    s.gate_contact(n2r.x - 0.45, n2r.gate_y(), "Metal2")
+    s.pin("rep", METAL2, 0.0, YN - 1.3, 0.8, YN - 0.3)
+    # rep across the gap on Metal3, 1.2 um (2.4 mA), six Via2 at each end (0.4 mA a cut)
+    x_rep = (rep_p.left + rep_p.right) / 2
+    s.rect(METAL3, x_rep - 0.6, rep_p.bottom, x_rep + 0.6, rep_n.top)
+    for b in (rep_p, rep_n):
+        s.via("Metal2", "Metal3", x_rep, b.center().y, columns=3, rows=2)
+
+    # ---- vcp leg: XMp5rs (diode on vps) over XMp3rs's diode (cprs), XMswp under them to vpd
+    p5 = pmos(14.6, P_5RS)
+    p3 = pmos(20.12, P_3RS)
+    swp = nmos(15.0, N_SWP)
+    p3.source_strap(Y_NTAP + 0.9, bar=0)                              # vdd
+    for m in (p5, p3):
+        m.drain_strap()
+        m.gate_bar(m.fingers[0].left)
+        diode(m)
+    x_cprs = p5.right + 0.9                                           # cprs: XMp5rs's source bar round
+    p5.source_strap(p5.outer - 0.35, right=x_cprs + 0.2)              # to XMp3rs's diode block
+    s.rect(METAL1, x_cprs - 0.2, p5.outer - 0.75, x_cprs + 0.2, YP + 0.75)
+    s.rect(METAL1, x_cprs - 0.2, YP + 0.35, p3.x + 0.1, YP + 0.75)
+    # XMswp: middle column vps (joins XMp5rs's block across the gap), outer columns vpd (a bar and a
+    # Metal1 riser on its right down to the vpd track); columns widened for the leg's current
+    swp.drain_strap()
+    widen(swp.drains, swp.at(0.75), swp.outer)
+    widen(swp.sources, swp.edge, swp.outer + 0.75)
+    x_vps = (swp.drains[0].left + swp.drains[0].right) / 2
+    s.rect(METAL1, x_vps - 0.2, YP + 1.35, x_vps + 0.2, YN - 0.35)   # vps
+    s.via("Metal1", "Metal2", x_vps, T_VPS)
+    x_vpd = swp.right + 0.6
+    swp.source_strap(swp.outer + 0.35, right=x_vpd + 0.2)
+    s.rect(METAL1, x_vpd - 0.2, T_VPD, x_vpd + 0.2, swp.outer + 0.75)
+    s.via("Metal1", "Metal2", x_vpd, T_VPD)
+    swp.gate_bar(swp.x - 0.35)
+    s.gate_contact(swp.x - 0.2, swp.gate_y(), "Metal1")
+    stub(swp.x - 0.2, swp.gate_y(), T_TMH)                           # tmh
+
+    # ---- the legs' TGs (as the mux's): middle columns on the line, outer columns on the leg node
+    def tg(x, line_track, node_track):
+        """XMtp over XMtn at x; returns the line's x, the leg node's riser x and the two gate x."""
+        pe = pmos(x, P_TG)
+        ne = nmos(x - 0.05, N_TG)
+        pe.drain_strap()
+        ne.drain_strap()
+        xm = (pe.drains[0].left + pe.drains[0].right) / 2
+        s.rect(METAL1, xm - 0.105, YP, xm + 0.105, YN)                # vcp or vcn
+        s.via("Metal1", "Metal2", xm, line_track)
+        pe.gate_bar(x - 0.9)
+        s.gate_contact(x - 0.75, pe.gate_y(), "Metal1")
+        stub(x - 0.75, pe.gate_y(), T_TMHB)                          # tmhb
+        ne.gate_bar(ne.x - 0.35)
+        s.gate_contact(ne.x - 0.2, ne.gate_y(), "Metal1")
+        stub(ne.x - 0.2, ne.gate_y(), T_TMH)                         # tmh
+        xr = x + 2.26                                                # the leg node up the right side
+        pe.source_strap(pe.outer - 0.35, right=xr + 0.3)
+        ne.source_strap(ne.outer + 0.35, right=xr + 0.3)
+        s.rect(METAL1, xr, pe.outer - 0.75, xr + 0.3, ne.outer + 0.75)
+        s.via("Metal1", "Metal2", xr + 0.15, node_track)
+        return xm, xr + 0.15, ne.x - 0.2
+
+    x_tgp, x_tgp_node, _ = tg(25.0, T_VCP, T_VPS)                     # XMtpp, XMtnp
+    x_tgn, x_tgn_node, x_tmh_end = tg(30.0, T_VCN, T_VCS)             # XMtpn, XMtnn
+
+    # ---- vcn leg: XMswn (middle column vcs, outer columns vcd) over XMn5rs (diode on vcs)
+    swn = pmos(34.4, P_SWN)
+    n5 = nmos(33.6, N_5RS)
+    swn.drain_strap()
+    widen(swn.drains, swn.outer, swn.at(0.75))
+    widen(swn.sources, swn.outer - 0.75, swn.edge)
+    x_vcs = (swn.drains[0].left + swn.drains[0].right) / 2
+    n5.drain_strap()
+    n5.gate_bar(n5.fingers[0].left)
+    diode(n5)
+    s.rect(METAL1, x_vcs - 0.2, YP + 0.35, x_vcs + 0.2, YN - 1.35)   # vcs
+    s.via("Metal1", "Metal2", x_vcs, T_VCS)
+    x_vcd = swn.right + 0.6
+    swn.source_strap(swn.outer - 0.35, right=x_vcd + 0.2)
+    s.rect(METAL1, x_vcd - 0.2, swn.outer - 0.75, x_vcd + 0.2, YP + 0.75)
+    swn.gate_bar(swn.x - 0.9)
+    s.gate_contact(swn.x - 0.75, swn.gate_y(), "Metal1")
+    stub(swn.x - 0.75, swn.gate_y(), T_TMHB)                         # tmhb
+    cnrs = n5.source_strap(n5.outer + 0.35)                           # cnrs, up to XRcns
+
+    # ---- the legs' mirror units: XMpcsa-d on one poly bar (pb), XMnpsa-d on another (iref)
+    pcs = [pmos(39.0 + k * (mos_width(1.0, 16) + 1.2), P_CS) for k in range(4)]
+    nps = [nmos(39.5 + k * (mos_width(4.0, 4) + 1.5), N_PS) for k in range(4)]
+    for m in pcs:
+        m.source_strap(Y_NTAP + 0.9, bar=0)                           # vdd
+        m.drain_strap()
+    for m in nps:
+        m.source_strap(Y_PTAP + 0.1, bar=0)                           # vss
+        m.drain_strap()
+    s.rect(METAL1, x_vcd - 0.2, YP + 0.35, pcs[-1].drains[-1].right, YP + 0.75)   # vcd
+    s.rect(METAL1, nps[0].drains[0].left, YN - 0.75, nps[-1].drains[-1].right, YN - 0.35)  # vpd
+    stub((nps[0].drains[0].left + nps[0].drains[0].right) / 2, YN - 0.35, T_VPD, w=0.4)   # the leg's current
+    for row, y_bar in ((pcs, YP + 1.05), (nps, YN - 1.45)):
+        for m in row:
+            for f in m.fingers:
+                s.rect(GATPOLY, f.left, min(m.edge, y_bar), f.right, max(m.edge, y_bar + 0.4))
+        s.rect(GATPOLY, row[0].fingers[0].left, y_bar, row[-1].fingers[-1].right, y_bar + 0.4)
+    for a, b in zip(pcs, pcs[1:]):                                    # pb: a contact in each space
+        xc = (a.right + b.x) / 2
+        s.gate_contact(xc, YP + 1.25, "Metal1")
+        stub(xc, YP + 1.25, T_PB)
+    for a, b in zip(nps, nps[1:]):                                    # iref likewise
+        xc = (a.right + b.x) / 2
+        s.gate_contact(xc, YN - 1.25, "Metal1")
+        stub(xc, YN - 1.25, T_IREF)
+
+    # ---- tracks
+    track(T_TMHB, pg2.x - 0.2, X_TMHB, swn.x - 0.75)
+    track(T_TMH, pu2.x - 0.2, X_TMH, x_tmh_end)
+    track(T_PB, 0.0, (pcs[-2].right + pcs[-1].x) / 2)
+    track(T_IREF, 0.0, (nps[-2].right + nps[-1].x) / 2)
+    track(T_VCP, 0.0, x_tgp)
+    track(T_VCN, 0.0, x_tgn)
+    track(T_VPS, x_vps, x_tgp_node)
+    track(T_VCS, x_tgn_node, x_vcs)
+    track(T_VPD, x_vpd, (nps[0].drains[0].left + nps[0].drains[0].right) / 2)
+    for x, y, name in ((X_TMH, T_TMH, "tmh"), (X_TMHB, T_TMHB, "tmhb")):
+        s.via("Metal2", "Metal3", x, y)
+        s.rect(METAL3, x - 0.2, 0.0, x + 0.2, y)
+        s.pin(name, METAL3, x - 0.2, 0.0, x + 0.2, 0.8)
+    for name, y in (("pb", T_PB), ("iref", T_IREF), ("vcp", T_VCP), ("vcn", T_VCN)):
+        s.pin(name, METAL2, 0.0, y - 0.15, 0.8, y + 0.15)
+
+    # ---- taps, rails, wells
+    x_right = pcs[-1].right + 0.07
+    s.place("ntap1", 0.7, Y_NTAP, w=f"{x_right + 0.3 - 0.7:.2f}u", l="1u")
+    s.rect(METAL2, 0.0, Y_VDD[0], x_right + 0.6, Y_VDD[1])
+    for xv in [x for x in range(15, int(x_right) - 1, 6)] + [3.9]:
+        s.via("Metal1", "Metal2", xv, Y_NTAP + 0.5, columns=3, rows=2)
+    s.place("ptap1", 0.5, Y_PTAP, w=f"{nps[-1].right + 1.5 - 0.5:.2f}u", l="1u")
+    s.rect(METAL2, 0.0, Y_VSS[0], nps[-1].right + 1.5, Y_VSS[1])
+    for xv in range(3, int(nps[-1].right), 6):
+        s.via("Metal1", "Metal2", xv, Y_PTAP + 0.5, columns=3, rows=2)
+    # latch-up (LU.b): p-tap strips from the p-tap row down between the NMOS units
+    strips = [(n2r.right + swp.x - 0.35) / 2, x_tgn - 1.9, (n5.right + nps[0].x) / 2]
+    strips += [(a.right + b.x) / 2 for a, b in zip(nps, nps[1:])] + [nps[-1].right + 0.9]
+    for xc in (round(x, 2) for x in strips):
+        s.place("ptap1", xc - 0.39, YN + 0.5, w="0.78u", l=f"{Y_PTAP - 0.6 - YN - 0.5:.2f}u")
+        s.rect(METAL1, xc - 0.31, Y_PTAP - 1.0, xc + 0.31, Y_PTAP + 0.5)     # onto the p-tap row
+    s.rect(NWELL, -0.2, 0.0, x_right + 1.0, YP + 0.7)
+    s.rect(THICK_OXIDE, -0.2, 0.0, x_right + 1.0, Y_PTAP + 1.3)
+
+    # ---- XRcns over the vss rail: cnrs on Metal3 up to its left head, its right head onto the rail
+    x_cn = (cnrs.left + cnrs.right) / 2
+    s.via_pad("Metal1", "Metal3", x_cn, cnrs.center().y)
+    y_r = Y_VSS[1] + 1.4
+    heads = s.resistor(x_cn + 0.215, y_r + R_CNS["w"], R_CNS["w"], R_CNS["l"], R_CNS["b"], rot=3)
+    h = heads[0]
+    s.rect(METAL3, x_cn - 0.2, cnrs.center().y, x_cn + 0.2, h.center().y)
+    s.via_pad("Metal1", "Metal3", x_cn, h.center().y)
+    h = heads[1]
+    s.rect(METAL1, h.left, Y_VSS[0] + 0.4, h.right, h.top)
+    s.via("Metal1", "Metal2", (h.left + h.right) / 2, Y_VSS[0] + 0.9, rows=2)
+    s.pin("vdd", METAL2, 0.0, Y_VDD[0], x_right + 0.6, Y_VDD[1])
+    s.pin("vss", METAL2, 0.0, Y_VSS[0], nps[-1].right + 1.5, Y_VSS[1])
+    return s.finish()
+
+
 def write_alone(which, path):
     """Draw one block as the top cell of its own GDS, with its port labels."""
     layout = pya.Layout()
     layout.dbu = 0.001
-    cell, pins = {"bias": draw_bias, "tmux": draw_tmux}[which](layout)
+    cell, pins = {"bias": draw_bias, "bias_test": draw_bias_test, "tmux": draw_tmux}[which](layout)
     for name, (layer, box) in pins.items():
         cell.shapes(layout.layer(*LABEL[layer])).insert(pya.DText(name, box.center().x, box.center().y))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
@@ -718,6 +1053,6 @@ def write_alone(which, path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] not in ("bias", "tmux"):
-        raise SystemExit("usage: periphery.py {bias|tmux} OUT.gds")
+    if len(sys.argv) != 3 or sys.argv[1] not in ("bias", "bias_test", "tmux"):
+        raise SystemExit("usage: periphery.py {bias|bias_test|tmux} OUT.gds")
     write_alone(sys.argv[1], sys.argv[2])
