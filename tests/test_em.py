@@ -102,9 +102,19 @@ def test_layer_without_a_limit_is_an_error():
 def test_every_mos_of_the_five_blocks_is_a_device():
     devs = em.instances()
     assert devs["cs_inv.XMn2a"] == ("xcs.xmn2a", "sg13_hv_nmos")
-    assert devs["tmux.Xlsp.XMpx"] == ("xmux.xlsp.xmpx", "sg13_hv_pmos")
-    assert devs["tmux.XMTn2"] == ("xmux.xmtn2", "sg13_hv_nmos")
+    assert devs["tmux.Xc2.Xls.XMpx"] == ("xmux.xc2.xls.xmpx", "sg13_hv_pmos")
+    assert devs["tmux.Xc4.XMTn"] == ("xmux.xc4.xmtn", "sg13_hv_nmos")
+    assert devs["tmux.Xlst.XMnb1"] == ("xmux.xlst.xmnb1", "sg13_hv_nmos")
+    assert devs["bias.XMp2s"] == ("xbias.xmp2s", "sg13_hv_pmos")
+    assert {d for d in devs if d.startswith("tmux.Xc") and d.endswith(".XMTp")} == \
+        {f"tmux.Xc{k}.XMTp" for k in range(6)}
     assert {d.split(".")[0] for d in devs} == set(em.BLOCKS)
+
+
+def test_continued_spice_lines_are_joined(tmp_path):
+    deck = tmp_path / "blk.spice"
+    deck.write_text("* a comment\nXa n1 n2\n+ n3 sub w=1u\n+m=2\nXb n4 sub\n")
+    assert em.spice_lines(deck) == [["Xa", "n1", "n2", "n3", "sub", "w=1u", "m=2"], ["Xb", "n4", "sub"]]
 
 
 def test_planted_strap_fault_applies():
