@@ -119,7 +119,7 @@ layout.dbu = 0.001
 
 
 # ---------------------------------------------------------------------------------------------
-# Drawing helpers
+# Drawing functions
 # ---------------------------------------------------------------------------------------------
 def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(layout.layer(*LY[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))

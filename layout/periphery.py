@@ -195,7 +195,7 @@ class Sketch:
         return box
 
     def draw(self, layer, x1, y1, x2, y2):
-        """rect() by layer name, for the shared strap helper."""
+        """rect() by layer name, for the shared column strap (Column.strap)."""
         return self.rect({"Metal1": METAL1, "Metal2": METAL2, "Via1": VIA1}[layer], x1, y1, x2, y2)
 
     def pin(self, name, layer, x1, y1, x2, y2):
