@@ -147,12 +147,29 @@ def figures(results):
     return res, worst
 
 
+def spice_lines(path):
+    """The logical lines of a SPICE file as token lists: "+" continuation lines joined to the line
+    they continue, comment lines ("*") dropped."""
+    out = []
+    for line in open(path):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0] == "+" and out:
+            out[-1] += t[1:]
+        elif t[0].startswith("+") and out:
+            out[-1] += [t[0][1:]] + t[1:]
+        else:
+            out.append(t)
+    return out
+
+
 def instances():
     """{device name: (probe path, model)} of every MOS in the five blocks, through subcircuits of a
-    block's own file (tmux's level shifters): "tmux.Xlsn.XMnx" -> xmux.xlsn.xmnx."""
+    block's own file (tmux's channels and their level shifters): "tmux.Xc0.Xls.XMnx" ->
+    xmux.xc0.xls.xmnx."""
     top = {}
-    for line in open(os.path.join(ROOT, "cells", "lipsa_core.spice")):
-        t = line.split()
+    for t in spice_lines(os.path.join(ROOT, "cells", "lipsa_core.spice")):
         if t and t[0].upper().startswith("X") and t[-1] in BLOCKS:
             top[t[-1]] = t[0].lower()
     if set(top) != set(BLOCKS):
@@ -160,10 +177,7 @@ def instances():
     out = {}
     for block in BLOCKS:
         subckts, cur = {}, None
-        for line in open(os.path.join(ROOT, "cells", block + ".spice")):
-            t = line.split()
-            if not t or t[0].startswith("*"):
-                continue
+        for t in spice_lines(os.path.join(ROOT, "cells", block + ".spice")):
             if t[0].lower() == ".subckt":
                 cur = subckts.setdefault(t[1], [])
             elif t[0].lower() == ".ends":
