@@ -11,8 +11,10 @@ others, as along the out bus between the inverter's P and N units).
 
 The currents are the core's operating point, run as the op bench runs it (lipsa/op.py: the five
 blocks' schematics and the corner's models; the extraction is capacitance only, so the drawn core's
-DC point is the schematic's): the drain current of every MOS of the five blocks, the test mux off as
-in every RF bench. A conductor carries I = |sum(share x |Id|)|. Parallel metal layers share it by
+DC point is the schematic's): the drain current of every MOS of the five blocks, in both of the
+core's DC states: RF mode (test mode off, as in every RF bench) and test mode (tm high: the RFOUT
+replica and the vcn/vcp stiffening legs powered, ~1.5 mA more). Each conductor is judged in each
+state, and the worse state's figures are printed. A conductor carries I = |sum(share x |Id|)|. Parallel metal layers share it by
 their sheet conductance, so layer k carries I (w_k / R_k) / sum_j (w_j / R_j), held against its
 width times the layer's DC current density; n cuts carry I / n each, held against the cut layer's
 figure. The limits and sheet resistances are the kit's tech LEF's (DCCURRENTDENSITY AVERAGE,
@@ -215,6 +217,19 @@ def read_currents(out, devs):
     return cur
 
 
+TIES_RF = ("Xlo_tm tm vddd 0 sg13g2_tielo", "Xhi_tmb tmb vddd 0 sg13g2_tiehi")
+TIES_TEST = ("Xhi_tm tm vddd 0 sg13g2_tiehi", "Xlo_tmb tmb vddd 0 sg13g2_tielo")
+
+
+def test_mode(text):
+    """The op deck with test mode on: tm tied high and tmb low (every channel stays open)."""
+    for rf, test in zip(TIES_RF, TIES_TEST):
+        if text.count(rf) != 1:
+            raise EmError(f"benches/op.sp: no line '{rf}' to turn test mode on")
+        text = text.replace(rf, test)
+    return text
+
+
 def main():
     dirname = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
@@ -223,9 +238,14 @@ def main():
         devs = instances()
         probes = [f"echo \"EM {name} $&{op.probe(path, model, 'ids')}\""
                   for name, (path, model) in devs.items()]
-        out = op.run(dirname, op.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      probes, by="lipsa/em.py"), name="em_run")
-        res, worst = figures(evaluate(items, read_currents(out, devs), limits))
+        text = op.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], probes,
+                       by="lipsa/em.py")
+        results = []
+        for state, deck in (("RF mode", text), ("test mode", test_mode(text))):
+            out = op.run(dirname, deck, name="em_run" if state == "RF mode" else "em_run_test")
+            results += [(r[0], r[1], f"{r[2]} ({state})", r[3])
+                        for r in evaluate(items, read_currents(out, devs), limits)]
+        res, worst = figures(results)
     except (EmError, op.OpError, KeyError, ValueError, OSError) as e:
         print(f"em: error: {e}", file=sys.stderr)
         return 1

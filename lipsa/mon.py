@@ -45,12 +45,11 @@ a TMON that left 0 V before any selection is an error (exit 1), never a figure.
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from lipsa import raw
+from lipsa import op, raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BODY = os.path.join(ROOT, "benches", "mon_body.spice")
@@ -187,23 +186,15 @@ def deck(header, netlist):
 
 
 def run(dirname, text):
-    with open(os.path.join(dirname, "mon_run.sp"), "w") as f:
-        f.write(text)
-    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(dirname, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n")
-        for osdi in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            f.write(f"osdi {os.path.join(pdk, osdi)}\n")
-    r = subprocess.run(["ngspice", "-b", "mon_run.sp"], cwd=dirname, capture_output=True,
-                       text=True)
-    with open(os.path.join(dirname, "mon_run.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    for line in r.stdout.splitlines():
+    """The deck run as op runs its own (lipsa/op.py); the operating-point lines and errors that
+    the deck echoes are passed on."""
+    try:
+        out = op.run(dirname, text, name="mon_run", done="MON_DONE")
+    except op.OpError as e:
+        raise MonError(str(e)) from None
+    for line in out.splitlines():
         if line.startswith(("op_", "error")):
             print(line)
-    if r.returncode != 0 or "MON_DONE" not in r.stdout:
-        raise MonError(f"ngspice failed (exit {r.returncode}); see mon_run.log:\n"
-                       f"{r.stdout[-800:]}{r.stderr[-800:]}")
 
 
 def main(argv=None):

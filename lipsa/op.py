@@ -93,8 +93,9 @@ def deck(header, netlist, probes=None, by="lipsa/op.py"):
             + body.replace("* @PROBES@", control))
 
 
-def run(dirname, text, name="op_run"):
-    """Run the deck in dirname as NAME.sp (log NAME.log); returns ngspice's output."""
+def run(dirname, text, name="op_run", done="OP_DONE"):
+    """Run the deck in dirname as NAME.sp (log NAME.log); returns ngspice's output. A run that
+    exits non-zero or never prints `done` is an error."""
     with open(os.path.join(dirname, name + ".sp"), "w") as f:
         f.write(text)
     pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
@@ -105,7 +106,7 @@ def run(dirname, text, name="op_run"):
     r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=dirname, capture_output=True, text=True)
     with open(os.path.join(dirname, name + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
-    if r.returncode != 0 or "OP_DONE" not in r.stdout:
+    if r.returncode != 0 or done not in r.stdout:
         raise OpError(f"ngspice failed (exit {r.returncode}); see {name}.log:\n"
                       f"{r.stdout[-800:]}{r.stderr[-800:]}")
     return r.stdout
