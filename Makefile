@@ -155,13 +155,18 @@ multitone: build
 	if [ $$rc != 0 ]; then echo "make multitone: the bench failed or missed a row" >&2; exit 1; fi
 
 # The monitor's sequence with CLK running at 27 MHz throughout, beside the CI run's tester program
-# (CLK in bursts): the clock's feedthrough into TMON, recorded; lines in $(RESULTS)/mon-clk.CORNER.txt.
+# (CLK in bursts): the clock's feedthrough into TMON, recorded; both corners at once, one core
+# each; lines in $(RESULTS)/mon-clk.CORNER.txt.
 MON_CLK_CORNERS := tt sf_cold
 mon-clk: build
-	@mkdir -p $(RESULTS); set -o pipefail; fail=""; \
+	@mkdir -p $(RESULTS); \
 	for c in $(MON_CLK_CORNERS); do \
-	  signoff sim $(CONFIG) mon --corner $$c --at clk_gated=0 --out build/signoff/mon-clk-$$c \
-	    | tee $(RESULTS)/mon-clk.$$c.txt || fail="$$fail $$c"; \
+	  ( set -o pipefail; signoff sim $(CONFIG) mon --corner $$c --at clk_gated=0 \
+	      --out build/signoff/mon-clk-$$c > $(RESULTS)/mon-clk.$$c.txt 2>&1; \
+	    echo $$? > $(RESULTS)/mon-clk.$$c.rc ) & \
+	done; wait; fail=""; \
+	for c in $(MON_CLK_CORNERS); do \
+	  cat $(RESULTS)/mon-clk.$$c.txt; [ "$$(cat $(RESULTS)/mon-clk.$$c.rc)" = 0 ] || fail="$$fail $$c"; \
 	done; \
 	if [ -n "$$fail" ]; then echo "make mon-clk: failed or missed a row:$$fail" >&2; exit 1; fi
 

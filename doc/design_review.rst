@@ -4,7 +4,9 @@ Lipsa design review
 The review table of the project: every finding raised against the block design and against the
 first cut, with the test or run that shows its fix and what that run gave. R1-R10 are the first
 review of the block design, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
-(schematic), D1-D6 the review of the drawn core, the model and the tester. Each cell names its
+(schematic), D1-D6 the review of the drawn core, the model and the tester, G1-G5 the review of
+the repairs (G2: the production screen) and of the gain-mode plan (G1, G3-G5, open until the gain
+modes are built). Each cell names its
 source: rows R1-R10 and S1-S3 were run on the first cut's schematic (junction areas and
 estimated wire loads), except the tester's results in S1-S3, run on this cut's schematic by
 ``make tester``; rows C and D on the schematic of this cut or on the extracted drawn core,
@@ -332,6 +334,38 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
        signoff/lipsa.toml caught it by spec:gain, 9.75 dB at fs_hot (2 of 5 corners under 10 dB);
        in the CI of commit a92f785 its GDS build had failed on a temp-file race with the other
        fault's build (notes/failures.md, 24).
+   * - G1
+     - Bypass leaves Mn2 on: x takes RFOUT's DC through RF, so with the bias lines at their rails
+       Mn2 still draws ~13 mA and sets BP's IIP2 near +1 to +7 dBm.
+     - Open: the gain modes (bypass) are the next item; BP's op and twotone, and the mode-step
+       bench with the DC blocks recharging, will show the fix (RF's DC path opened at x, x pulled
+       to VSS through a switched ~20 kohm).
+     - open
+   * - G2
+     - Referred readings put 11-13 kohm bias nodes behind the mux (vcn: ~13 us to settle within
+       2 mV into 100 pF from 0 V); the replica's own offset; the LNA's bias moved by a reading.
+     - The mux reads six channels (cells/tmux.spice: sn, vcn, sp, vcp, RFOUT, rep); in test mode
+       vcn and vcp are stiffened by a parallel leg at 4x their current and the same density, and
+       the RFOUT replica (one Mp2 unit into one Mn2 unit) is powered (cells/bias.spice). ``mon``
+       (command bench, schematic, controller as transistors) reads every channel from 0 V into
+       100 pF at every corner and prints err_mv and shift_mv (the largest move of vbn, vbp, vbp2,
+       vcn, vcp or RFOUT while a line is read); ``make tester`` scores the screen on RFOUT
+       against the replica.
+     - @G2_RESULT@
+   * - G3
+     - Neither bypass switch fits as planned: a TG at ~1.2 V on 3.0 V gives IIP2 22-27 dBm; a
+       floating bootstrapped NMOS bridges RFIN and RFOUT in HG (~0.35-0.6 pF on C_in, a reverse
+       path at 3-6 GHz).
+     - Open: the gain modes; HG's sp and stab with the bypass drawn in, BP's twotone.
+     - open
+   * - G4
+     - A lower RF into x cannot give a flat MG step (7.3 dB at 50 MHz to 4.75 dB at 880 MHz).
+     - Open: the gain modes; MG's sp at every corner, the step printed at 50 and 880 MHz.
+     - open
+   * - G5
+     - A -10 dB bypass match is out of reach with ~1.7 pF left on RFIN and ~1.45 pF on RFOUT.
+     - Open: the gain modes; BP's sp at every corner against the -7 dB target.
+     - open
 
 Margin before drawing (C1-C5 mended, plates and wiring estimated)
 -----------------------------------------------------------------
@@ -508,6 +542,7 @@ headroom 102.0 mV at Mp1 for ss_bcs (105 C, 3.0 V: the bcs rppd lowers the input
 Mp1's Vsd; 119.6 mV at -40 C); bias sources within 3.62% (ff_wcs_cold, -40 C, 3.6 V; also the worst
 of op's four points at any crossing). ``op``'s four points, all within the rows at every crossing,
 are in each run's lines; at ff_wcs its worst device is Mn5 (the NMOS cascode), elsewhere Mp1.
-ctrl_gates: CLK to seln 0.3-0.6 ns, break-before-make gap 74.1 ns, both gates never on together
-(overlap <= 0.098 mV). mon: err_mv 0.0093 mV (PMOS channel) at ss_cold and 0.00069 mV at
-ff_hot_3v6, each channel's TMON moving >= 0.9 V within 1 us of its selection.
+ctrl_gates (the two-channel controller and mux of that run): CLK to seln 0.3-0.6 ns,
+break-before-make gap 74.1 ns, both gates never on together (overlap <= 0.098 mV). mon: err_mv
+0.0093 mV (PMOS channel) at ss_cold and 0.00069 mV at ff_hot_3v6, each channel's TMON moving
+>= 0.9 V within 1 us of its selection.

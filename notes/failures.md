@@ -285,3 +285,37 @@ bench deck at the named corner.
   breakpoint at every edge, so the solver stepped through every clock edge of the run.
 - Fix: the gated clock is a chain of PULSE sources in series, one a burst with its own count of
   cycles (ngspice's NP) on the free-running clock's grid, so no edge exists between bursts.
+
+## 28. Electromigration: full-width straps cost gain, and four conductors over their limit
+- Failed: Metal2 straps 0.57 um wide over every whole source/drain finger cost 0.25 dB of gain at
+  880 MHz (fs_hot 10.93 -> 10.68 dB, extracted). With straps sized instead, the first recorded
+  drawing still read over 1 in four places: the mirror diodes' current (I1, 1.4 mA) in the 0.3 um
+  Metal1 gate strips (~4.7 mA/um), the cascode source bars (2.8 mA along 0.8 um: 1.51), the sp/sn
+  tracks (2.8 mA on 1.2 um of Metal2 alone: 1.16) and Mn1's joined source bar (I1 on 0.8 um of
+  Metal1: 1.77 mA/um); XMp2r's drain column read 1.19 mA/um.
+- Cause: Metal2 beside Metal2 between source and drain added 0.34 pF on out, 72 fF on in and
+  60/90 fF on gp/gn; and the first drawing sized bars and strips for a unit's current, not for the
+  current that collects along them.
+- Fix: straps sized per device and drawn only as far as the current needs them (none on Mp1), the
+  mirror diodes' current on Metal3 lines, the cascode source bars over their tracks (3.2 um), the
+  sp/sn tracks Metal2 + Metal3 joined at each output jog, Mn1's bar Metal1 + Metal2, XMp2r's
+  drain column strapped. The `em` bench then reads 0.73 worst; gain -0.10 dB at 880 MHz.
+
+## 29. The screen's new devices: DRC, a stub at its limit, and two ways of strapping
+- Failed: the first drawing of the bias block's test band broke NW.e1 (n-tap NWell enclosure
+  0.5 < 0.62 um), M1.b (0.03 um gaps between new p-tap strips and the p-tap row), an off-grid
+  strip and M3.b at Rb's vbp2 stack; the stub from the vcp leg's sinks to their track was the
+  default 0.2 um Metal1 at ~1 mA/um; and the replica and legs were strapped by their own code,
+  outside the EM record, while the rest of the core used the shared strap.
+- Cause: strip and tap ends placed without margins or grid snapping; a helper's default width
+  used on a current path; the screen's devices and the EM straps were drawn at the same time on
+  two copies of the script.
+- Fix: a wider NWell and n-tap row, a Metal1 joint on each strip, positions snapped to 0.01 um, a
+  Metal3 jog over the full stack; the stub 0.4 um; the replica and legs strapped through the
+  shared `Column`, so that what is recorded is what is drawn. DRC clean, LVS matched, `em` 0.74.
+
+## 30. The em bench could not read the core's netlist
+- Failed: `em` stopped with "instantiates ... not the five blocks" once the mux's instance line in
+  cells/lipsa_core.spice ran onto a `+` continuation line.
+- Cause: lipsa/em.py read the netlist one physical line at a time.
+- Fix: continuation lines are joined first; a test holds a continued instance line.
