@@ -482,38 +482,28 @@ def report(out):
             all_misses.append((name, "typ", "nominal part rejected at its corner", p[SCREEN],
                                p["iip2"]))
     print()
-    print("planted cases against the clean chip:")
     if "clean" in sets and "typ" in sets["clean"]:
         clean = sets["clean"]["typ"]
-        for name in PLANTED:
-            if name not in sets or "typ" not in sets[name]:
-                print(f"  {name}: not run")
-                continue
-            c = sets[name]["typ"]
-            shift, accepted, moves = planted_effect(clean, c, lo, hi, rs)
-            print(f"  {name}: d_rfout {c[SCREEN]:.3f} against {clean[SCREEN]:.3f} mV: "
-                  f"{shift:+.2f} robust sigma; IIP2 {c['iip2']:.2f} against {clean['iip2']:.2f} "
-                  "dBm; " + ("rejected: the screen sees it" if moves else
-                             "MISS: inside the limits"))
-            if not moves:
-                all_misses.append((name, "typ", f"planted case inside the limits, shift "
-                                                 f"{shift:+.2f} robust sigma from the clean chip",
-                                   c[SCREEN], c["iip2"]))
-        print()
-        print("defect set (one unit open), against the clean chip:")
-        for name in DEFECTS:
-            if name not in sets or "typ" not in sets[name]:
-                print(f"  {name}: not run")
-                continue
-            c = sets[name]["typ"]
-            shift, accepted, moves = planted_effect(clean, c, lo, hi, rs)
-            print(f"  {name}: d_rfout {c[SCREEN]:.3f} mV, {shift:+.2f} robust sigma; IIP2 "
-                  f"{c['iip2']:.2f} dBm; " + ("rejected" if moves else "MISS: accepted"))
-            if not moves:
-                all_misses.append((name, "typ", "defect accepted", c[SCREEN], c["iip2"]))
+        for title, names in (("planted cases", PLANTED), ("defect set (one unit open)", DEFECTS)):
+            print(f"{title} against the clean chip (d_rfout {clean[SCREEN]:.3f} mV, IIP2 "
+                  f"{clean['iip2']:.2f} dBm):")
+            for name in names:
+                if name not in sets or "typ" not in sets[name]:
+                    print(f"  {name}: not run")
+                    continue
+                c = sets[name]["typ"]
+                shift, accepted, moves = planted_effect(clean, c, lo, hi, rs)
+                print(f"  {name}: d_rfout {c[SCREEN]:.3f} mV, {shift:+.2f} robust sigma; IIP2 "
+                      f"{c['iip2']:.2f} dBm; " + ("rejected: the screen sees it" if moves else
+                                                  "MISS: inside the limits"))
+                if not moves:
+                    miss = ("defect accepted" if name in DEFECTS else
+                            f"planted case inside the limits, shift {shift:+.2f} robust sigma "
+                            "from the clean chip")
+                    all_misses.append((name, "typ", miss, c[SCREEN], c["iip2"]))
+            print()
     else:
         errors.append("the clean chip is missing: the planted cases cannot be measured")
-    print()
     print("score (good: IIP2 >= 22 dBm):")
     for name in SCORED:
         if name not in sets:

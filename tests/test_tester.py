@@ -192,8 +192,9 @@ def test_score_of_a_whole_plan(tmp_path):
     out = r.stdout
     assert "from the 20 samples of the mismatch run" in out
     assert "V(RFOUT) at the operating point -1.00" in out
-    assert "d_rfout 12.000 against 2.750 mV" in out and "rejected: the screen sees it" in out
-    assert "d_rfout 2.800 against 2.750 mV" in out and "MISS: inside the limits" in out
+    assert "planted cases against the clean chip (d_rfout 2.750 mV, IIP2 34.90 dBm)" in out
+    assert "mirror: d_rfout 12.000 mV" in out and "rejected: the screen sees it" in out
+    assert "inverter: d_rfout 2.800 mV" in out and "MISS: inside the limits" in out
     assert "inverter typ: planted case inside the limits" in out       # listed with the misses
     assert "mirror typ:" not in out
     # every corner's nominal part is judged: fs_hot's leaves the limits and is a listed miss
