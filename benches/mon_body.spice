@@ -103,8 +103,10 @@ Vdis dis 0 PWL(0 0
 + {ts2+tdis0} 0 {ts2+tdis0+1n} 1 {ts3} 1 {ts3+1n} 0
 + {ts3+tdis0} 0 {ts3+tdis0+1n} 1 {ts4} 1 {ts4+1n} 0
 + {ts4+tdis0} 0 {ts4+tdis0+1n} 1 {ts5} 1 {ts5+1n} 0)
-Srelay TMON 0 dis 0 relay
-.model relay sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* The relay's contact as a conductance that follows its drive smoothly: 0.1 S closed (10 ohm),
+* 1 pS open. An ideal switch element (S, vt/vh) in its place stopped a tester run with 'timestep
+* too small' at a clock edge (notes/failures.md, 31).
+Brelay TMON 0 I = v(TMON)*(1e-12 + 0.1*v(dis))
 
 * ---- RF ports as in the fixture: 50 ohm source and load, no signal ----
 Rsrc port 0 50

@@ -104,7 +104,7 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 
 | target | what it does |
 |---|---|
-| `make build` | synthesises the test controller (yosys, kit 1.2 V cells) and writes its gate netlist as SPICE; draws the core's GDS (`layout/lipsa_core.py`, build/layout/, not committed); compiles the Verilog-A model (`make model`: OpenVAF, build/model/) |
+| `make build` | synthesises the test controller (yosys, kit 1.2 V cells) and writes its gate netlist as SPICE; draws the core's GDS with its LEF abstract and its record of DC conductors (`layout/lipsa_core.py`: build/layout/lipsa_core.gds, .lef, .em.json, generated, not committed); compiles the Verilog-A model (`make model`: OpenVAF, build/model/) |
 | `make layout` | the GDS, then `signoff run signoff/lipsa_core.toml` (DRC, LVS, extraction, core_gain), then `signoff run signoff/lipsa.toml` (every bench on the extraction); `make layout-png` redraws `doc/lipsa_core_layout.png` |
 | `make typ` | S-parameters, NF (.noise) and the two-tone test (200 + 250 MHz at -22 dBm each, and 6 dB lower and higher: IIP2 with its tone level and the IMD slopes) at tt, as a table |
 | `make corners` | the same benches, stab and poles at the five locked corners and at the extension set outside them (ss_cold, sf_hot, fs_cold at 3.0 V: `benches/lipsa_ext.toml`), one table |
@@ -114,7 +114,8 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `make ctrl-tb` | the controller's self-checking Icarus bench |
 | `make test` | pytest, then the sign-off of both configurations |
 | `make multitone` | the model fitted anew at tt, then 137 carriers at -40 dBm each (55.25 + 6k MHz): CSO at every channel and CTB with each channel's carrier off (`lipsa/multitone.py`); `make multitone-png` redraws `doc/lipsa_multitone.png` from it |
-| `make tester` | the production IM2 screen, recorded and not in CI (`lipsa/tester.py`, `benches/tester.toml`): test mode through the controller as transistors, both mux channels read into 100 pF, pass/fail on their ratio; scored against each sample's IIP2 over the 20-sample mismatch run, the planted mirror and inverter imbalances and an enlarged-mismatch set; prints the table and the misses |
+| `make tester` | the production IM2 screen, recorded and not in CI (`lipsa/tester.py`, `benches/tester.toml`; `TESTER_JOBS=N` ngspice at once, 3 by default): test mode through the controller as transistors, RFOUT's channel and the replica's read into 100 pF, pass/fail on their difference; scored against each part's IIP2 over the 20-sample mismatch run, the nominal part at each of the five corners, the planted mirror and inverter imbalances, an enlarged-mismatch set, imbalance ladders and a defect set (one unit open in each of Mn2, Mp2, Mn4, Mp4, Mn1, Mp1); prints the correlation, the table and the misses |
+| `make mon-clk` | the monitor row's bench with CLK running at 27 MHz throughout (`mon --at clk_gated=0`) at tt and sf_cold, recorded and not in CI (~50 min a corner) |
 
 ## Repository
 
@@ -124,11 +125,11 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `layout/` | `lipsa_core.py`, the script that draws the whole core from the kit's PCells, and `periphery.py`, its bias and test-mux blocks |
 | `rtl/` | `lipsa_ctrl.sv`, its bench, the synthesis script and the gate-netlist-to-SPICE converter |
 | `model/` | `lipsa_lna.va`, the Verilog-A model of the core (OpenVAF) |
-| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon, pwrup, ctrl_gates; the model bench's block, core and model decks `model_*.sp`, multitone, tester, tester_twotone); `lipsa_ext.toml` and `tester.toml`, configurations for `signoff sim` only, the fixture, the RF harness, the tie cells |
-| `lipsa/` | Python: ngspice raw reader, intercept extractor, stability, power-up, operating-point (`op` bench), the model's characterisation (`model` bench), multitone CSO/CTB, the tester's screen and score (`tester.py`), plot and results-table scripts |
+| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon with its body `mon_body.spice`, pwrup, ctrl_gates; the model bench's block, core and model decks `model_*.sp`, multitone, tester, tester_twotone); `lipsa_ext.toml` and `tester.toml`, configurations for `signoff sim` only, the fixture, the RF harness, the tie cells |
+| `lipsa/` | Python: ngspice raw reader, intercept extractor, stability, power-up, operating-point (`op` bench), the test mux's readings (`mon` bench, `mon.py`), electromigration (`em` bench, `em.py`), the model's characterisation (`model` bench), multitone CSO/CTB, the tester's screen and score (`tester.py`), plot and results-table scripts |
 | `flow/ctrl/` | the controller through the kit's stock OpenROAD flow (command bench ctrl_flow) |
 | `signoff/` | the two sign-off configurations (`lipsa.toml`, `lipsa_core.toml`), the locked limits' copies, the pending list |
-| `tests/` | pytest; `cases/` holds the inputs the project writes (decks, planted-fault patches, the tester's planted imbalances in `cases/tester/`), `fixtures/` what tools printed |
+| `tests/` | pytest; `cases/` holds the inputs the project writes (decks, planted-fault patches, the tester's planted imbalances and defects in `cases/tester/`, the em bench's hand-written record and tech LEF excerpt), `fixtures/` what tools printed |
 | `doc/` | the datasheet (`datasheet.md`) and its plots, the review table (`design_review.rst`) |
 | `notes/failures.md` | each design failure met: what, cause, fix |
 

@@ -319,3 +319,14 @@ bench deck at the named corner.
   cells/lipsa_core.spice ran onto a `+` continuation line.
 - Cause: lipsa/em.py read the netlist one physical line at a time.
 - Fix: continuation lines are joined first; a test holds a continued instance line.
+
+## 31. The tester's relay stopped a run: 'timestep too small' (make tester, mon-clk)
+- Failed: one of the 20 mismatch samples of the tester deck (sample 16, tt, schematic) stopped at
+  14.047 us with 'Timestep too small ... trouble with node xdut.xcore.tmhb', and the monitor's
+  deck with CLK running at tt (make mon-clk) at 24.084 us (node xdut.xcore.xbias.pb); both at a
+  clock edge shortly after a TEST_SEL change, with the tester's discharge relay modelled as
+  ngspice's ideal voltage-controlled switch (S, vt 0.5 V, vh 0.1 V, 10 ohm / 1 Tohm).
+- Cause: the ideal switch's stepwise conductance; with it out of the deck the same sample (its
+  deck rerun by hand with the same seed) ran to its end.
+- Fix: the relay is a conductance that follows its drive smoothly (a B source, 0.1 S closed, 1 pS
+  open, with the drive's 1 ns edges): a bench element of the tester's, outside the macro.
