@@ -195,48 +195,80 @@ over the five corners x 3.0/3.6 V x -40/105 C: 107.9 mV (Mn1, ss_hot at 3.0 V, 1
 | RFIN, RFOUT | AC-coupled off chip | RFIN biased at ~1.35 V by the CG pair, RFOUT at ~1.1 V |
 | TMON | 0 to VDD | high impedance outside test mode; into the tester's 100 pF |
 | CLK | 27 MHz, 0/VDDD | |
-| RST_N, TEST_EN, TEST_SEL | 0/VDDD, asynchronous | the controller synchronises them |
+| RST_N, TEST_EN, TEST_SEL0-2 | 0/VDDD, asynchronous | the controller synchronises them |
 
-Test mode: with TEST_EN high, TEST_SEL selects the channel (0: NMOS branch, sense node sn; 1:
-PMOS branch, sp); on any change the controller opens both gates for two clock cycles, then
-closes the selected one. The reading is within 2 mV of its sense node 10 us after selection
-(monitor row above). The production screen on the two readings is below.
+Test mode: TEST_EN high turns test mode on (tm: the RFOUT replica powered and vcn and vcp
+stiffened, ~1.5 mA more from VDD) and TEST_SEL picks the channel read on TMON:
 
-## Production screen (`make tester`, schematic, tt)
+| TEST_SEL | channel | node, level at tt | what it reads |
+|---|---|---|---|
+| 0 | sn | the NMOS mirror outputs' drains, 0.55 V | with 1, Vgs(Mn5) at the NMOS branch current |
+| 1 | vcn | Mn5's gate line, 1.56 V | |
+| 2 | sp | the PMOS mirror outputs' drains, 2.37 V | with 3, Vsg(Mp5) at the PMOS branch current |
+| 3 | vcp | Mp5's gate line, 0.88 V | |
+| 4 | rfout | RFOUT's DC level, 1.131 V | with 5, the screen (below) |
+| 5 | rep | the replica: one Mp2 unit into one Mn2 unit, 1.129 V | |
+| 6, 7 | none | | test mode on, every gate open |
 
-Test mode is entered through the controller as transistors; channel N is read 8 us after its
-selection and channel P 8 us after its own, each into the tester's 100 pF from 0 V (TMON within
-0.036 mV of its sense node then, at most 0.003 robust sigma of the ratio; 0.53 mV 2 us sooner).
-The PMOS reading is referred to the tester's VDD, and a part passes on
+On entering test mode and on any change of channel the controller opens every gate for two clock
+cycles, then closes the selected one (tm two edges before the first closing, and falling one edge
+after the last opening). Levels: `mon`, schematic, tt (@MON_RUN@). Each reading is within 2 mV of
+its node 10 us after selection (monitor row above; every channel at every corner).
 
-    ratio = V(TMON | N) / (VDD - V(TMON | P))   within   median +- 6 x robust sigma
+## Production screen (`make tester`, schematic)
 
-of the 20-sample mismatch run (static part-average limits, set from the ratio's own spread and
-never from IIP2): **0.5395 to 0.6559** (median 0.5977, robust sigma 0.0097). The score against
-each sample's IIP2 (two-tone at -22 dBm a tone, the twotone netlist with the same draws; good:
-IIP2 >= 22 dBm, the mismatch row's limit):
+The screen sees the die's IM2 balance at DC. RFOUT's DC level is V(x) = Vgs(Mn2) at the current
+that Mn2 sinks: Mp2's current plus the PMOS branch's less the NMOS branch's. It moves with the
+inverter's N/P balance, which sets most of the IM2 residue, and with the mirrors' balance. The
+replica (one Mp2 unit with its gate at vbp2 feeding one Mn2 unit as a diode, powered in test mode
+only) gives a balanced part's level at the die's own process and temperature. The tester's
+program (benches/tester.sp: the monitor's sequence with CLK in bursts, the controller as
+transistors) reads RFOUT's channel and the replica's, each 10 us after its selection into 100 pF
+from 0 V, and a part passes on
 
-| set | parts | good accepted | bad rejected | bad accepted | good rejected | under 20 dBm |
-|---|---|---|---|---|---|---|
-| mismatch run (kit mismatch, 20 samples) | 20 | 20 | 0 | 0 | 0 | 0 |
-| enlarged mismatch (4 x the kit's MOS sigmas, 10 samples, seed 2; IIP2 32.69-35.34 dBm) | 10 | 9 | 0 | 0 | 1 | 0 |
-| mirror imbalance alone (Mn4 x 0.7, x 1.3) | 2 | 2 | 0 | 0 | 0 | 0 |
-| inverter imbalance alone (Mn2 x 0.5, x 0.3) | 2 | 2 | 0 | 0 | 0 | 0 |
-| both (Mn2 x 0.3 with Mn4 x 0.6, x 0.5) | 2 | 0 | 2 | 0 | 0 | 2 (19.54, 18.96 dBm) |
+    d_rfout = V(TMON | rfout) - V(TMON | rep)   within   median +- 6 x robust sigma
 
-Planted cases against the clean chip (IIP2 34.88 dBm, ratio 0.59786): the mirror mismatch (Mn4
-10% narrow) moves the ratio +1.16 robust sigma (IIP2 33.27 dBm), the inverter mismatch (Mn2 10%
-narrow) +0.11 robust sigma (IIP2 31.53 dBm): **both stay inside the limits and are listed
-misses**. The screen reads the cascode biases more than the branch balance (its correlation with
-IIP2 over the mismatch run is -0.03), and the inverter's balance, which sets most of the IM2
-residue here, shows at V(RFOUT) (correlation -0.85), which is no mux channel (notes/failures.md,
-23). The two parts under 20 dBm are rejected for their planted mirror imbalance, not for the
-inverter imbalance that takes them under: the inverter's alone moved the ratio +1.7 robust sigma
-at Mn2 x 0.3. Misses listed: the two planted cases, and one good part rejected in the enlarged
-set (ratio -6.33 robust sigma, IIP2 33.94 dBm). Run: `make tester` of 2026-12-23 (schematic,
-kit models with the kit's mismatch; every part through both tester decks, the drawn mismatch of
-72 named core devices equal in both, sample by sample); rerun from a clean clone of commit
-eb1256a (2 h 2 min on 3 cores, exit 0): the same table, limits and misses.
+of the 20-sample mismatch run at tt (static part-average limits, set from d_rfout's own spread and
+never from IIP2): @SCREEN_LIMITS@. Each part is scored against its IIP2 (two-tone at -22 dBm a tone,
+the twotone netlist with the same mismatch draws; good: IIP2 >= 22 dBm at tt, the mismatch row's
+limit, and >= 20 dBm at the other corners). Over the mismatch run d_rfout correlates with IIP2 at
+@SCREEN_CORR@.
+
+@SCREEN_TABLES@
+
+The branch channels (sn against vcn, sp against vcp) are for diagnosis and are not read by the
+tester's program: Vgs(Mn5) and Vsg(Mp5) follow process and temperature (915-1081 mV and
+1390-1590 mV over the five corners, `mon`, schematic, with an ideal select stand-in in a scratch
+run), which static limits cannot, while d_rfout's nominal parts stand within 2.41-3.14 mV at all
+five corners. Run: @SCREEN_RUN@.
+
+## Electromigration (`em` bench)
+
+Every conductor that the layout script draws to carry DC is recorded as it is drawn
+(build/layout/lipsa_core.em.json: metal layers in parallel with their widths, or a cut layer and
+its number of cuts, and the devices whose currents flow through it with their shares); the `em`
+bench (`lipsa/em.py`) puts the schematic operating point's drain currents of every MOS (capacitance
+-only extraction leaves the DC point unchanged) through them, in RF mode and in test mode, and holds
+each layer against the kit's tech LEF (DCCURRENTDENSITY AVERAGE: Metal1 1 mA/um, Metal2-5 2 mA/um,
+TopMetal1 15, TopMetal2 16 mA/um; Via1-4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA a cut). Row em
+(the project's own, not locked): the worst ratio at most 1 at every corner, 3.0/3.6 V x -40/105 C.
+The MOS PCells' 0.16 um Metal1 source/drain columns are strapped with Metal2 and Via1 along them as
+far as their current needs (notes/failures.md, 28). Worst ratio per layer over the five corners and
+the four supply and temperature points, both states (@EM_RUN@):
+
+@EM_TABLE@
+
+The planted case `tests/cases/faults/em_mn2_strap.patch` (one Mn2 unit's drain strap left out of
+the drawing) fails the row: em_ratio_max @EM_FAULT@.
+
+## Abstract (LEF)
+
+`layout/lipsa_core.py` writes build/layout/lipsa_core.lef with the GDS (generated, not committed):
+MACRO lipsa_core, CLASS BLOCK, @LEF_SIZE@, every port of the top cell's labels as a PIN on its own
+metal (@LEF_PINS@ pins: the supplies, RFIN and RFOUT, IREF, TMON, VDDD, tm/tmb and the twelve select
+lines), OBS over the rest of each metal layer. signoff's lef check (size, each pin on its own
+net's metal, all metal under a PIN or OBS) passes in `signoff run signoff/lipsa_core.toml`
+(@LEF_RUN@).
 
 ## Curves
 

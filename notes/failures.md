@@ -320,13 +320,17 @@ bench deck at the named corner.
 - Cause: lipsa/em.py read the netlist one physical line at a time.
 - Fix: continuation lines are joined first; a test holds a continued instance line.
 
-## 31. The tester's relay stopped a run: 'timestep too small' (make tester, mon-clk)
-- Failed: one of the 20 mismatch samples of the tester deck (sample 16, tt, schematic) stopped at
-  14.047 us with 'Timestep too small ... trouble with node xdut.xcore.tmhb', and the monitor's
-  deck with CLK running at tt (make mon-clk) at 24.084 us (node xdut.xcore.xbias.pb); both at a
-  clock edge shortly after a TEST_SEL change, with the tester's discharge relay modelled as
-  ngspice's ideal voltage-controlled switch (S, vt 0.5 V, vh 0.1 V, 10 ohm / 1 Tohm).
-- Cause: the ideal switch's stepwise conductance; with it out of the deck the same sample (its
-  deck rerun by hand with the same seed) ran to its end.
+## 31. Transients with the controller stopped: 'timestep too small' (make tester, mon-clk)
+- Failed: with the six-channel mux and controller, runs of the monitor's sequence stopped now and
+  then with 'Timestep too small' at a clock edge: mismatch sample 16 of the tester deck at
+  14.047 us (node xdut.xcore.tmhb), the monitor's deck with CLK running at tt (make mon-clk) at
+  24.084 us (xdut.xcore.xbias.pb); with the tester's relay made smooth, the ff_cold nominal part at
+  0.288 us (xdut.sel0) and the Mn2-open defect at 14.011 us (xdut.xcore.xbias.vcd). Schematic,
+  each deck rerun by hand with its own seed: the same stop at the same time.
+- Cause: the tester's discharge relay was ngspice's ideal switch (S, stepwise conductance); and
+  outside test mode the stiffening legs leave nodes with no current (vcs, vps, cprs), which with
+  the controller's small nodes leave the matrix near singular at a fast edge.
 - Fix: the relay is a conductance that follows its drive smoothly (a B source, 0.1 S closed, 1 pS
-  open, with the drive's 1 ns edges): a bench element of the tester's, outside the macro.
+  open: a bench element of the tester's); and the sign-off's spice options carry rshunt=1e12 (1
+  Tohm from every node to ground, the leakage that real junctions give). The ff_cold and Mn2-open
+  decks then ran to their ends (rerun by hand).
