@@ -325,8 +325,8 @@ bench deck at the named corner.
   then with 'Timestep too small' at a clock edge: mismatch sample 16 of the tester deck at
   14.047 us (node xdut.xcore.tmhb), the monitor's deck with CLK running at tt (make mon-clk) at
   24.084 us (xdut.xcore.xbias.pb); with the tester's relay made smooth, the ff_cold nominal part at
-  0.288 us (xdut.sel0) and the Mn2-open defect at 14.011 us (xdut.xcore.xbias.vcd). Schematic,
-  each deck rerun by hand with its own seed: the same stop at the same time.
+  0.288 us (xdut.sel0) and the Mn2-open defect at 14.011 us (xdut.xcore.xbias.vcd). Schematic;
+  three of these decks rerun by hand with their own seeds stopped at the same time again.
 - Cause: the tester's discharge relay was ngspice's ideal switch (S, stepwise conductance); and
   outside test mode the stiffening legs leave nodes with no current (vcs, vps, cprs), which with
   the controller's small nodes leave the matrix near singular at a fast edge.
