@@ -27,6 +27,12 @@
 .include cells/lipsa.spice
 .include benches/fixture.spice
 
+* The trapezoidal rule here, in place of the sign-off's gear: with gear the sf_cold run of this
+* sequence stopped at a clock edge with 'timestep too small' (node tmhb, 45.566 us), the same each
+* time it ran; with trap it ran to its end and read the same figures (within 1 uV) as a gear run
+* of the same corner that had finished (notes/failures.md, 31).
+.options method=trap
+
 .param ten=0.5u tpre=3u tslot=10.5u tread=10u tsel0=0.25u
 .param ts0={ten+tpre} ts1={ts0+tslot} ts2={ts1+tslot} ts3={ts2+tslot} ts4={ts3+tslot} ts5={ts4+tslot}
 .param toff=50n tdis0=10.3u tend={ts0+(nslots-1)*tslot+tread+20n}

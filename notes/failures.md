@@ -333,4 +333,7 @@ bench deck at the named corner.
 - Fix: the relay is a conductance that follows its drive smoothly (a B source, 0.1 S closed, 1 pS
   open: a bench element of the tester's); and the sign-off's spice options carry rshunt=1e12 (1
   Tohm from every node to ground, the leakage that real junctions give). The ff_cold and Mn2-open
-  decks then ran to their ends (rerun by hand).
+  decks then ran to their ends (rerun by hand). The CI run's mon at sf_cold still stopped, at
+  45.566 us (tmhb), the same with every rerun: the monitor's and the tester's decks (mon_body)
+  integrate by the trapezoidal rule, with which that run ended and read the figures of a gear run
+  of the same corner that had finished, within 1 uV.
