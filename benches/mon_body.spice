@@ -29,8 +29,9 @@
 
 * The trapezoidal rule here, in place of the sign-off's gear: with gear the sf_cold run of this
 * sequence stopped at a clock edge with 'timestep too small' (node tmhb, 45.566 us), the same each
-* time it ran; with trap it ran to its end and read the same figures (within 1 uV) as a gear run
-* of the same corner that had finished (notes/failures.md, 31).
+* time it ran; with trap it ran to its end and read the same figures (within 1 uV). Trap in turn
+* stopped the tt and ff_cold runs of a CI run, where gear had run through: lipsa/mon.py runs a deck
+* that stops so once more with gear and says so (notes/failures.md, 31).
 .options method=trap
 
 .param ten=0.5u tpre=3u tslot=10.5u tread=10u tsel0=0.25u

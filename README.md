@@ -37,7 +37,7 @@ KLayout script, `layout/lipsa_core.py` (with the bias and test-mux blocks in
 `layout/periphery.py`), from the kit's device cells; every bench that holds the core simulates
 its Magic extraction.
 
-![the drawn core, 515 x 237 um](doc/lipsa_core_layout.png)
+![the drawn core, 545 x 237 um](doc/lipsa_core_layout.png)
 
 ## Results
 
@@ -71,15 +71,19 @@ over the five locked corners (per corner in
 | model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.098 dB | ss_hot | model against extracted (CI) |
 | cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.8 dBc | tt, channel 128, +1.25 MHz | model fitted at tt (schematic blocks, extracted core), make multitone; CTB -50.8 dBc (channel 44) |
 
-The production IM2 screen (`make tester`, recorded, not in CI; schematic at tt, run of
-2026-12-23): the ratio of the two TMON readings passes every sample of the 20-sample mismatch
-run, but both planted cases (a 10% mirror and a 10% inverter imbalance) stay inside its limits
-and are listed misses, and the ratio does not follow IIP2 (correlation -0.03); parts under 20 dBm
-are rejected only for a planted mirror imbalance (datasheet, "Production screen";
-notes/failures.md, 23).
+The production IM2 screen reads RFOUT's DC level against the on-die replica of a balanced part
+(`make tester`, recorded, not in CI; schematic). It has not yet run to its end on this circuit
+(datasheet, "Production screen"): a partial run (commit 14c361b, before the numerical repairs of
+notes/failures.md 31) put the nominal parts of all five corners within 0.72 mV of each other,
+-0.33 to -0.14 robust sigmas from the mismatch run's median, and rejected the planted inverter
+imbalance (+6.87 robust sigmas) and an open Mp2 unit (-6.05); an open Mn2 unit (+5.93), the
+planted mirror imbalance and the mirror and CG opens stayed inside the limits. The correlation
+with IIP2 over the mismatch run is not measured yet.
 
-The drawn core alone (`signoff/lipsa_core.toml`): DRC clean, LVS matched, core_gain 10.95 dB at
-ss_hot (extracted); 0.122 mm2. Before drawing, the schematic with its plates and wiring estimated
+The drawn core alone (`signoff/lipsa_core.toml`): DRC clean, LVS matched, its LEF abstract
+(build/layout/lipsa_core.lef, written by the layout script: 544.86 x 236.5 um, 21 pins on their
+own metal, OBS over the rest) passing signoff's lef check, core_gain 10.82 dB at ss_hot
+(extracted); 0.129 mm2. Before drawing, the schematic with its plates and wiring estimated
 held gain 10.24 dB, NF 4.81 dB, S11 -7.57 dB at the worst corners, short of the margins set for
 it (10.8 dB, 4.6 dB, -7.8 dB; `doc/design_review.rst`); the extraction reads more margin, since
 the kit's pre-layout device model carries estimated overlap and fringe capacitance that the drawn

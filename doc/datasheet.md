@@ -2,8 +2,8 @@
 
 50-880 MHz single-ended LNA hard macro, IHP SG13G2, sg13_hv MOS, VDD 3.0-3.6 V, -40 to 105 C.
 Noise cancelling by current amplification (CG pair mirrored 2:1 against a CS inverter), IM2
-cancelling by complementary NMOS/PMOS push-pull, DC test mux on one pin. Core 515.5 x 236.5 um
-(0.122 mm2), drawn by `layout/lipsa_core.py` from the kit's device cells.
+cancelling by complementary NMOS/PMOS push-pull, DC test mux on one pin. Core 544.9 x 236.5 um
+(0.129 mm2), drawn by `layout/lipsa_core.py` from the kit's device cells, with its LEF abstract.
 
 **Sources.** Each figure names its source: **extracted** (the drawn core's Magic extraction,
 capacitance only, simulated with the kit's models; the controller of `mon` and `pwrup` as its
@@ -229,18 +229,42 @@ from 0 V, and a part passes on
     d_rfout = V(TMON | rfout) - V(TMON | rep)   within   median +- 6 x robust sigma
 
 of the 20-sample mismatch run at tt (static part-average limits, set from d_rfout's own spread and
-never from IIP2): @SCREEN_LIMITS@. Each part is scored against its IIP2 (two-tone at -22 dBm a tone,
-the twotone netlist with the same mismatch draws; good: IIP2 >= 22 dBm at tt, the mismatch row's
-limit, and >= 20 dBm at the other corners). Over the mismatch run d_rfout correlates with IIP2 at
-@SCREEN_CORR@.
+never from IIP2). Each part is scored against its IIP2 (two-tone at -22 dBm a tone, the twotone
+netlist with the same mismatch draws; good: IIP2 >= 22 dBm at tt, the mismatch row's limit, and
+>= 20 dBm at the other corners).
 
-@SCREEN_TABLES@
+**Not yet recorded.** `make tester` has not run to its end on this circuit: its last full attempt
+was stopped for the numerical repairs of notes/failures.md 31, and the rerun did not finish within
+the session. What a partial attempt measured (make tester's runs at commit 14c361b, schematic, the
+same circuit, before the smooth relay, rshunt and trapezoidal integration, which moved no reading
+by more than ~1 uV where both ran; the run folders were not kept):
+
+| part | d_rfout (mV) | from the median, robust sigmas | IIP2 (dBm) | screen |
+|---|---|---|---|---|
+| nominal tt / ss_hot / ff_cold / sf_cold / fs_hot | 2.755 / 2.802 / 2.473 / 2.413 / 3.136 | -0.24 / -0.23 / -0.31 / -0.33 / -0.14 | 34.89 / 34.66 / 37.09 / 37.91 / 29.50 | pass (all five) |
+| planted mirror imbalance (Mn4 10% narrow) | 6.661 | +0.81 | 33.28 | pass: a miss |
+| planted inverter imbalance (Mn2 10% narrow) | 29.137 | +6.87 | 31.54 | reject |
+| Mn2 one of 12 units open | 25.657 | +5.93 | 32.26 | pass: a miss (just inside) |
+| Mp2 one of 12 units open | -18.822 | -6.05 | 41.53 | reject |
+| Mn4 one of 8 units open | 8.135 | +1.21 | 32.98 | pass: a miss |
+| Mp4 one of 8 units open | -3.085 | -1.81 | 40.09 | pass: a miss |
+| Mn1 one of 3 units open | 2.226 | -0.38 | 30.95 | pass: a miss |
+| Mp1 one of 4 units open | 2.308 | -0.36 | 38.02 | pass: a miss |
+
+Limits there: -18.64 to 25.92 mV (median 3.639, robust sigma 3.713 mV) from 19 of the 20
+mismatch samples (sample 16 had stopped, notes/failures.md 31); that attempt did not reach the
+mismatch samples' two-tone runs, so the correlation with IIP2 and the score of the mismatch run,
+the ladders and the enlarged set are not measured. The nominal parts of all five corners stand
+within 0.72 mV of each other (the replica tracks process and temperature); the inverter's planted
+imbalance and the Mp2 open leave the limits; the Mn2 open sits just inside, and the mirror and CG
+defects move d_rfout by less than 1.3 robust sigmas: none of them takes IIP2 under 22 dBm here
+(30.95-41.53 dBm).
 
 The branch channels (sn against vcn, sp against vcp) are for diagnosis and are not read by the
 tester's program: Vgs(Mn5) and Vsg(Mp5) follow process and temperature (915-1081 mV and
 1390-1590 mV over the five corners, `mon`, schematic, with an ideal select stand-in in a scratch
 run), which static limits cannot, while d_rfout's nominal parts stand within 2.41-3.14 mV at all
-five corners. Run: @SCREEN_RUN@.
+five corners. Runs: as named above.
 
 ## Electromigration (`em` bench)
 
@@ -264,11 +288,11 @@ the drawing) fails the row: em_ratio_max @EM_FAULT@.
 ## Abstract (LEF)
 
 `layout/lipsa_core.py` writes build/layout/lipsa_core.lef with the GDS (generated, not committed):
-MACRO lipsa_core, CLASS BLOCK, @LEF_SIZE@, every port of the top cell's labels as a PIN on its own
-metal (@LEF_PINS@ pins: the supplies, RFIN and RFOUT, IREF, TMON, VDDD, tm/tmb and the twelve select
+MACRO lipsa_core, CLASS BLOCK, SIZE 544.860 BY 236.500, every port of the top cell's labels as a PIN on its own
+metal (21 pins: the supplies, RFIN and RFOUT, IREF, TMON, VDDD, tm/tmb and the twelve select
 lines), OBS over the rest of each metal layer. signoff's lef check (size, each pin on its own
 net's metal, all metal under a PIN or OBS) passes in `signoff run signoff/lipsa_core.toml`
-(@LEF_RUN@).
+(the CI run named at the top: lef 3 of 3 items passed).
 
 ## Curves
 
@@ -287,10 +311,15 @@ extracted core (2026-12-23).
 The layout: `make layout-png` (layout/lipsa_core.py --png). C1 (6 x 8.2 pF) on the left with
 RFIN on its top plate; the transistor band (PMOS rows over NMOS rows, the CG column, the 12 + 12
 inverter units, the mirrors in common centroid with dummies, the cascodes); C2 above; the bias
-block with its bypass caps below; the test mux at the right edge, away from RFIN.
+block with its bypass caps below; the six-channel test mux at the right end under the RFOUT bus
+(RFOUT's channel nearest it) with the bias block's test band (stiffening legs, replica) over it,
+and the logic pins (tm, tmb, sel0-5, selb0-5, TMON, VDDD) on Metal4 at the right edge, away from
+RFIN.
 
 ## Not yet in this datasheet
-The tester's screen has not been run on the extracted core (its draws are named by schematic
-path). It misses both planted imbalances: they are `make tester`'s listed misses (above), and
-catching them takes a circuit change that is not made, a mux channel on RFOUT's DC level and sense
-points free of the cascode bias (notes/failures.md, 23).
+- The production screen's full record (`make tester`: the mismatch run's correlation with IIP2
+  and its score, the ladders, the enlarged set) on this circuit; a partial run is above.
+- The monitor row with CLK running throughout (`make mon-clk`, tt and sf_cold): the row in CI
+  reads under the tester's program (CLK in bursts). A run with CLK running at tt was stopped by
+  the numerical fault of notes/failures.md 31 before the trapezoidal fix, and was not rerun.
+- The gain modes (mid gain, bypass) and review cases G1, G3-G5.

@@ -336,4 +336,9 @@ bench deck at the named corner.
   decks then ran to their ends (rerun by hand). The CI run's mon at sf_cold still stopped, at
   45.566 us (tmhb), the same with every rerun: the monitor's and the tester's decks (mon_body)
   integrate by the trapezoidal rule, with which that run ended and read the figures of a gear run
-  of the same corner that had finished, within 1 uV.
+  of the same corner that had finished, within 1 uV. The next CI run's mon then stopped at tt
+  (13.585 us, tmhb) and ff_cold (45.084 us, gp) with trap, where gear had run through; raising
+  itl4 to 100 did not help (tt, rerun by hand). Each stop falls on the first clock edge at which a
+  synchroniser flop takes a new TEST_SEL value. The root cause is not found: lipsa/mon.py runs a
+  deck that stops with 'timestep too small' once more with gear, says so, and fails if that run
+  stops too. The tester's decks, run by signoff, have no such second run.
