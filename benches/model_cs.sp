@@ -20,7 +20,11 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 50u
 Rref vdd iref 1meg
 Cref vdd iref 1p
-Xbias vdd 0 iref vbn vbp vbp2 vcp vcn bias
+Xbias vdd 0 iref vbn vbp vbp2 vcp vcn tmh tmhb rep bias
+* test mode off, as the mux's shifter holds it outside test mode: tmh at VSS, tmhb at VDD (DC
+* lines; the replica and the stiffening legs off)
+Vtmh tmh 0 0
+Vtmhb tmhb 0 {vdd}
 Xcs   vdd 0 rfin rfout vbp2 rfq rbq cs_inv_norf
 Vin rfin 0 dc {vin_op} ac 1
 Vout rfout 0 dc {vout_op} ac 0
