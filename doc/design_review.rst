@@ -351,7 +351,16 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
        100 pF at every corner and prints err_mv and shift_mv (the largest move of vbn, vbp, vbp2,
        vcn, vcp or RFOUT while a line is read); ``make tester`` scores the screen on RFOUT
        against the replica.
-     - @G2_RESULT@
+     - ``mon`` (schematic, tester's program): every channel within 2 mV at every corner, worst
+       0.387 mV (ss_hot, vcn) in the CI run of b90a65c; the largest bias move while a line is read
+       0.196 mV (ss_hot, vcn while vcn is read); entering test mode moves the lines by at most
+       2.6 mV, settled (0.1 mV) before the first selection. The replica tracks: d_rfout of the
+       nominal part 2.41-3.14 mV over the five corners (CI and the mended runs of ``mon``).
+       ``make tester``: not run to its end on this circuit; a partial run (commit 14c361b) rejected
+       the planted inverter imbalance (+6.87 robust sigmas) and the Mp2 open (-6.05) and passed
+       all five corners' nominal parts; the Mn2 open (+5.93), the planted mirror imbalance and the
+       mirror and CG opens stayed inside (datasheet, "Production screen"). The correlation with
+       IIP2 is not measured yet.
    * - G3
      - Neither bypass switch fits as planned: a TG at ~1.2 V on 3.0 V gives IIP2 22-27 dBm; a
        floating bootstrapped NMOS bridges RFIN and RFOUT in HG (~0.35-0.6 pF on C_in, a reverse

@@ -42,34 +42,38 @@ its Magic extraction.
 ## Results
 
 The core is drawn: every row that holds the core is judged on its **extracted** layout (Magic,
-capacitance only) at each locked corner; the `op` rows are the schematic operating point (a DC
-point that C-only extraction leaves unchanged). Run: CI run of 2026-12-23 (`bash .ci/run` on a
-clean clone of commit b4e0832, empty HOME: `signoff run signoff/lipsa_core.toml`, SIGNOFF PASS;
-`signoff run signoff/lipsa.toml`, SIGNOFF PASS, with the three planted faults of CI caught). Worst
-over the five locked corners (per corner in
-[doc/datasheet.md](doc/datasheet.md), with plots):
+capacitance only) at each locked corner; the `op` and `em` rows are the schematic operating point
+(a DC point that C-only extraction leaves unchanged), and `mon` runs the schematic, as the
+specification holds the monitor row. Run: "CI" is `bash .ci/run` on a clean clone of commit
+b90a65c, empty HOME, 2026-12-24: `signoff run signoff/lipsa_core.toml` SIGNOFF PASS; in
+`signoff run signoff/lipsa.toml` every row below named "CI" was met, but the run failed on `mon`
+at tt and ff_cold ('timestep too small') and on `model` and `multitone` (a block deck left on
+the bias block's old ports), both mended after it; those rows name the runs of the mended code.
+Worst over the five locked corners (per corner in [doc/datasheet.md](doc/datasheet.md), with
+plots):
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| gain (lowest \|S21\|^2, 50-880 MHz) | >= 10 dB | 10.93 dB | fs_hot, 880 MHz | extracted |
-| nf (highest, 50-880 MHz, referred to 290 K) | <= 5 dB | 4.56 dB | fs_hot, 50 MHz | extracted |
-| s11 (highest, 50-880 MHz) | <= -7 dB | -8.65 dB | ss_hot, 880 MHz | extracted |
-| iip2 (200 + 250 MHz, -22 dBm each) | >= 20 dBm | 29.2 dBm | fs_hot | extracted |
-| iip2_mismatch (worst of 20 samples, tt) | >= 22 dBm | 33.4 dBm | tt sample 18 | extracted, kit mismatch |
-| iip2_stretch (tt) | >= 30 dBm | 33.8 dBm | tt | extracted |
-| iip3 (reported, not held) | - | 8.3 dBm | fs_hot | extracted |
-| function_tt, function (200 MHz gain in the transient) | >= 10 dB | 13.7 dB (tt), 12.9 dB | fs_hot | extracted |
-| monitor (TMON 10 us after selection, 100 pF) | <= 2 mV | 0.018 mV | ss_hot | extracted core, controller as transistors |
-| power (tt) | <= 60 mW | 58.8 mW | tt | extracted core |
-| stability (mu, 10 MHz-6 GHz) | >= 1 | 1.057 | sf_cold, 5.9 GHz | extracted |
-| startup | <= 10 us | 5.0 us | sf_cold | extracted core, controller as transistors |
-| headroom (op: lowest Vds - Vdsat, 3.0/3.6 V x -40/105 C) | >= 50 mV | 108 mV | ss_hot, 3.0 V, 105 C (Mn1) | schematic operating point |
-| bias_sources (op: largest bias-source error) | <= 5% | 3.7% | fs_hot, 3.0 V, -40 C | schematic operating point |
-| core_gain (the drawn core alone) | >= 10 dB | 10.95 dB | ss_hot | extracted (signoff/lipsa_core.toml) |
-| ctrl_bench, ctrl_reset | 0, 0 | 0, 0 | - | RTL in Icarus |
-| ctrl_routed, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0, >= 0 ns | 0, 0.272, 0.087 ns | - | controller through stock ORFS |
-| model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.098 dB | ss_hot | model against extracted (CI) |
-| cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.8 dBc | tt, channel 128, +1.25 MHz | model fitted at tt (schematic blocks, extracted core), make multitone; CTB -50.8 dBc (channel 44) |
+| gain (lowest \|S21\|^2, 50-880 MHz) | >= 10 dB | 10.80 dB | fs_hot, 880 MHz | extracted, CI |
+| nf (highest, 50-880 MHz, referred to 290 K) | <= 5 dB | 4.55 dB | fs_hot, 50 MHz | extracted, CI |
+| s11 (highest, 50-880 MHz) | <= -7 dB | -8.61 dB | ss_hot, 880 MHz | extracted, CI |
+| iip2 (200 + 250 MHz, -22 dBm each) | >= 20 dBm | 29.2 dBm | fs_hot | extracted, CI |
+| iip2_mismatch (worst of 20 samples, tt) | >= 22 dBm | 33.4 dBm | tt sample 9 | extracted, kit mismatch, CI |
+| iip2_stretch (tt) | >= 30 dBm | 33.9 dBm | tt | extracted, CI |
+| iip3 (reported, not held) | - | 8.3 dBm | fs_hot | extracted, CI |
+| function_tt, function (200 MHz gain in the transient) | >= 10 dB | 13.7 dB (tt), 12.9 dB | fs_hot | extracted, CI |
+| monitor (every channel, TMON 10 us after selection, 100 pF) | <= 2 mV | @MON_W@ | schematic, controller as transistors, tester's program; @MON_SRC@ |
+| power (tt) | <= 60 mW | @P_W@ | tt | extracted core, CI |
+| stability (mu, 10 MHz-6 GHz) | >= 1 | 1.045 | sf_cold, 5.9 GHz | extracted, CI |
+| startup | <= 10 us | @SU_W@ | extracted core, controller as transistors, CI |
+| headroom (op: lowest Vds - Vdsat, 3.0/3.6 V x -40/105 C) | >= 50 mV | 108 mV | ss_hot, 3.0 V, 105 C (Mn1) | schematic operating point, CI |
+| bias_sources (op: largest bias-source error) | <= 5% | 3.7% | fs_hot, 3.0 V, -40 C | schematic operating point, CI |
+| em (the project's own: current / DC limit, every drawn conductor, RF and test mode) | <= 1 | 0.741 | ff_cold, 3.6 V, -40 C, test mode (XRcns's vss head, Metal1) | schematic operating point in the drawn widths, CI |
+| core_gain (the drawn core alone) | >= 10 dB | 10.82 dB | ss_hot | extracted (signoff/lipsa_core.toml), CI |
+| ctrl_bench, ctrl_reset | 0, 0 | 0, 0 | - | RTL in Icarus, CI |
+| ctrl_routed, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0, >= 0 ns | 0, 0.270, 0.087 ns | - | controller through stock ORFS, CI |
+| model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | @MG_W@ | model against extracted; @MG_SRC@ |
+| cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | @CSO_W@ | model fitted at tt; @CSO_SRC@ |
 
 The production IM2 screen reads RFOUT's DC level against the on-die replica of a balanced part
 (`make tester`, recorded, not in CI; schematic). It has not yet run to its end on this circuit
@@ -140,14 +144,12 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 ## CI
 
 `.ci/run` installs the Python packages (`requirements.txt`), checks that the EDA tools, KLayout's
-Python module and the kit are on the machine, builds from source (the controller's netlist and the
-core's GDS and the model) and runs `make test`. The CI run of 2026-12-23 on this machine (8
-cores, clean clone of commit b4e0832, empty HOME) took 2625 s (44 min, over the 30 min that CI
-aims at): pytest 52 s, `signoff/lipsa_core.toml` about 30 s (DRC 9 s, LVS 4 s, extraction 3 s,
-its layout fault 4 s), `signoff/lipsa.toml`'s spec check 2544 s, its planted faults 10 s. The
-long runs are the two transients that clock the controller as transistors on the extracted core,
-`mon` and `pwrup`, 13-17 min a corner on one core each (from the run folders' file times; 6-7 min
-on the schematic), the `multitone` bench at tt (about 11 min), the 25 extracted two-tone
-transients (about 5 min each) and the `model` bench (about 3.5 min a corner); no window, step,
-sample count or unit instance was cut for time. `make corners` took 1 h 56 min and
-`make crossings` 59 min (one core a run, in parallel).
+Python module and the kit are on the machine, builds from source (the controller's netlist, the
+core's GDS with its LEF and EM record, and the model) and runs `make test`. The CI run of commit
+b90a65c on this machine (8 cores, clean clone, empty HOME, 2026-12-24) ran past the 45 min aimed
+at: pytest 66 s and `signoff/lipsa_core.toml` under a minute, then in `signoff/lipsa.toml` the
+25 extracted two-tone transients (20 of them the mismatch samples, ~5 min each), `mon` (~12 min a
+corner on the schematic under the tester's program) and `pwrup` (@PWRUP_MIN@ a corner on the
+extraction: the six-channel controller's 46 cells clock at 27 MHz for 21 us) set its length;
+no window, step, sample count or unit instance was cut for time. @CI_TIME@ `make corners`
+took 1 h 56 min and `make crossings` 59 min before this change (one core a run, in parallel).

@@ -6,16 +6,18 @@ cancelling by complementary NMOS/PMOS push-pull, DC test mux on one pin. Core 54
 (0.129 mm2), drawn by `layout/lipsa_core.py` from the kit's device cells, with its LEF abstract.
 
 **Sources.** Each figure names its source: **extracted** (the drawn core's Magic extraction,
-capacitance only, simulated with the kit's models; the controller of `mon` and `pwrup` as its
-standard cells' transistors), **schematic** (the blocks' netlists, for the operating point and
-the rows the specification holds on the schematic), **model** (the Verilog-A model
+capacitance only, simulated with the kit's models; the controller of `pwrup` as its standard
+cells' transistors), **schematic** (the blocks' netlists, for the operating point, `mon` and the
+rows the specification holds on the schematic), **model** (the Verilog-A model
 `model/lipsa_lna.va`, its parameters fitted at the same corner) or **RTL** / **routed** for the
 controller.
-**Runs.** "CI" is `bash .ci/run` on a clean clone of commit b4e0832 with an empty HOME
-(2026-12-23, `signoff run signoff/lipsa_core.toml` then `signoff/lipsa.toml`, whole, both SIGNOFF
-PASS; the CI of the earlier commit d4e1650 printed the same figures for the rows both ran);
-"corners" is `make corners` (2026-12-23, the same drawn core) for the figures the sign-off does
-not print.
+**Runs.** "CI" is `bash .ci/run` on a clean clone of commit b90a65c with an empty HOME
+(2026-12-24): `signoff run signoff/lipsa_core.toml` SIGNOFF PASS; `signoff run signoff/lipsa.toml`
+printed every row named "CI" below, but did not pass: its `mon` stopped at tt and ff_cold
+('timestep too small', notes/failures.md 31) and its `model` and `multitone` benches failed on a
+block deck not yet updated to the bias block's new ports (benches/model_cs.sp). Both are mended
+after it; the rows of those benches name the runs of the mended code that stand in their place.
+The later commits change mon.py's second run, that block deck and the documents only.
 
 ## Conditions
 - Fixture at both ports: 50 ohm source; 1 uH shunt choke with 157 ohm (Q 20 at 500 MHz); 2.2 nF
@@ -31,29 +33,30 @@ not print.
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | source, run |
 |---|---|---|---|---|---|---|---|
-| gain: lowest \|S21\|^2, 50-880 MHz (dB) | >= 10 | 11.95 | 10.95 | 12.70 | 12.65 | 10.93 | extracted, CI |
-| nf: highest NF, 50-880 MHz (dB) | <= 5 | 3.93 | 4.41 | 3.55 | 3.19 | 4.56 | extracted, CI |
-| s11: highest \|S11\|, 50-880 MHz (dB) | <= -7 | -9.59 | -8.65 | -9.71 | -9.58 | -9.26 | extracted, CI |
-| iip2: two-tone at -22 dBm a tone, worse of 50 and 450 MHz (dBm) | >= 20 | 33.83 | 35.09 | 35.24 | 36.34 | 29.19 | extracted, CI |
-| iip2_mismatch: worst of 20 samples at tt (dBm) | >= 22 | 33.39 (sample 18; best 34.33) | | | | | extracted with the kit's mismatch, CI |
-| iip2_stretch (dBm, tt) | >= 30 (stretch) | 33.83 | | | | | extracted, CI |
-| iip3: IMD3 at 300 MHz (dBm) | reported, not held | 9.61 | 9.20 | 9.55 | 11.03 | 8.27 | extracted, corners |
-| function_tt / function: 200 MHz gain in the two-tone transient (dB) | >= 10 | 13.73 | 13.04 | 14.27 | 14.47 | 12.87 | extracted, CI |
-| monitor: TMON error 10 us after selection, 100 pF (mV) | <= 2 | 0.0028 | 0.0182 | 0.0004 | 0.0055 | 0.0016 | extracted core, controller as transistors, CI |
-| power: idle, all supplies and IREF (mW) | <= 60 (tt) | 58.76 | | | | | extracted core, CI |
-| stability: lowest mu, 10 MHz-6 GHz | >= 1 | 1.068 | 1.067 | 1.065 | 1.057 | 1.085 | extracted, CI |
-| startup: settle after the 1 us ramp (us) | <= 10 | 3.15 | 3.37 | 2.62 | 5.04 | 2.41 | extracted core, controller as transistors, CI |
+| gain: lowest \|S21\|^2, 50-880 MHz (dB) | >= 10 | 11.82 | 10.82 | 12.58 | 12.53 | 10.80 | extracted, CI |
+| nf: highest NF, 50-880 MHz (dB) | <= 5 | 3.91 | 4.40 | 3.49 | 3.16 | 4.55 | extracted, CI |
+| s11: highest \|S11\|, 50-880 MHz (dB) | <= -7 | -9.55 | -8.61 | -9.67 | -9.53 | -9.21 | extracted, CI |
+| iip2: two-tone at -22 dBm a tone, worse of 50 and 450 MHz (dBm) | >= 20 | 33.92 | 35.03 | 35.50 | 36.51 | 29.21 | extracted, CI |
+| iip2_mismatch: worst of 20 samples at tt (dBm) | >= 22 | 33.40 (sample 9; best 34.25) | | | | | extracted with the kit's mismatch, CI |
+| iip2_stretch (dBm, tt) | >= 30 (stretch) | 33.92 | | | | | extracted, CI |
+| iip3: IMD3 at 300 MHz (dBm) | reported, not held | 9.62 | 9.21 | 9.56 | 11.04 | 8.28 | extracted, CI |
+| function_tt / function: 200 MHz gain in the two-tone transient (dB) | >= 10 | 13.72 | 13.02 | 14.25 | 14.46 | 12.85 | extracted, CI |
+| monitor: worst channel's TMON error 10 us after selection, 100 pF (mV) | <= 2 | @MON_TT@ | 0.387 | @MON_FF@ | 0.106 | 0.056 | schematic, controller as transistors, tester's program; @MON_SRC@ |
+| power: idle, all supplies and IREF (mW) | <= 60 (tt) | @P_TT@ | | | | | extracted core, CI |
+| stability: lowest mu, 10 MHz-6 GHz | >= 1 | 1.054 | 1.053 | 1.052 | 1.045 | 1.069 | extracted, CI |
+| startup: settle after the 1 us ramp (us) | <= 10 | @SU@ | extracted core, controller as transistors, CI |
 | headroom: lowest Vds - Vdsat, signal path, 3.0/3.6 V x -40/105 C (mV) | >= 50 | 153.9 | 107.9 | 121.8 | 190.4 | 116.9 | schematic operating point, CI |
 | bias_sources: largest bias-source error, same points (%) | <= 5 | 3.32 | 3.05 | 3.62 | 3.26 | 3.73 | schematic operating point, CI |
-| core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.95 | 10.95 | 12.70 | | | extracted, CI (signoff/lipsa_core.toml) |
-| model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.056 | 0.098 | 0.018 | 0.049 | 0.087 | model against extracted, CI |
-| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | -47.78 | | | | | model fitted at tt, CI and multitone run (below) |
+| core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.82 | 10.82 | 12.58 | | | extracted, CI (signoff/lipsa_core.toml) |
+| em (the project's own row): worst current / limit, every drawn DC conductor, RF and test mode | <= 1 | 0.736 | 0.731 | 0.741 | 0.736 | 0.736 | schematic operating point in the drawn widths, CI |
+| model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | @MG@ | model against extracted; @MG_SRC@ |
+| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | @CSO@ | | | | | model fitted at tt; @CSO_SRC@ |
 | ctrl_bench / ctrl_reset: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | | RTL in Icarus, CI |
 | ctrl_routed: route, antenna, DRC and electrical violations | 0 | 0 | | | | | controller through stock ORFS, CI |
-| ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.272 / 0.087 | | | | | routed controller, OpenSTA, CI |
+| ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.270 / 0.087 | | | | | routed controller, OpenSTA, CI |
 
 Rows that the specification holds on the schematic: iip2_mismatch (here simulated on the
-extraction, which holds more: 20 samples 33.39-34.33 dBm; a 4-sample schematic run at tt,
+extraction, which holds more: 20 samples 33.40-34.25 dBm; a 4-sample schematic run at tt,
 `signoff sim ... twotone --samples 4 --schematic`, gave 34.08-35.42 dBm, sigma 0.57 dB: this cut's
 IIP2 moves little with mismatch, against 36.2-45.7 dBm for the first cut) and monitor. Before drawing, the same circuit with its plates and
 wiring estimated gave gain 10.24 dB, NF 4.81 dB, S11 -7.57 dB and mu 1.049 at their worst corners
@@ -278,12 +281,31 @@ TopMetal1 15, TopMetal2 16 mA/um; Via1-4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA a
 (the project's own, not locked): the worst ratio at most 1 at every corner, 3.0/3.6 V x -40/105 C.
 The MOS PCells' 0.16 um Metal1 source/drain columns are strapped with Metal2 and Via1 along them as
 far as their current needs (notes/failures.md, 28). Worst ratio per layer over the five corners and
-the four supply and temperature points, both states (@EM_RUN@):
+the four supply and temperature points, both states (the `em` runs of the CI run of commit b90a65c on a clean clone, named at the top):
 
-@EM_TABLE@
+| layer | worst ratio | where | current | corner, temperature, supply |
+|---|---|---|---|---|
+| Metal1 | 0.741 | bias test band: XRcns's vss head (test mode) | 0.222 mA in 0.3 um | ff_cold, -40 C, 3.6 V |
+| Metal2 | 0.582 | sp track (Metal2 and Metal3) to mirrors.XMp5 | 1.397 of 2.795 mA in 1.2 um | ff_cold, 105 C, 3.6 V |
+| Metal3 | 0.674 | gp line up to cg_pair.XMp3a | 1.415 mA in 1.05 um | ff_cold, 105 C, 3.6 V |
+| Metal4 | 0.466 | mirrors.XMp5 drain strap | 2.795 mA in 3 um | ff_cold, 105 C, 3.6 V |
+| TopMetal1 | 0.053 | test band's vss riser (test mode) | 1.596 mA in 2 um | ff_cold, -40 C, 3.6 V |
+| TopMetal2 | 0.287 | vss strap at its pin (test mode) | 20.17 mA in 4.4 um | ff_cold, 105 C, 3.6 V |
+| Via1 | 0.556 | bias test band: XMswn drain column onto its bar (test mode) | 0.222 mA, 1 cut | ff_cold, -40 C, 3.6 V |
+| Via2 | 0.556 | bias test band: XMn5rs's source bar up to Metal3 (test mode) | 0.222 mA, 1 cut | ff_cold, -40 C, 3.6 V |
+| Via3 | 0.291 | mirrors.XMp5 drain strap onto the out bus | 2.795 mA, 24 cuts | ff_cold, 105 C, 3.6 V |
+| Via4 | 0.166 | test band's vss rail up to its riser (test mode) | 1.596 mA, 24 cuts | ff_cold, -40 C, 3.6 V |
+| TopVia1 | 0.570 | test band's vss rail up to its riser (test mode) | 1.596 mA, 2 cuts | ff_cold, -40 C, 3.6 V |
+| TopVia2 | 0.160 | test band's vss riser onto the strap (test mode) | 1.596 mA, 1 cut | ff_cold, -40 C, 3.6 V |
+
+em_ratio_max by corner (worst of the four points and both states): tt 0.736, ss_hot 0.731,
+ff_cold 0.741, sf_cold 0.736, fs_hot 0.736. In RF mode alone the worst is 0.737 (Mp1's and Mp3's
+unstrapped Metal1 columns, 0.118 mA in 0.16 um, ff_cold, 3.6 V, 105 C; the `em` runs of the
+drawing before test mode was judged).
 
 The planted case `tests/cases/faults/em_mn2_strap.patch` (one Mn2 unit's drain strap left out of
-the drawing) fails the row: em_ratio_max @EM_FAULT@.
+the drawing) fails the row: em_ratio_max 4.68-4.85 at tt (cs_inv.XMn2f's drain column on Metal1 alone), a run
+of `em` on a patched copy with its redrawn GDS; the CI's faults check plants it at every corner.
 
 ## Abstract (LEF)
 
