@@ -41,16 +41,16 @@ The later commits change mon.py's second run, that block deck and the documents 
 | iip2_stretch (dBm, tt) | >= 30 (stretch) | 33.92 | | | | | extracted, CI |
 | iip3: IMD3 at 300 MHz (dBm) | reported, not held | 9.62 | 9.21 | 9.56 | 11.04 | 8.28 | extracted, CI |
 | function_tt / function: 200 MHz gain in the two-tone transient (dB) | >= 10 | 13.72 | 13.02 | 14.25 | 14.46 | 12.85 | extracted, CI |
-| monitor: worst channel's TMON error 10 us after selection, 100 pF (mV) | <= 2 | @MON_TT@ | 0.387 | @MON_FF@ | 0.106 | 0.056 | schematic, controller as transistors, tester's program; @MON_SRC@ |
-| power: idle, all supplies and IREF (mW) | <= 60 (tt) | @P_TT@ | | | | | extracted core, CI |
+| monitor: worst channel's TMON error 10 us after selection, 100 pF (mV) | <= 2 | 0.070 | 0.387 | 0.013 | 0.106 | 0.056 | schematic, controller as transistors, tester's program; the CI run for ss_hot, sf_cold, fs_hot and `signoff sim signoff/lipsa.toml mon` of the mended code (commit 9d7cda9) at all five (the same figures; tt and ff_cold ran a second time with gear after a 'timestep too small' stop) |
+| power: idle, all supplies and IREF (mW) | <= 60 (tt) | 58.77 | | | | | extracted core, CI |
 | stability: lowest mu, 10 MHz-6 GHz | >= 1 | 1.054 | 1.053 | 1.052 | 1.045 | 1.069 | extracted, CI |
-| startup: settle after the 1 us ramp (us) | <= 10 | @SU@ | extracted core, controller as transistors, CI |
+| startup: settle after the 1 us ramp (us) | <= 10 | 3.14 | 3.36 | not finished | not finished | not finished | extracted core, controller as transistors, CI |
 | headroom: lowest Vds - Vdsat, signal path, 3.0/3.6 V x -40/105 C (mV) | >= 50 | 153.9 | 107.9 | 121.8 | 190.4 | 116.9 | schematic operating point, CI |
 | bias_sources: largest bias-source error, same points (%) | <= 5 | 3.32 | 3.05 | 3.62 | 3.26 | 3.73 | schematic operating point, CI |
 | core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.82 | 10.82 | 12.58 | | | extracted, CI (signoff/lipsa_core.toml) |
 | em (the project's own row): worst current / limit, every drawn DC conductor, RF and test mode | <= 1 | 0.736 | 0.731 | 0.741 | 0.736 | 0.736 | schematic operating point in the drawn widths, CI |
-| model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | @MG@ | model against extracted; @MG_SRC@ |
-| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | @CSO@ | | | | | model fitted at tt; @CSO_SRC@ |
+| model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.063 | not rerun | not rerun | not rerun | not rerun | model against extracted; `signoff sim signoff/lipsa.toml model --corner tt` of commit 1112c57 (the CI's model bench had failed on benches/model_cs.sp) |
+| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | not rerun | | | | | model fitted at tt; the multitone bench of this circuit was not rerun (the CI's failed with the model bench); -47.78 dBc on the previous circuit (CI of b4e0832) |
 | ctrl_bench / ctrl_reset: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | | RTL in Icarus, CI |
 | ctrl_routed: route, antenna, DRC and electrical violations | 0 | 0 | | | | | controller through stock ORFS, CI |
 | ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.270 / 0.087 | | | | | routed controller, OpenSTA, CI |
@@ -192,8 +192,8 @@ over the five corners x 3.0/3.6 V x -40/105 C: 107.9 mV (Mn1, ss_hot at 3.0 V, 1
 
 | pin | level | note |
 |---|---|---|
-| VDD | 3.0-3.6 V | 58.8 mW idle at tt from VDD, VDDD and IREF together (pwrup, extracted core, CI); 17.8 mA from VDD |
-| VDDD | 1.08-1.32 V | the test controller (kit 1.2 V cells); 4.5 uA idle at tt with the clock running (pwrup, CI) |
+| VDD | 3.0-3.6 V | 58.77 mW idle at tt from VDD, VDDD and IREF together (pwrup, extracted core, CI); 17.81 mA from VDD; ~1.5 mA more in test mode (the replica and the stiffening legs) |
+| VDDD | 1.08-1.32 V | the test controller (kit 1.2 V cells); 10.1 uA idle at tt with the clock running (pwrup, extracted core, CI) |
 | IREF | 50 uA into the pin | from a current source on VDD |
 | RFIN, RFOUT | AC-coupled off chip | RFIN biased at ~1.35 V by the CG pair, RFOUT at ~1.1 V |
 | TMON | 0 to VDD | high impedance outside test mode; into the tester's 100 pF |
@@ -215,7 +215,7 @@ stiffened, ~1.5 mA more from VDD) and TEST_SEL picks the channel read on TMON:
 
 On entering test mode and on any change of channel the controller opens every gate for two clock
 cycles, then closes the selected one (tm two edges before the first closing, and falling one edge
-after the last opening). Levels: `mon`, schematic, tt (@MON_RUN@). Each reading is within 2 mV of
+after the last opening). Levels: `mon`, schematic, tt (the CI run and `signoff sim ... mon` of commit 9d7cda9). Each reading is within 2 mV of
 its node 10 us after selection (monitor row above; every channel at every corner).
 
 ## Production screen (`make tester`, schematic)
@@ -265,8 +265,8 @@ defects move d_rfout by less than 1.3 robust sigmas: none of them takes IIP2 und
 
 The branch channels (sn against vcn, sp against vcp) are for diagnosis and are not read by the
 tester's program: Vgs(Mn5) and Vsg(Mp5) follow process and temperature (915-1081 mV and
-1390-1590 mV over the five corners, `mon`, schematic, with an ideal select stand-in in a scratch
-run), which static limits cannot, while d_rfout's nominal parts stand within 2.41-3.14 mV at all
+1390-1590 mV over the five corners: the CI run's and the mended code's `mon`, schematic), which
+static limits cannot, while d_rfout's nominal parts stand within 2.41-3.14 mV at all
 five corners. Runs: as named above.
 
 ## Electromigration (`em` bench)
