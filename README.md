@@ -65,7 +65,7 @@ plots):
 | monitor (every channel, TMON 10 us after selection, 100 pF) | <= 2 mV | 0.387 mV | ss_hot, channel vcn (the largest bias move while a line is read 0.196 mV) | schematic, controller as transistors, tester's program; the CI run for ss_hot, sf_cold, fs_hot and `signoff sim signoff/lipsa.toml mon` of the mended code (commit 9d7cda9) at all five (the same figures; tt and ff_cold ran a second time with gear after a 'timestep too small' stop) |
 | power (tt) | <= 60 mW | 58.77 mW | tt | extracted core, CI |
 | stability (mu, 10 MHz-6 GHz) | >= 1 | 1.045 | sf_cold, 5.9 GHz | extracted, CI |
-| startup | <= 10 us | 3.36 us (tt 3.14 us; ff_cold, sf_cold, fs_hot had not finished when this was written) | ss_hot | extracted core, controller as transistors, CI |
+| startup | <= 10 us | 5.02 us | sf_cold | extracted core, controller as transistors, CI |
 | headroom (op: lowest Vds - Vdsat, 3.0/3.6 V x -40/105 C) | >= 50 mV | 108 mV | ss_hot, 3.0 V, 105 C (Mn1) | schematic operating point, CI |
 | bias_sources (op: largest bias-source error) | <= 5% | 3.7% | fs_hot, 3.0 V, -40 C | schematic operating point, CI |
 | em (the project's own: current / DC limit, every drawn conductor, RF and test mode) | <= 1 | 0.741 | ff_cold, 3.6 V, -40 C, test mode (XRcns's vss head, Metal1) | schematic operating point in the drawn widths, CI |
@@ -73,7 +73,7 @@ plots):
 | ctrl_bench, ctrl_reset | 0, 0 | 0, 0 | - | RTL in Icarus, CI |
 | ctrl_routed, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0, >= 0 ns | 0, 0.270, 0.087 ns | - | controller through stock ORFS, CI |
 | model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.063 dB | tt (the other corners not rerun) | model against extracted; `signoff sim signoff/lipsa.toml model --corner tt` of commit 1112c57 (the CI's model bench had failed on benches/model_cs.sp) |
-| cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | not rerun on this circuit | - | model fitted at tt; the multitone bench of this circuit was not rerun (the CI's failed with the model bench); -47.78 dBc on the previous circuit (CI of b4e0832) |
+| cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.84 dBc | tt, channel 128 (823.25 MHz) | model fitted at tt; `signoff sim signoff/lipsa.toml multitone --corner tt` of commit 1112c57 (the CI's had failed with the model bench) |
 
 The production IM2 screen reads RFOUT's DC level against the on-die replica of a balanced part
 (`make tester`, recorded, not in CI; schematic). It has not yet run to its end on this circuit
@@ -147,9 +147,11 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 Python module and the kit are on the machine, builds from source (the controller's netlist, the
 core's GDS with its LEF and EM record, and the model) and runs `make test`. The CI run of commit
 b90a65c on this machine (8 cores, clean clone, empty HOME, 2026-12-24) ran past the 45 min aimed
-at: pytest 66 s and `signoff/lipsa_core.toml` under a minute, then in `signoff/lipsa.toml` the
-25 extracted two-tone transients (20 of them the mismatch samples, ~5 min each), `mon` (~12 min a
+at: pytest 66 s and `signoff/lipsa_core.toml` under a minute, then in `signoff/lipsa.toml` the 25
+extracted two-tone transients (20 of them the mismatch samples, ~5 min each), `mon` (~12 min a
 corner on the schematic under the tester's program) and `pwrup` (39-43 min a corner on the
-extraction: the six-channel controller's 46 cells clock at 27 MHz for 21 us) set its length;
-no window, step, sample count or unit instance was cut for time. Its `signoff run signoff/lipsa.toml` failed (above), with `make tester` at the lowest priority beside it; the last pwrup corners were still running 75 min after its start. `make corners`
-took 1 h 56 min and `make crossings` 59 min before this change (one core a run, in parallel).
+extraction: the six-channel controller's 46 cells clock at 27 MHz for 21 us) set its length; no
+window, step, sample count or unit instance was cut for time. The run took 4581 s (76 min) with
+`make tester` at the lowest priority beside it, and its `signoff run signoff/lipsa.toml` failed as
+above (its planted faults, em_mn2_strap among them, were all caught: 4 of 4). `make corners` took 1
+h 56 min and `make crossings` 59 min before this change (one core a run, in parallel).

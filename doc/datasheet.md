@@ -44,13 +44,13 @@ The later commits change mon.py's second run, that block deck and the documents 
 | monitor: worst channel's TMON error 10 us after selection, 100 pF (mV) | <= 2 | 0.070 | 0.387 | 0.013 | 0.106 | 0.056 | schematic, controller as transistors, tester's program; the CI run for ss_hot, sf_cold, fs_hot and `signoff sim signoff/lipsa.toml mon` of the mended code (commit 9d7cda9) at all five (the same figures; tt and ff_cold ran a second time with gear after a 'timestep too small' stop) |
 | power: idle, all supplies and IREF (mW) | <= 60 (tt) | 58.77 | | | | | extracted core, CI |
 | stability: lowest mu, 10 MHz-6 GHz | >= 1 | 1.054 | 1.053 | 1.052 | 1.045 | 1.069 | extracted, CI |
-| startup: settle after the 1 us ramp (us) | <= 10 | 3.14 | 3.36 | not finished | not finished | not finished | extracted core, controller as transistors, CI |
+| startup: settle after the 1 us ramp (us) | <= 10 | 3.14 | 3.36 | 2.62 | 5.02 | 2.43 | extracted core, controller as transistors, CI |
 | headroom: lowest Vds - Vdsat, signal path, 3.0/3.6 V x -40/105 C (mV) | >= 50 | 153.9 | 107.9 | 121.8 | 190.4 | 116.9 | schematic operating point, CI |
 | bias_sources: largest bias-source error, same points (%) | <= 5 | 3.32 | 3.05 | 3.62 | 3.26 | 3.73 | schematic operating point, CI |
 | core_gain: the drawn core alone, lowest \|S21\|^2 (dB) | >= 10 | 11.82 | 10.82 | 12.58 | | | extracted, CI (signoff/lipsa_core.toml) |
 | em (the project's own row): worst current / limit, every drawn DC conductor, RF and test mode | <= 1 | 0.736 | 0.731 | 0.741 | 0.736 | 0.736 | schematic operating point in the drawn widths, CI |
 | model_gain: \|model - transistors\| of \|S21\|^2 at 200 MHz (dB) | <= 0.5 | 0.063 | not rerun | not rerun | not rerun | not rerun | model against extracted; `signoff sim signoff/lipsa.toml model --corner tt` of commit 1112c57 (the CI's model bench had failed on benches/model_cs.sp) |
-| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | not rerun | | | | | model fitted at tt; the multitone bench of this circuit was not rerun (the CI's failed with the model bench); -47.78 dBc on the previous circuit (CI of b4e0832) |
+| cso_stretch: 137 tones at -40 dBm, worst channel (dBc) | <= -45 (stretch) | -47.84 | | | | | model fitted at tt; `signoff sim signoff/lipsa.toml multitone --corner tt` of commit 1112c57 (the CI's had failed with the model bench) |
 | ctrl_bench / ctrl_reset: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | | RTL in Icarus, CI |
 | ctrl_routed: route, antenna, DRC and electrical violations | 0 | 0 | | | | | controller through stock ORFS, CI |
 | ctrl_slack_slow / ctrl_slack_fast: worst slack, 5% derate (ns) | >= 0 | 0.270 / 0.087 | | | | | routed controller, OpenSTA, CI |
