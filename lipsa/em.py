@@ -14,8 +14,8 @@ blocks' schematics and the corner's models; the extraction is capacitance only, 
 DC point is the schematic's): the drain current of every MOS of the five blocks, in both of the
 core's DC states: RF mode (test mode off, as in every RF bench) and test mode (tm high: the RFOUT
 replica and the vcn/vcp stiffening legs powered, ~1.5 mA more). Each conductor is judged in each
-state, and the worse state's figures are printed. A conductor carries I = |sum(share x |Id|)|. Parallel metal layers share it by
-their sheet conductance, so layer k carries I (w_k / R_k) / sum_j (w_j / R_j), held against its
+state, and the worse state's figures are printed. A conductor carries I = |sum(share x |Id|)|.
+Parallel metal layers share it by their sheet conductance, so layer k carries I (w_k / R_k) / sum_j (w_j / R_j), held against its
 width times the layer's DC current density; n cuts carry I / n each, held against the cut layer's
 figure. The limits and sheet resistances are the kit's tech LEF's (DCCURRENTDENSITY AVERAGE,
 RESISTANCE RPERSQ): mA/um of width for a metal and, as the kit's figures read (Via1 0.4 for a

@@ -255,6 +255,21 @@ module lipsa_ctrl_tb;
     end
 
     // ---- stimulus helpers ------------------------------------------------------------------
+    // Asks for channel ch, holds rst_n low for `hold` cycles once the gap has begun (3rd edge:
+    // every gate open, tm high), releases it and checks that channel ch closes again.
+    task automatic reset_in_gap(input int ch, input int hold, input string where,
+                                input string what);
+        set_state(ch);
+        cycles(SYNC + 1);
+        if (!all_open() || tm !== 1'b1) fail({"not in ", where, " after the 3rd edge: ", outs()});
+        rst_n = 1'b0;
+        cov_reset_gap++;
+        cycles(hold);
+        rst_n = 1'b1;
+        cycles(SETTLE + 1);
+        void'(expect_settled(what));
+    endtask
+
     task automatic to_mid_cycle();               // to a point well between two clock edges
         @(posedge clk);
         #(TCLK * 0.4);
@@ -438,26 +453,10 @@ module lipsa_ctrl_tb;
 
         // Asynchronous reset in a break-before-make gap: channel 1 to 4, reset after the 3rd
         // edge (every gate open, tm high, the gap running); released with channel 4 asked.
-        set_state(4);
-        cycles(SYNC + 1);
-        if (!all_open() || tm !== 1'b1) fail({"not in the gap after the 3rd edge: ", outs()});
-        rst_n = 1'b0;
-        cov_reset_gap++;
-        cycles(2);
-        rst_n = 1'b1;
-        cycles(SETTLE + 1);
-        ok = expect_settled("channel 4 after a reset in the gap");
+        reset_in_gap(4, 2, "the gap", "channel 4 after a reset in the gap");
         // ... and in the gap after test mode has just begun (OFF to channel 3).
         step(OFF, "off before a reset in the first gap");
-        set_state(3);
-        cycles(SYNC + 1);
-        if (!all_open() || tm !== 1'b1) fail({"not in the first gap after the 3rd edge: ", outs()});
-        rst_n = 1'b0;
-        cov_reset_gap++;
-        cycles(1);
-        rst_n = 1'b1;
-        cycles(SETTLE + 1);
-        ok = expect_settled("channel 3 after a reset in the first gap");
+        reset_in_gap(3, 1, "the first gap", "channel 3 after a reset in the first gap");
 
         // A reset pulse between two clock edges, seen by no edge, with channel 3 closed: all
         // open at once, then the full latency again (the synchronisers were cleared).
