@@ -14,10 +14,10 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 50u
 Rref vdd iref 1meg
 Cref vdd iref 1p
-Xbias vdd 0 iref vbn vbp vbp2 vcp vcn tmh tmhb rep bias
+Xbias vdd 0 iref vbn vbp vbp2 vcp vcn tmh tmhb rep rn rp bias
 Xcg   vdd 0 rfin gp gn vbn vbp cg_pair
 Xmir  vdd 0 rfout gp gn vcp vcn sp sn mirrors
-Xmux  vdd 0 vddd sn vcn sp vcp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+Xmux  vdd 0 vddd sn rn sp rp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 tmh tmhb tmux
 Xties vddd 0 tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 sel_ties

@@ -20,9 +20,9 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 50u
 Rref vdd iref 1meg
 Cref vdd iref 1p
-Xbias vdd 0 iref vbn vbp vbp2 vcp vcn tmh tmhb rep bias
+Xbias vdd 0 iref vbn vbp vbp2 vcp vcn tmh tmhb rep rn rp bias
 * test mode off, as the mux's shifter holds it outside test mode: tmh at VSS, tmhb at VDD (DC
-* lines; the replica and the stiffening legs off)
+* lines; the replica and the branches' references off)
 Vtmh tmh 0 0
 Vtmhb tmhb 0 {vdd}
 Xcs   vdd 0 rfin rfout vbp2 rfq rbq cs_inv_norf

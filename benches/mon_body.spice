@@ -123,8 +123,9 @@ Rload load 0 50
 
 .control
 set num_threads=1
-save v(TMON) v(RFOUT) v(VDD) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.vcn) v(xdut.xcore.vcp)
-+ v(xdut.xcore.rep) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbp2) v(xdut.tm)
+save v(TMON) v(RFOUT) v(VDD) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.rn) v(xdut.xcore.rp)
++ v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.rep) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
++ v(xdut.xcore.vbp2) v(xdut.xcore.xbias.pb) v(IREF) v(xdut.tm)
 * -- operating point: the core must bias and the sense nodes sit in their ranges --
 op
 let op_rfout = v(RFOUT)
@@ -160,8 +161,9 @@ if abs(t0_rfout - $op_rfout) > 0.01
   echo "error: the transient did not start from the operating point (RFOUT $&t0_rfout V against $op_rfout V)"
   quit 1
 end
-linearize v(TMON) v(RFOUT) v(VDD) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.vcn)
-+ v(xdut.xcore.vcp) v(xdut.xcore.rep) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbp2) v(xdut.tm)
+linearize v(TMON) v(RFOUT) v(VDD) v(xdut.xcore.sn) v(xdut.xcore.sp) v(xdut.xcore.rn)
++ v(xdut.xcore.rp) v(xdut.xcore.vcn) v(xdut.xcore.vcp) v(xdut.xcore.rep) v(xdut.xcore.vbn)
++ v(xdut.xcore.vbp) v(xdut.xcore.vbp2) v(xdut.xcore.xbias.pb) v(IREF) v(xdut.tm)
 set filetype=binary
 write mon.raw
 echo "MON_DONE"

@@ -12,21 +12,24 @@
 *           output units see the reference's Vsd (ratio 2.0 at every corner); vcn puts sn ~0.55 V.
 *  vbp2:    Mp2 replica diode at I2/72 (Mp2 720u against 10u).
 * Test mode (tmh high, tmhb low: VDD-level lines from the mux's shifter) for the production screen:
-*  vcn, vcp stiffened: a parallel replica leg at 4x the line's current and the same density holds
-*           each line at its level while the mux reads it into the tester's 100 pF from 0 V: the
-*           line's own ~12 kohm (1/gm + Rcn of the 50 uA diode) falls to ~2.5 kohm and its current
-*           to slew with from 50 to 250 uA, so it settles within 2 mV inside 10 us and the cascodes
-*           it biases are back where they were when the reading is taken. Switched in the leg's
-*           drain (no charge thrown onto pb or iref, the references of every other source).
+*  rn, rp:  the branches' references, each the source of a small copy of its branch's cascode at the
+*           branch's own nominal density, its gate on the same line (XMn5t on vcn, XMp5t on vcp) and its
+*           drain at an RFOUT-level node, like the cascode's: so sn - rn = Vgs(XMn5t) - Vgs(Mn5) and
+*           sp - rp = Vsg(Mp5) - Vsg(XMp5t) read each branch's current against the bias's own at the
+*           die's process and temperature (the gate lines alone move 166 mV over the corners). The
+*           copies hang on the lines by their gates only: no current is taken from vcn or vcp, nothing
+*           joins them, and reading rn or rp into the tester's 100 pF moves neither line.
 *  rep:     one Mp2 unit (gate at vbp2, as Mp2's through Rb) feeding one Mn2 unit (diode): the level
 *           of RFOUT = V(x) = Vgs(Mn2) in a part whose mirrors balance (Mn2 then carries Mp2's current)
 *           at this die's own process and temperature. WL 13.5 um2 for ~2 mV of its own offset
 *           (sigma); ~1.1 mA, so powered in test mode only (the power row leaves ~1.2 mW): its gate
 *           is switched between vbp2 and vdd (no switch in its current path, whose drop would move
 *           the level).
+*  Outside test mode every test-only node is held by a device: rp, pdt and rep pulled to vss
+*  (tmhb high), vcd and g2s held at vdd, rn held at vss by its idle sinks.
 * NMOS mirror at L = 4u, PMOS at 1u and wide: the sources' drains sit 0.2-2.7 V apart; at L = 1u
 * channel-length modulation put XMnba 12% above its design current, at 3u 4.9%.
-.subckt bias vdd vss iref vbn vbp vbp2 vcp vcn tmh tmhb rep
+.subckt bias vdd vss iref vbn vbp vbp2 vcp vcn tmh tmhb rep rn rp
 * reference diode: 80u/4u NMOS, long L for mirror accuracy, wide for a low Vdsat (XMnbp's drain,
 * vbp, falls to 0.23 V at fs, -40 C)
 XMnr iref iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
@@ -62,36 +65,37 @@ XMp5r vcp vcp cpr vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u p
 * vbp2: Mp2 replica 10u/0.4u at 175 uA (Mp2 720u): I2 ~13 mA; more I2 buys gain and NF at the hot
 * corners but 108u here put the macro at 59.8 mW against the 60 mW row
 XMp2r vbp2 vbp2 vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* ---- test mode: stiffening legs (4x) and the RFOUT replica ----
-* Each leg is off outside test mode (a switch in its current path) and joins its line through a
-* thick-oxide TG (tmh/tmhb) only in test mode: a diode left on the line would take the line's own
-* 50 uA and move it (vcn fell ~0.35 V and sn into Mn4's triode with the vcn leg's diode on the line,
-* an op run). At the same density as the line's own leg, the TG carries only the tester's charge.
-* vcn leg: 4 sources like XMpbc (640u from pb: 200 uA) under a PMOS switch (tmhb low: on; ~1 kohm,
-* 0.2 V at 200 uA, leaving the sources >= 1 V of Vsd), a diode like XMn5r at 4x (20u, 5u fingers)
-* over 4x less resistance (rppd 4u wide: ~2.7 kohm)
+* ---- test mode: the branches' references and the RFOUT replica ----
+* One stack, 200 uA in, powered in test mode only: XMpcsa-d (4x XMpbc from pb) -> XMswn -> rp ->
+* XMp5t -> pdt; pdt feeds XMn5t's 100 uA down to rn and the XMnpsa-b sinks, and the diode XMn2t
+* takes the other 100 uA, so pdt sits at Vgs(Mn2 density), RFOUT's level, and each copy sees its
+* cascode's Vds (with XMn5t's drain at vdd, sn - rn spread 23 mV over the five corners, against
+* ~5 mV for a copy at its cascode's Vds: trial op runs of the schematic).
+* P sources: 4 x 160u/1u like XMpbc (200 uA, Vdsat ~0.17 V): rp charges the tester's 100 pF from
+* 0 V at 200 uA alone (XMp5t, a PMOS follower, cannot pull rp up): ~1.2 us of slew, then R_iso's
+* settling, inside the 10 us to the reading
 XMpcsa vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 XMpcsb vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 XMpcsc vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 XMpcsd vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMswn vcs tmhb vcd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMn5rs vcs vcs cnrs vss sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.8p ps=26.38u pd=21.52u
-XRcns cnrs vss vss rppd w=4u l=40u
-* its TG to vcn (~1.0-1.5 V: both devices conduct), the mux's TG size
-XMtnn vcn tmh vcs vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMtpn vcn tmhb vcs vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* vcp leg: diodes like XMp3r and XMp5r at 4x (20.4u and 40u, the same finger widths) over an NMOS
-* switch (tmh high: on; ~0.4 kohm, 80 mV) and 4 sinks like XMnbc (320u from iref: 200 uA)
-XMp3rs cprs cprs vdd vdd sg13_hv_pmos w=20.4u l=0.4u ng=4 as=4.49p ad=3.88p ps=27.18u pd=21.94u
-XMp5rs vps vps cprs vdd sg13_hv_pmos w=40u l=0.4u ng=4 as=8.8p ad=7.6p ps=51.76u pd=41.52u
-XMswp vps tmh vpd vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMnpsa vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-XMnpsb vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-XMnpsc vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-XMnpsd vpd iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-* its TG to vcp (~0.8-1.4 V)
-XMtnp vcp tmh vps vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMtpp vcp tmhb vps vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* switch (tmhb low: on), ~0.5 kohm at Vsg >= 2 V: ~0.1 V at 200 uA, out of the sources' >= 0.9 V
+XMswn rp tmhb vcd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* PMOS reference: Mp5's density (Mp5 192u at ~2.5 mA, 13 uA/um; here 16u at 200 uA, 12.5 uA/um), L
+* and finger width (8u), bulk at vdd as Mp5's; WL 6.4 um2: 1.8 mV of threshold offset (sigma)
+XMp5t pdt vcp rp vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* NMOS reference: Mn5's density (240u at ~2.4 mA, 10 uA/um; here 10u at 100 uA), L and finger width;
+* WL 4.5 um2: 3.3 mV (sigma), beside the NMOS reading's own spread from I1's (the CG replica's)
+XMn5t pdt vcn rn vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* pdt's diode: Mn2's density (30u at ~1.1 mA, 37 uA/um; 2.7u at 100 uA)
+XMn2t pdt pdt vss vss sg13_hv_nmos w=2.7u l=0.45u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+* N sinks: 2 x XMnbc (80u/4u from iref): 100 uA; idle outside test mode, holding rn at vss
+XMnpsa rn iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+XMnpsb rn iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+* hold-downs outside test mode (tmhb high): rp, pdt and rep at vss, so that no test-only node is
+* held by leakage alone (a replica diode with no current holds its node by ~1e-16 A); off in test mode
+XMqrp rp tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMqpd pdt tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMqre rep tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * RFOUT replica: one Mp2 unit and one Mn2 unit (cs_inv.spice's sizes); g2s is vbp2 in test mode
 * (PMOS pass, tmhb low) and vdd otherwise (PMOS pull-up, tmh low)
 XMpg2 g2s tmhb vbp2 vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

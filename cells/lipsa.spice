@@ -3,7 +3,7 @@
 * Pins: VDD 3.0-3.6 V; VSS; VDDD 1.2 V +-10% (logic); RFIN, RFOUT; IREF 50 uA in; TMON the
 * test-mux monitor; CLK 27 MHz, RST_N, TEST_EN, TEST_SEL0-2 on the VDDD domain (TEST_EN and
 * TEST_SEL asynchronous: the controller synchronises them). TEST_SEL picks the channel: 0 sn,
-* 1 vcn, 2 sp, 3 vcp, 4 RFOUT's level, 5 the replica's level, 6 and 7 none (cells/tmux.spice).
+* 1 rn, 2 sp, 3 rp, 4 RFOUT's level, 5 the replica's level, 6 and 7 none (cells/tmux.spice).
 *
 * lipsa_core (cells/lipsa_core.spice) holds the analog blocks and the test mux; lipsa_ctrl is
 * the controller's gate netlist (kit standard cells as transistors), generated at build time

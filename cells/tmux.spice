@@ -1,18 +1,19 @@
 * tmux: Lipsa DC test mux, IHP SG13G2, sg13_hv devices on VDD (3.0-3.6 V), logic in on VDDD (1.08-1.32 V).
 *
 * Six channels, each: R_iso (rppd) from its node, a 1.2-to-3.3 V level shifter (tmux_ls), and a
-* thick-oxide transmission gate to tmon. The screen reads each branch against the line it sits on
-* and RFOUT's level against an on-die replica of a balanced part (cells/bias.spice):
-*   0 sn:    drain of the NMOS mirror output units under their cascode Mn5, ~0.3-0.9 V
-*   1 vcn:   Mn5's gate line (vcn - sn = Vgs(Mn5) at the NMOS branch current), ~1.0-1.5 V
-*   2 sp:    drain of the PMOS mirror output units under Mp5, ~VDD-0.9..VDD-0.3 V
-*   3 vcp:   Mp5's gate line (sp - vcp = Vsg(Mp5) at the PMOS branch current), ~0.8-1.4 V
-*   4 rfout: RFOUT's DC level, V(x) = Vgs(Mn2) at the inverter's NMOS current, ~0.9-1.3 V
-*   5 rep:   the replica's level: Vgs of one Mn2 unit fed by one Mp2 unit, ~0.9-1.3 V
+* thick-oxide transmission gate to tmon. The screen reads each branch against its reference, a copy
+* of the branch's cascode at its own density (cells/bias.spice), and RFOUT's level against an on-die
+* replica of a balanced part. Levels from `op` runs of the schematic at the five corners:
+*   0 sn:    drain of the NMOS mirror output units under their cascode Mn5, 0.50-0.61 V
+*   1 rn:    the NMOS branch's reference (sn - rn: the NMOS branch current against the bias's), ~sn
+*   2 sp:    drain of the PMOS mirror output units under Mp5, 2.06-2.70 V (VDD-0.9..VDD-0.6 V)
+*   3 rp:    the PMOS branch's reference (sp - rp: the PMOS branch current against the bias's), ~sp
+*   4 rfout: RFOUT's DC level, V(x) = Vgs(Mn2) at the inverter's NMOS current, 1.03-1.24 V
+*   5 rep:   the replica's level: Vgs of one Mn2 unit fed by one Mp2 unit, 1.03-1.24 V
 * sel<k>/selb<k> are complementary VDDD-level pairs from lipsa_ctrl; channel k conducts while sel<k>
 * is high, at most one at a time. All sel low: every TG off, tmon is high impedance.
 * tm/tmb (VDDD level, from lipsa_ctrl) is test mode: its own shifter makes tmh/tmhb at VDD level,
-* which power the replica and the stiffening legs of vcn and vcp (cells/bias.spice) in test mode only.
+* which power the replica and the branches' references (cells/bias.spice) in test mode only.
 *
 * Budgets: R_iso + R_on (+ the source's own resistance) <= 12 kohm at the cold corners and ss_hot;
 * TG leakage x R <= 0.1 mV at 105 C; shifter <= 100 ns, pull-down >= 2x the latch at sf_cold
@@ -21,10 +22,10 @@
 *   R_iso, rppd w=1u l=24u: 6.2 kohm typ, 7.0k wcs/105 C, 6.8k wcs/-40 C, 5.6k bcs/-40 C (+-11%, flat
 *   in T; rhigh would add ~40% cold). TG on-resistance at the worst node voltages (sn = 0.9 V,
 *   sp = VDD-0.9 V), ss, 3.0 V, 105 C: 0.8 kohm (NMOS-led channels), 1.4 kohm (PMOS-led); the
-*   mid-rail channels (vcn, vcp, rfout, rep at 0.8-1.5 V) have both devices on with >= 1.5 V of drive.
-*   R_iso + R_on, worst: 8.4 kohm ss_hot: tau <= 0.84 us into 100 pF; the bias lines add their own
-*   ~2.5 kohm in test mode (bias.spice: stiffened), tau <= 1.1 us, > 8 tau inside the 10 us window
-*   less the controller's ~0.2 us.
+*   mid-rail channels (rfout, rep at 1.03-1.24 V) have both devices on with >= 1.5 V of drive.
+*   R_iso + R_on, worst: 8.4 kohm ss_hot: tau <= 0.84 us into 100 pF, > 8 tau inside the 10 us
+*   window less the controller's ~0.2 us; rp, a PMOS follower's source fed 200 uA, first slews the
+*   100 pF up from 0 V (~1.2 us).
 *   Off leakage into tmon at 105 C: <= 0.16 nA a channel (fs_hot), six channels ~1 nA: x 8.4 kohm
 *   = 8 uV (budget 100 uV).
 *   Shifter: pull-down/latch 5.2x at sf_cold (5.0x worst of 20 mismatch samples), 8.2x ss_hot,
@@ -74,17 +75,17 @@ XMTn tmon on t vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 XMTp tmon onb t vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends tmux_ch
 
-.subckt tmux vdd vss vddd sn vcn sp vcp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+.subckt tmux vdd vss vddd sn rn sp rp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 tmh tmhb
 * vddd is the logic supply of the driving cells; the shifters need none of it (inputs swing 0..VDDD).
 Xc0 vdd vss sn    tmon sel0 selb0 tmux_ch
-Xc1 vdd vss vcn   tmon sel1 selb1 tmux_ch
+Xc1 vdd vss rn    tmon sel1 selb1 tmux_ch
 Xc2 vdd vss sp    tmon sel2 selb2 tmux_ch
-Xc3 vdd vss vcp   tmon sel3 selb3 tmux_ch
+Xc3 vdd vss rp    tmon sel3 selb3 tmux_ch
 Xc4 vdd vss rfout tmon sel4 selb4 tmux_ch
 Xc5 vdd vss rep   tmon sel5 selb5 tmux_ch
-* test mode at VDD level: tmh high and tmhb low while tm is high (the replica and the stiffening
-* legs in bias.spice); its latch wakes up 'off' like the channels' (power-up cmim on y)
+* test mode at VDD level: tmh high and tmhb low while tm is high (the replica and the branches'
+* references in bias.spice); its latch wakes up 'off' like the channels' (power-up cmim on y)
 Xlst vdd vss tm tmb tmh tmhb xt yt tmux_ls
 * Wiring and MIM bottom-plate capacitance come from the drawn core's extraction (layout/lipsa_core.py):
 * LVS takes no ideal element, so the schematic carries none.

@@ -33,7 +33,7 @@ every inverter unit pair and both cascodes meet it, and leaves on TopMetal2 to t
 away from the input. The test mux stands at that edge beside the snubber, its sensed nodes' R_iso
 heads along its lower edge just under the RFOUT bus (RFOUT's own channel takes the bus straight
 down); its logic pins leave at the right edge over it, and the bias block's test band (the
-stiffening legs of vcn and vcp and the RFOUT replica) stands over it across the vdd strap.
+branches' references and the RFOUT replica) stands over it across the vdd strap.
 
 Each schematic device is its own PCell instance with the schematic's w, l and ng (the kit's PSP
 card carries a fixed gate resistance per instance; LVS merges the parallel units again). A MIM
@@ -807,7 +807,7 @@ def draw_core():
     x5 = x_end + 14.0
     box(top, "Metal5", x5, vss.bottom, x5 + 3.0, csn_bot.bottom + 1.0)
     via(top, x5, vss.bottom + 0.5, x5 + 3.0, vss.top - 0.5, "Metal5", "TopMetal2")
-    x_tmux = csn_bot.right + 7.2            # a corridor of vertical lines between Csn and the mux
+    x_tmux = csn_bot.right + 9.4            # a corridor of vertical lines between Csn and the mux
     x_edge = max(XB + bias_w + 9.0, x_tmux + tmux_w + 6.5)
     rfout = hbox(top, "TopMetal2", x_end - 5.0, x_edge, (p.bottom, p.top))
 
@@ -905,7 +905,7 @@ def draw_core():
     # at the right end); the nodes arrive on Metal3 tracks under the mux. Its logic strip is on
     # top: select lines, tm/tmb and tmon leave on Metal4 to the right edge. The bias block's test
     # band stands over it, across the vdd strap, fed through a corridor of vertical lines between
-    # Csn and the mux (Metal5: pb, iref, vcn, vcp up; Metal4: rep down; Metal2: sp, vcp down;
+    # Csn and the mux (Metal5: pb, iref, vcn, vcp up, rn, rp down; Metal4: rep down; Metal2: sp down;
     # TopMetal1: vss up).
     y_mux = rfout.bottom + 0.5
     mux_at = pya.DTrans(pya.DTrans.M0, x_tmux, y_mux + tmux_h)
@@ -913,8 +913,9 @@ def draw_core():
     mpin = {k: (layer_name(v[0]), mux_at * v[1]) for k, v in tmux_pins.items()}
     x_pb = bpin["pb"][1].center().x
     x_iref, x_vcn, x_vcp, x_rep = x_pb + 1.1, x_pb + 2.2, x_pb + 3.3, x_pb + 4.6
+    x_rn, x_rp = x_rep + 1.1, x_rep + 2.2       # the references, down from the test band
     x_sp = x_pb
-    if x_pb - 0.25 < x_tmux - 6.7 or x_rep + 0.3 > x_tmux - 0.5:
+    if x_pb - 0.25 < x_tmux - 8.9 or x_rp + 0.3 > x_tmux - 0.5:
         raise RuntimeError(f"core: the corridor's lines no longer fit between Csn and the mux ({x_pb:.2f})")
     # the nodes' Metal3 tracks under the mux, each with a Metal2 drop into its pin
     y_node = {"vcn": port("vcn").center().y + 1.6, "rep": 0.0, "sp": 0.0, "vcp": 0.0,
@@ -923,13 +924,18 @@ def draw_core():
         y_node[net] = y_node["vcn"] + 2.1 * (k + 1)
     if y_node["vcp"] + 1.0 > y_node["sn"]:
         raise RuntimeError("core: the node tracks under the mux overlap")
-    track_from = {"vcn": x_end - 0.8, "sn": x_end - 0.8, "sp": x_sp - 0.3, "vcp": x_vcp - 0.3,
+    # the mux's channels 1 and 3 read the references rn and rp (down the corridor from the test
+    # band onto the levels of vcn's and vcp's tracks, right of where those end)
+    track_from = {"vcn": x_rn - 0.3, "sn": x_end - 0.8, "sp": x_sp - 0.3, "vcp": x_rp - 0.3,
                   "rep": x_rep - 0.3}
+    mux_net = {"vcn": "rn", "vcp": "rp"}
     for net, y in y_node.items():
-        pin = mpin[net][1]
+        pin = mpin[mux_net.get(net, net)][1]
         box(top, "Metal3", track_from[net], y - 0.3, pin.center().x + 0.3, y + 0.3)
         via(top, pin.center().x - 0.3, y - 0.3, pin.center().x + 0.3, y + 0.3, "Metal2", "Metal3")
         box(top, "Metal2", pin.center().x - 0.3, y - 0.3, pin.center().x + 0.3, pin.bottom + 0.4)
+    # vcn's own track, from the band's port to its corridor line only
+    box(top, "Metal3", x_end - 0.8, y_node["vcn"] - 0.3, x_vcn + 0.3, y_node["vcn"] + 0.3)
     # vcn: the band's Metal4 port (its drop to the bias block stays) up onto its track; sn: the
     # band's Metal2 port onto its track
     p = port("vcn")
@@ -949,8 +955,6 @@ def draw_core():
     via(top, x_end - 0.8, y_vcp - 0.3, x_end - 0.2, y_vcp + 0.3, "Metal3", "Metal4")
     box(top, "Metal3", x_end - 0.8, y_vcp - 0.3, x_vcp + 0.3, y_vcp + 0.3)
     via(top, x_vcp - 0.3, y_vcp - 0.3, x_vcp + 0.3, y_vcp + 0.3, "Metal2", "Metal5")
-    box(top, "Metal2", x_vcp - 0.3, y_node["vcp"] - 0.3, x_vcp + 0.3, y_vcp + 0.3)
-    via(top, x_vcp - 0.3, y_node["vcp"] - 0.3, x_vcp + 0.3, y_node["vcp"] + 0.3, "Metal2", "Metal3")
     # rfout: its channel's pin straight under the bus, a stack up to TopMetal2 beside it
     pin = mpin["rfout"][1]
     xc = pin.center().x
@@ -1005,7 +1009,7 @@ def draw_core():
     EM.wire("test band vss: its riser (TopMetal1)", [("TopMetal1", 2.0)], test_supply["vss"])
     v = via(top, rail.left + 0.2, rail.bottom, rail.left + 3.0, rail.top, "Metal2", "TopMetal1")
     EM.stack("test band vss: its rail up to the riser", counts(v), test_supply["vss"])
-    # pb, iref, vcn, vcp up the corridor on Metal5 to its left-edge tracks
+    # pb, iref, vcn, vcp up the corridor on Metal5 to its left-edge tracks, rn and rp down from it
     pin = bpin["pb"][1]
     via(top, pin.left, pin.bottom, pin.right, pin.top, "Metal3", "Metal5")
     ys = {"pb": pin.bottom}
@@ -1014,7 +1018,13 @@ def draw_core():
     via(top, x_vcn - 0.25, y_node["vcn"] - 0.25, x_vcn + 0.25, y_node["vcn"] + 0.25, "Metal3", "Metal5")
     ys["vcn"] = y_node["vcn"] - 0.25
     ys["vcp"] = y_vcp - 0.3
-    for net, x in (("pb", x_pb), ("iref", x_iref), ("vcn", x_vcn), ("vcp", x_vcp)):
+    # rn and rp down the corridor on Metal5 from the band's left-edge tracks to their node tracks
+    via(top, x_rn - 0.25, y_node["vcn"] - 0.25, x_rn + 0.25, y_node["vcn"] + 0.25, "Metal3", "Metal5")
+    ys["rn"] = y_node["vcn"] - 0.25
+    via(top, x_rp - 0.25, y_node["vcp"] - 0.25, x_rp + 0.25, y_node["vcp"] + 0.25, "Metal3", "Metal5")
+    ys["rp"] = y_node["vcp"] - 0.25
+    for net, x in (("pb", x_pb), ("iref", x_iref), ("vcn", x_vcn), ("vcp", x_vcp), ("rn", x_rn),
+                   ("rp", x_rp)):
         b = tpin[net][1]
         yc = b.center().y
         box(top, "Metal5", x - 0.25, ys[net], x + 0.25, yc + 0.25)

@@ -1,8 +1,8 @@
 """Periphery of the Lipsa core, drawn from the IHP SG13G2 kit's PCells (library SG13_dev).
 
 draw_bias(layout, em) -> (cell, pins)       cells/bias.spice: the bias network, as a subcell "bias"
-draw_bias_test(layout, em) -> (cell, pins)  cells/bias.spice's test-mode devices (the stiffening legs
-                                            of vcn and vcp, the RFOUT replica), as a subcell
+draw_bias_test(layout, em) -> (cell, pins)  cells/bias.spice's test-mode devices (the branches'
+                                            references, the RFOUT replica), as a subcell
                                             "bias_test"
 draw_tmux(layout, em) -> (cell, pins)       cells/tmux.spice: the DC test mux, six channels and the
                                             test-mode shifter, as a subcell named "tmux"
@@ -532,7 +532,7 @@ def _tmux_channel(layout, shifter=False):
 # pairs of mirror images. The replica's channel stands next to the shifter, nearest the lines that
 # come down from the bias block's test band; RFOUT's channel at the right end, its R_iso's far head
 # under the RFOUT bus.
-TMUX_ORDER = ((5, "rep"), (0, "sn"), (1, "vcn"), (2, "sp"), (3, "vcp"), (4, "rfout"))
+TMUX_ORDER = ((5, "rep"), (0, "sn"), (1, "rn"), (2, "sp"), (3, "rp"), (4, "rfout"))
 TMUX_GAP = 3.0          # between the shifter and the pairs, and between pairs (supply stubs)
 TMUX_TRACK = 0.75       # pitch of the Metal4 logic tracks over the cells' bottom strip (0.35 wide)
 
@@ -996,47 +996,47 @@ def draw_bias(layout, em=None):
 # bias_test: cells/bias.spice's test-mode devices as their own band, which the core places beside the
 # mux (the bias block's own band is full). PMOS row at the bottom over the vdd rail, NMOS row at the
 # top under the vss rail, Metal2 tracks in the gap between. Left to right: the RFOUT replica (XMpg2,
-# XMpu2, XMp2s over XMn2r), the vcp leg's diodes and switch, the two legs' TGs, the vcn leg's switch
-# and diode, then the legs' mirror units (XMpcsa-d over XMnpsa-d); XRcns lies over the vss rail.
+# XMpu2, XMp2s over XMn2r, its hold-down XMqre), the PMOS reference XMp5t over the NMOS reference
+# XMn5t, pdt's diode XMn2t and the hold-downs XMqrp and XMqpd, the reference stack's switch XMswn,
+# then its mirror units (XMpcsa-d over XMnpsa-b).
 # Electromigration: these devices carry current in test mode only (tmh high); their conductors are
-# sized for it: the replica's ~1.3 mA and the legs' ~0.25 mA run in strapped columns (Column: Metal1
-# widened, Metal2 over it, Via1 cuts along it) and in bars sized for it. Every conductor that carries
-# their DC is entered in the record as drawn, under the schematic's names ("bias.XMp2s").
+# sized for it: the replica's ~1.3 mA runs in strapped columns (Column: Metal1 widened, Metal2 over
+# it, Via1 cuts along it) and in bars sized for it, the references' 0.2 mA in 0.4 um Metal1. Every
+# conductor that carries their DC is entered in the record as drawn, under the schematic's names
+# ("bias.XMp2s").
 # ----------------------------------------------------------------------------------------------------
 
-# the test-mode devices whose drain currents the test band's rails carry (the RFOUT replica, the legs)
-BIAS_TEST_FROM_VDD = ("XMp2s", "XMp3rs", "XMpcsa", "XMpcsb", "XMpcsc", "XMpcsd")
-BIAS_TEST_TO_VSS = ("XMn2r", "XMnpsa", "XMnpsb", "XMnpsc", "XMnpsd", "XMn5rs")
+# the test-mode devices whose drain currents the test band's rails carry (the RFOUT replica, the
+# references' stack: in at XMpcsa-d, out at XMnpsa-b and XMn2t)
+BIAS_TEST_FROM_VDD = ("XMp2s", "XMpcsa", "XMpcsb", "XMpcsc", "XMpcsd")
+BIAS_TEST_TO_VSS = ("XMn2r", "XMnpsa", "XMnpsb", "XMn2t")
 # their test-mode currents (mA, highest corner), for which the straps are sized
 I_REP, I_LEG = 1.3, 0.25
 
 
 def draw_bias_test(layout, em=None):
     """The test-mode part of cells/bias.spice drawn as the subcell "bias_test"; returns (cell, pins).
-    pb, iref, vcp, vcn (Metal2 tracks), rep (Metal2 bar) and vbp2 (Metal1) end on the left edge,
-    tmh and tmhb on Metal3 at the bottom edge; vdd and vss are the bottom and top rails (Metal2).
-    Its DC conductors join `em` (an EmRecord) as "bias.<instance>"."""
+    pb, iref, vcp, vcn, rp, rn (Metal2 tracks), rep (Metal2 bar) and vbp2 (Metal1) end on the left
+    edge, tmh and tmhb on Metal3 at the bottom edge; vdd and vss are the bottom and top rails
+    (Metal2). Its DC conductors join `em` (an EmRecord) as "bias.<instance>"."""
     # sizes, as in cells/bias.spice
     P_PG2 = dict(w=2.0, l=0.4, ng=1)        # XMpg2: g2s - vbp2, gate tmhb (on in test mode)
     P_PU2 = dict(w=1.0, l=0.4, ng=1)        # XMpu2: g2s - vdd, gate tmh (on outside it)
     P_2S = dict(w=60.0, l=0.4, ng=6)        # XMp2s: one Mp2 unit, rep <- vdd, gate g2s
     N_2R = dict(w=30.0, l=0.45, ng=3)       # XMn2r: one Mn2 unit, diode on rep
-    P_5RS = dict(w=40.0, l=0.4, ng=4)       # XMp5rs: diode on vps, source on cprs
-    P_3RS = dict(w=20.4, l=0.4, ng=4)       # XMp3rs: diode on cprs
-    N_SWP = dict(w=10.0, l=0.45, ng=2)      # XMswp: vps - vpd, gate tmh
-    P_TG = dict(w=8.0, l=0.4, ng=2)         # XMtpp (vcp - vps), XMtpn (vcn - vcs), gate tmhb
-    N_TG = dict(w=4.0, l=0.45, ng=2)        # XMtnp (vcp - vps), XMtnn (vcn - vcs), gate tmh
-    P_SWN = dict(w=10.0, l=0.4, ng=2)       # XMswn: vcs - vcd, gate tmhb
-    N_5RS = dict(w=20.0, l=0.45, ng=4)      # XMn5rs: diode on vcs, source on cnrs
+    N_Q = dict(w=1.0, l=0.45, ng=1)         # XMqre, XMqrp, XMqpd: rep, rp, pdt to vss, gate tmhb
+    P_5T = dict(w=16.0, l=0.4, ng=2)        # XMp5t: rp (source) - pdt, gate vcp
+    N_5T = dict(w=10.0, l=0.45, ng=1)       # XMn5t: pdt - rn (source), gate vcn
+    N_2T = dict(w=2.7, l=0.45, ng=1)        # XMn2t: diode on pdt
+    P_SWN = dict(w=10.0, l=0.4, ng=2)       # XMswn: rp - vcd, gate tmhb
     P_CS = dict(w=160.0, l=1.0, ng=16)      # XMpcsa-d: vcd <- vdd, gate pb
-    N_PS = dict(w=80.0, l=4.0, ng=4)        # XMnpsa-d: vpd -> vss, gate iref
-    R_CNS = dict(w=4.0, l=40.0, b=0)        # XRcns: cnrs - vss
+    N_PS = dict(w=80.0, l=4.0, ng=4)        # XMnpsa-b: rn -> vss, gate iref
 
     s = Sketch(layout, "bias_test")
     Y_VDD, Y_NTAP = (0.3, 2.7), 1.0          # vdd rail (Metal2) over the n-tap row
     YP = 13.5                                # PMOS Activ tops (the tallest, 10 um, stands 1.5 over the taps)
     T = [YP + 1.9 + 0.7 * k for k in range(9)]   # Metal2 tracks in the gap, 0.3 um wide
-    T_TMHB, T_PB, T_VCP, T_VPS, T_VCS, T_VCN, T_VPD, T_IREF, T_TMH = T
+    T_TMHB, T_PB, T_VCP, T_RP, T_PDT, T_VCN, T_RN, T_IREF, T_TMH = T
     YN = T[-1] + 1.9                         # NMOS Activ bottoms
     Y_PTAP = YN + N_PS["w"] / N_PS["ng"] + 1.0
     Y_VSS = (Y_PTAP - 0.4, Y_PTAP + 1.4)     # vss rail (Metal2) over the p-tap row
@@ -1107,82 +1107,92 @@ def draw_bias_test(layout, em=None):
         s.via("Metal2", "Metal3", x_rep, b.center().y, columns=3, rows=2)
         s.em.cuts(f"rep across the gap, its Via2 at the {end} bar (3 x 2)", "Via2", 6, [(end, 1)])
 
-    # ---- vcp leg: XMp5rs (diode on vps) over XMp3rs's diode (cprs), XMswp under them to vpd
-    p5 = pmos(14.6, P_5RS, "XMp5rs")
-    p3 = pmos(20.12, P_3RS, "XMp3rs")
-    swp = nmos(15.0, N_SWP, "XMswp")
-    p3.source_strap(Y_NTAP + 0.9, bar=0)                              # vdd
-    for m in (p5, p3):
+    # the replica's hold-down: XMqre right of XMn2r, its drain under rep's bar (extended onto it)
+    qre = nmos(n2r.right + 2.0, N_Q, "XMqre")
+    qre.drain_strap()
+    x_qre = (qre.drains[0].left + qre.drains[0].right) / 2
+    s.rect(METAL2, rep_n.right - 0.2, YN - 1.3, x_qre + 0.3, YN - 0.3)
+    s.via("Metal1", "Metal2", x_qre, YN - 0.55)
+    qre.source_strap(Y_PTAP + 0.1, bar=0)                             # vss
+
+    def gate_down(m, y_track):
+        """An NMOS's gate bar, a contact left of it and a Metal1 stub down to its track."""
+        m.gate_bar(m.x - 0.35)
+        s.gate_contact(m.x - 0.2, m.gate_y(), "Metal1")
+        stub(m.x - 0.2, m.gate_y(), y_track)
+        return m.x - 0.2
+
+    def drain_to(m, y_track, w=0.4):
+        """A drain bar and a Metal1 stub from it to a track at the drain column; returns its x."""
         m.drain_strap()
-        m.gate_bar(m.fingers[0].left)
-        diode(m)
-    x_cprs = p5.right + 0.9                                           # cprs: XMp5rs's source bar round
-    p5.source_strap(p5.outer - 0.35, right=x_cprs + 0.2)              # to XMp3rs's diode block
-    s.rect(METAL1, x_cprs - 0.2, p5.outer - 0.75, x_cprs + 0.2, YP + 0.75)
-    s.rect(METAL1, x_cprs - 0.2, YP + 0.35, p3.x + 0.1, YP + 0.75)
-    s.em.wire("cprs line", [("Metal1", 0.4)], [("XMp5rs", 1)])
-    # XMswp: middle column vps (joins XMp5rs's block across the gap), outer columns vpd (a bar and a
-    # Metal1 riser on its right down to the vpd track); its columns strapped for the leg's current
-    # (the middle one carries all of it: 1.6 mA/um on the PCell's 0.16 um alone)
-    swp.drain_strap()
-    swp.strap_columns("drain", 0.36, 0.28, to=swp.at(Mos.DRAIN[1]),
-                      land=(swp.at(Mos.DRAIN[0]), swp.at(Mos.DRAIN[1])))
-    swp.strap_columns("source", 0.36, 0.28, to=swp.outer + 0.75, land=(swp.outer + 0.35, swp.outer + 0.75))
-    x_vps = (swp.drains[0].left + swp.drains[0].right) / 2
-    s.rect(METAL1, x_vps - 0.2, YP + 1.35, x_vps + 0.2, YN - 0.35)   # vps
-    s.via("Metal1", "Metal2", x_vps, T_VPS)
-    s.em.wire("vps riser", [("Metal1", 0.4)], [("XMswp", 1)])
-    x_vpd = swp.right + 0.6
-    swp.source_strap(swp.outer + 0.35, right=x_vpd + 0.2)
-    s.rect(METAL1, x_vpd - 0.2, T_VPD, x_vpd + 0.2, swp.outer + 0.75)
-    s.via("Metal1", "Metal2", x_vpd, T_VPD)
-    s.em.wire("vpd riser", [("Metal1", 0.4)], [("XMswp", 1)])
-    s.em.cuts("vpd riser's via onto the vpd track", "Via1", 1, [("XMswp", 1)])
-    swp.gate_bar(swp.x - 0.35)
-    s.gate_contact(swp.x - 0.2, swp.gate_y(), "Metal1")
-    stub(swp.x - 0.2, swp.gate_y(), T_TMH)                           # tmh
+        x = (m.drains[0].left + m.drains[0].right) / 2
+        stub(x, m.at(Mos.DRAIN[0]), y_track, w=w)
+        return x
 
-    # ---- the legs' TGs (as the mux's): middle columns on the line, outer columns on the leg node
-    def tg(x, line_track, node_track, names):
-        """XMtp over XMtn at x (names: theirs); returns the line's x, the leg node's riser x and the
-        NMOS gate's x."""
-        pe = pmos(x, P_TG, names[0])
-        ne = nmos(x - 0.05, N_TG, names[1])
-        pe.drain_strap()
-        ne.drain_strap()
-        xm = (pe.drains[0].left + pe.drains[0].right) / 2
-        s.rect(METAL1, xm - 0.105, YP, xm + 0.105, YN)                # vcp or vcn
-        s.via("Metal1", "Metal2", xm, line_track)
-        pe.gate_bar(x - 0.9)
-        s.gate_contact(x - 0.75, pe.gate_y(), "Metal1")
-        stub(x - 0.75, pe.gate_y(), T_TMHB)                          # tmhb
-        ne.gate_bar(ne.x - 0.35)
-        s.gate_contact(ne.x - 0.2, ne.gate_y(), "Metal1")
-        stub(ne.x - 0.2, ne.gate_y(), T_TMH)                         # tmh
-        xr = x + 2.26                                                # the leg node up the right side
-        pe.source_strap(pe.outer - 0.35, right=xr + 0.3)
-        ne.source_strap(ne.outer + 0.35, right=xr + 0.3)
-        s.rect(METAL1, xr, pe.outer - 0.75, xr + 0.3, ne.outer + 0.75)
-        s.via("Metal1", "Metal2", xr + 0.15, node_track)
-        return xm, xr + 0.15, ne.x - 0.2
+    x_qre_g = gate_down(qre, T_TMHB)
 
-    x_tgp, x_tgp_node, _ = tg(25.0, T_VCP, T_VPS, ("XMtpp", "XMtnp"))
-    x_tgn, x_tgn_node, x_tmh_end = tg(30.0, T_VCN, T_VCS, ("XMtpn", "XMtnn"))
+    # ---- the references: XMp5t (PMOS row) and XMn5t, XMn2t, XMqrp, XMqpd (NMOS row)
+    p5t = pmos(14.6, P_5T, "XMp5t")
+    x_p5t_d = drain_to(p5t, T_PDT)                                    # pdt
+    # its middle (drain) column carries all 0.21 mA: 1.3 mA/um on the PCell's 0.16 um alone (the em
+    # bench), so strapped as XMswn's
+    p5t.strap_columns("drain", 0.36, 0.28, to=p5t.at(Mos.DRAIN[1]),
+                      land=(p5t.at(Mos.DRAIN[0]), p5t.at(Mos.DRAIN[1])))
+    s.em.wire("XMp5t drain stub to pdt", [("Metal1", 0.4)], [("XMp5t", 1)])
+    s.em.cuts("XMp5t drain stub's via onto pdt", "Via1", 1, [("XMp5t", 1)])
+    p5t.gate_bar(p5t.x - 0.35)
+    s.gate_contact(p5t.x - 0.2, p5t.gate_y(), "Metal1")
+    stub(p5t.x - 0.2, p5t.gate_y(), T_VCP)                           # vcp
+    x_rp = p5t.right + 0.9                                            # rp: its source bar round to
+    p5t.source_strap(p5t.outer - 0.35, right=x_rp + 0.2)              # a riser up to the rp track
+    s.rect(METAL1, x_rp - 0.2, p5t.outer - 0.75, x_rp + 0.2, T_RP + 0.2)
+    s.via("Metal1", "Metal2", x_rp, T_RP)
+    s.em.wire("XMp5t source riser (rp)", [("Metal1", 0.4)], [("XMp5t", 1)])
+    s.em.cuts("XMp5t source riser's via onto rp", "Via1", 1, [("XMp5t", 1)])
 
-    # ---- vcn leg: XMswn (middle column vcs, outer columns vcd) over XMn5rs (diode on vcs)
+    n5t = nmos(qre.right + 2.2, N_5T, "XMn5t")
+    x_n5t_d = drain_to(n5t, T_PDT)                                    # pdt
+    s.em.wire("XMn5t drain stub from pdt", [("Metal1", 0.4)], [("XMn5t", 1)])
+    s.em.cuts("XMn5t drain stub's via onto pdt", "Via1", 1, [("XMn5t", 1)])
+    x_n5t_g = gate_down(n5t, T_VCN)                                  # vcn
+    x_rn = n5t.right + 0.6                                            # rn: its source bar round to
+    n5t.source_strap(n5t.outer + 0.35, right=x_rn + 0.2)              # a riser down to the rn track
+    s.rect(METAL1, x_rn - 0.2, T_RN - 0.2, x_rn + 0.2, n5t.outer + 0.75)
+    s.via("Metal1", "Metal2", x_rn, T_RN)
+    s.em.wire("XMn5t source riser (rn)", [("Metal1", 0.4)], [("XMn5t", 1)])
+    s.em.cuts("XMn5t source riser's via onto rn", "Via1", 1, [("XMn5t", 1)])
+
+    n2t = nmos(n5t.right + 1.6, N_2T, "XMn2t")
+    n2t.drain_strap()
+    n2t.gate_bar(n2t.fingers[0].left)
+    diode(n2t)
+    x_n2t_d = (n2t.drains[0].left + n2t.drains[0].right) / 2
+    stub(x_n2t_d, n2t.at(Mos.DRAIN[0]), T_PDT, w=0.4)
+    s.em.wire("XMn2t drain stub from pdt", [("Metal1", 0.4)], [("XMn2t", 1)])
+    s.em.cuts("XMn2t drain stub's via onto pdt", "Via1", 1, [("XMn2t", 1)])
+    n2t.source_strap(Y_PTAP + 0.1, bar=0)                             # vss
+
+    qrp = nmos(n2t.right + 2.2, N_Q, "XMqrp")
+    x_qrp_d = drain_to(qrp, T_RP, w=0.2)                              # rp
+    x_qrp_g = gate_down(qrp, T_TMHB)
+    qrp.source_strap(Y_PTAP + 0.1, bar=0)
+    qpd = nmos(qrp.right + 1.2, N_Q, "XMqpd")
+    x_qpd_d = drain_to(qpd, T_PDT, w=0.2)                             # pdt
+    x_qpd_g = gate_down(qpd, T_TMHB)
+    qpd.source_strap(Y_PTAP + 0.1, bar=0)
+
+    # ---- the stack's switch: XMswn (middle column rp, outer columns vcd)
     swn = pmos(34.4, P_SWN, "XMswn")
-    n5 = nmos(33.6, N_5RS, "XMn5rs")
     swn.drain_strap()
     swn.strap_columns("drain", 0.36, 0.28, to=swn.at(Mos.DRAIN[1]),
                       land=(swn.at(Mos.DRAIN[0]), swn.at(Mos.DRAIN[1])))
     swn.strap_columns("source", 0.36, 0.28, to=swn.outer - 0.75, land=(swn.outer - 0.75, swn.outer - 0.35))
-    x_vcs = (swn.drains[0].left + swn.drains[0].right) / 2
-    n5.drain_strap()
-    n5.gate_bar(n5.fingers[0].left)
-    diode(n5)
-    s.rect(METAL1, x_vcs - 0.2, YP + 0.35, x_vcs + 0.2, YN - 1.35)   # vcs
-    s.via("Metal1", "Metal2", x_vcs, T_VCS)
-    s.em.wire("vcs riser", [("Metal1", 0.4)], [("XMswn", 1)])
+    x_swd = (swn.drains[0].left + swn.drains[0].right) / 2
+    s.rect(METAL1, x_swd - 0.2, YP + 0.35, x_swd + 0.2, T_RP + 0.2)   # rp
+    s.via("Metal1", "Metal2", x_swd, T_RP)
+    s.em.wire("XMswn drain riser (rp)", [("Metal1", 0.4)], [("XMswn", 1)])
+    s.em.cuts("XMswn drain riser's via onto rp", "Via1", 1, [("XMswn", 1)])
+    s.em.wire("rp track", [("Metal2", 0.3)], [("XMswn", 1)])
     x_vcd = swn.right + 0.6
     swn.source_strap(swn.outer - 0.35, right=x_vcd + 0.2)
     s.rect(METAL1, x_vcd - 0.2, swn.outer - 0.75, x_vcd + 0.2, YP + 0.75)
@@ -1190,11 +1200,11 @@ def draw_bias_test(layout, em=None):
     swn.gate_bar(swn.x - 0.9)
     s.gate_contact(swn.x - 0.75, swn.gate_y(), "Metal1")
     stub(swn.x - 0.75, swn.gate_y(), T_TMHB)                         # tmhb
-    cnrs = n5.source_strap(n5.outer + 0.35)                           # cnrs, up to XRcns
+    s.em.wire("pdt track", [("Metal2", 0.3)], [("XMp5t", 1)])
 
-    # ---- the legs' mirror units: XMpcsa-d on one poly bar (pb), XMnpsa-d on another (iref)
+    # ---- the stack's mirror units: XMpcsa-d on one poly bar (pb), XMnpsa-b on another (iref)
     pcs = [pmos(39.0 + k * (mos_width(1.0, 16) + 1.2), P_CS, f"XMpcs{u}") for k, u in enumerate("abcd")]
-    nps = [nmos(39.5 + k * (mos_width(4.0, 4) + 1.5), N_PS, f"XMnps{u}") for k, u in enumerate("abcd")]
+    nps = [nmos(39.5 + k * (mos_width(4.0, 4) + 1.5), N_PS, f"XMnps{u}") for k, u in enumerate("ab")]
     for m in pcs:
         m.source_strap(Y_NTAP + 0.9, bar=0)                           # vdd
         m.drain_strap()
@@ -1203,11 +1213,13 @@ def draw_bias_test(layout, em=None):
         m.drain_strap()
     s.rect(METAL1, x_vcd - 0.2, YP + 0.35, pcs[-1].drains[-1].right, YP + 0.75)   # vcd
     s.em.wire("vcd bar", [("Metal1", 0.4)], [(m.name, 1) for m in pcs])
-    s.rect(METAL1, nps[0].drains[0].left, YN - 0.75, nps[-1].drains[-1].right, YN - 0.35)  # vpd
-    s.em.wire("vpd bar", [("Metal1", 0.4)], [(m.name, 1) for m in nps])
-    stub((nps[0].drains[0].left + nps[0].drains[0].right) / 2, YN - 0.35, T_VPD, w=0.4)   # the leg's current
-    s.em.wire("vpd drop to its track", [("Metal1", 0.4)], [("XMswp", 1)])
-    s.em.cuts("vpd drop's via", "Via1", 1, [("XMswp", 1)])
+    s.rect(METAL1, nps[0].drains[0].left, YN - 0.75, nps[-1].drains[-1].right, YN - 0.35)  # rn
+    s.em.wire("rn bar", [("Metal1", 0.4)], [(m.name, 1) for m in nps])
+    x_rnd = (nps[0].drains[0].left + nps[0].drains[0].right) / 2
+    stub(x_rnd, YN - 0.35, T_RN, w=0.4)                               # the sinks' current
+    s.em.wire("rn drop to its track", [("Metal1", 0.4)], [("XMn5t", 1)])
+    s.em.cuts("rn drop's via", "Via1", 1, [("XMn5t", 1)])
+    s.em.wire("rn track", [("Metal2", 0.3)], [("XMn5t", 1)])
     for row, y_bar in ((pcs, YP + 1.05), (nps, YN - 1.45)):
         for m in row:
             for f in m.fingers:
@@ -1223,21 +1235,21 @@ def draw_bias_test(layout, em=None):
         stub(xc, YN - 1.25, T_IREF)
 
     # ---- tracks
-    track(T_TMHB, pg2.x - 0.2, X_TMHB, swn.x - 0.75)
-    track(T_TMH, pu2.x - 0.2, X_TMH, x_tmh_end)
+    track(T_TMHB, pg2.x - 0.2, X_TMHB, swn.x - 0.75, x_qre_g, x_qrp_g, x_qpd_g)
+    track(T_TMH, pu2.x - 0.2, X_TMH)
     track(T_PB, 0.0, (pcs[-2].right + pcs[-1].x) / 2)
     track(T_IREF, 0.0, (nps[-2].right + nps[-1].x) / 2)
-    track(T_VCP, 0.0, x_tgp)
-    track(T_VCN, 0.0, x_tgn)
-    track(T_VPS, x_vps, x_tgp_node)
-    track(T_VCS, x_tgn_node, x_vcs)
-    track(T_VPD, x_vpd, (nps[0].drains[0].left + nps[0].drains[0].right) / 2)
-    s.em.wire("vpd track", [("Metal2", 0.3)], [("XMswp", 1)])
+    track(T_VCP, 0.0, p5t.x - 0.2)
+    track(T_VCN, 0.0, x_n5t_g)
+    track(T_RP, 0.0, x_rp, x_qrp_d, x_swd)
+    track(T_PDT, x_p5t_d, x_n5t_d, x_n2t_d, x_qpd_d)
+    track(T_RN, 0.0, x_rn, x_rnd)
     for x, y, name in ((X_TMH, T_TMH, "tmh"), (X_TMHB, T_TMHB, "tmhb")):
         s.via("Metal2", "Metal3", x, y)
         s.rect(METAL3, x - 0.2, 0.0, x + 0.2, y)
         s.pin(name, METAL3, x - 0.2, 0.0, x + 0.2, 0.8)
-    for name, y in (("pb", T_PB), ("iref", T_IREF), ("vcp", T_VCP), ("vcn", T_VCN)):
+    for name, y in (("pb", T_PB), ("iref", T_IREF), ("vcp", T_VCP), ("vcn", T_VCN), ("rp", T_RP),
+                    ("rn", T_RN)):
         s.pin(name, METAL2, 0.0, y - 0.15, 0.8, y + 0.15)
 
     # ---- taps, rails, wells
@@ -1251,9 +1263,9 @@ def draw_bias_test(layout, em=None):
     for xv in range(3, int(nps[-1].right), 6):
         s.via("Metal1", "Metal2", xv, Y_PTAP + 0.5, columns=3, rows=2)
     # the rails' currents: the PMOS sources that land on the n-tap row (XMp2s's straps land on the
-    # rail itself), the NMOS sources on the p-tap row (XMn2r's on the rail; XMn5rs's through XRcns)
-    on_ntap = [("XMp3rs", 1)] + [(m.name, 1) for m in pcs]
-    on_ptap = [(m.name, 1) for m in nps]
+    # rail itself), the NMOS sources on the p-tap row (XMn2r's on the rail)
+    on_ntap = [(m.name, 1) for m in pcs]
+    on_ptap = [(m.name, 1) for m in nps] + [("XMn2t", 1)]
     s.em.wire("n-tap row (the PMOS sources)", [("Metal1", 1.0)], on_ntap)
     s.em.cuts("each n-tap row to vdd rail via (3 x 2)", "Via1", 6, on_ntap)
     s.em.wire("vdd rail", [("Metal2", Y_VDD[1] - Y_VDD[0])], [(d, 1) for d in BIAS_TEST_FROM_VDD])
@@ -1261,7 +1273,8 @@ def draw_bias_test(layout, em=None):
     s.em.cuts("each p-tap row to vss rail via (3 x 2)", "Via1", 6, on_ptap)
     s.em.wire("vss rail", [("Metal2", Y_VSS[1] - Y_VSS[0])], [(d, 1) for d in BIAS_TEST_TO_VSS])
     # latch-up (LU.b): p-tap strips from the p-tap row down between the NMOS units
-    strips = [(n2r.right + swp.x - 0.35) / 2, x_tgn - 1.9, (n5.right + nps[0].x) / 2]
+    strips = [(n2r.right + qre.x) / 2, (qre.right + n5t.x) / 2, (n2t.right + qrp.x) / 2,
+              (qpd.right + nps[0].x) / 2]
     strips += [(a.right + b.x) / 2 for a, b in zip(nps, nps[1:])] + [nps[-1].right + 0.9]
     for xc in (round(x, 2) for x in strips):
         s.place("ptap1", xc - 0.39, YN + 0.5, w="0.78u", l=f"{Y_PTAP - 0.6 - YN - 0.5:.2f}u")
@@ -1269,22 +1282,6 @@ def draw_bias_test(layout, em=None):
     s.rect(NWELL, -0.2, 0.0, x_right + 1.0, YP + 0.7)
     s.rect(THICK_OXIDE, -0.2, 0.0, x_right + 1.0, Y_PTAP + 1.3)
 
-    # ---- XRcns over the vss rail: cnrs on Metal3 up to its left head, its right head onto the rail
-    x_cn = (cnrs.left + cnrs.right) / 2
-    s.via_pad("Metal1", "Metal3", x_cn, cnrs.center().y)
-    y_r = Y_VSS[1] + 1.4
-    heads = s.resistor(x_cn + 0.215, y_r + R_CNS["w"], R_CNS["w"], R_CNS["l"], R_CNS["b"], rot=3)
-    h = heads[0]
-    s.rect(METAL3, x_cn - 0.2, cnrs.center().y, x_cn + 0.2, h.center().y)
-    s.via_pad("Metal1", "Metal3", x_cn, h.center().y)
-    s.em.stack("cnrs: XMn5rs's source bar up to Metal3", {"Via1": 1, "Via2": 1}, [("XMn5rs", 1)])
-    s.em.wire("cnrs line", [("Metal3", 0.4)], [("XMn5rs", 1)])
-    s.em.stack("cnrs: down onto XRcns's head", {"Via2": 1, "Via1": 1}, [("XMn5rs", 1)])
-    h = heads[1]
-    s.rect(METAL1, h.left, Y_VSS[0] + 0.4, h.right, h.top)
-    s.via("Metal1", "Metal2", (h.left + h.right) / 2, Y_VSS[0] + 0.9, rows=2)
-    s.em.wire("XRcns's vss head down to the rail", [("Metal1", h.width())], [("XMn5rs", 1)])
-    s.em.cuts("XRcns's vss head, its Via1 onto the rail", "Via1", 2, [("XMn5rs", 1)])
     s.pin("vdd", METAL2, 0.0, Y_VDD[0], x_right + 0.6, Y_VDD[1])
     s.pin("vss", METAL2, 0.0, Y_VSS[0], nps[-1].right + 1.5, Y_VSS[1])
     s.record_devices()

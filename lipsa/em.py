@@ -13,7 +13,7 @@ The currents are the core's operating point, run as the op bench runs it (lipsa/
 blocks' schematics and the corner's models; the extraction is capacitance only, so the drawn core's
 DC point is the schematic's): the drain current of every MOS of the five blocks, in both of the
 core's DC states: RF mode (test mode off, as in every RF bench) and test mode (tm high: the RFOUT
-replica and the vcn/vcp stiffening legs powered, ~1.5 mA more). Each conductor is judged in each
+replica and the branches' references powered, ~1.4 mA more). Each conductor is judged in each
 state, and the worse state's figures are printed. A conductor carries I = |sum(share x |Id|)|.
 Parallel metal layers share it by their sheet conductance, so layer k carries I (w_k / R_k) / sum_j (w_j / R_j), held against its
 width times the layer's DC current density; n cuts carry I / n each, held against the cut layer's

@@ -21,10 +21,12 @@ ts + tread, by index:
                     closed: an error)
     read_<ch>_v     V(TMON) at the reading: what the tester reads
     shift_<ch>_mv   the largest |V(line, reading) - V(line, ts - 10 ns)| over the LNA's bias lines
-                    (vbn, vbp, vbp2, vcn, vcp) and RFOUT: the bias moved by the reading
+                    (vbn, vbp, vbp2, vcn, vcp, pb, iref) and RFOUT: the bias moved by the reading
     shift_mv        the worst of them
-    tm_shift_mv     the largest move of the same lines from before test mode (ten - 10 ns) to
-                    before the first selection: what entering test mode does to the bias
+    tm_shift_mv     the largest move of the same lines (and pb, iref) from before test mode
+                    (ten - 10 ns) to before the first selection: what test mode leaves on the bias
+    tm_kick_mv      the largest move of any of them at any instant in that interval: the charge
+                    that entering test mode throws onto the lines
     tmon_before_sel_mv  the largest |V(TMON)| before the first selection (> 100 mV: not high
                     impedance outside a channel, an error)
 
@@ -32,8 +34,12 @@ and the production screen's figure, and the branch readings where the run read t
 readings alone (as a tester has them):
 
     d_rfout_mv = read_rfout - read_rep      RFOUT against the replica of a balanced part
-    vgs5n_mv   = read_vcn - read_sn         Vgs(Mn5) at the NMOS branch current
-    vsg5p_mv   = read_sp - read_vcp         Vsg(Mp5) at the PMOS branch current
+    n_mv       = read_sn - read_rn          the NMOS branch against its reference (Mn5's copy)
+    p_mv       = read_sp - read_rp          the PMOS branch against its reference (Mp5's copy)
+    ratio_pct  = 0.1 x (G_P x p_mv + G_N x n_mv)
+                                            the branches' current ratio I_p / I_n against the
+                                            references', in %: each reading times its cascode's
+                                            gm/Id (G_N, G_P below)
 
 The slots run in the order of SLOTS (the screen's two channels first); the tester's program reads
 its first two (--slots 2), the monitor row all six.
@@ -55,12 +61,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BODY = os.path.join(ROOT, "benches", "mon_body.spice")
 DT = 5e-9
 # slot order of the sequence (benches/mon_body.spice): TEST_SEL code and the node it reads
-CHANNELS = {0: "sn", 1: "vcn", 2: "sp", 3: "vcp", 4: "rfout", 5: "rep"}
+CHANNELS = {0: "sn", 1: "rn", 2: "sp", 3: "rp", 4: "rfout", 5: "rep"}
 SLOTS = (4, 5, 2, 0, 1, 3)
-NODE = {"sn": "xdut.xcore.sn", "vcn": "xdut.xcore.vcn", "sp": "xdut.xcore.sp",
-        "vcp": "xdut.xcore.vcp", "rfout": "rfout", "rep": "xdut.xcore.rep"}
+NODE = {"sn": "xdut.xcore.sn", "rn": "xdut.xcore.rn", "sp": "xdut.xcore.sp",
+        "rp": "xdut.xcore.rp", "rfout": "rfout", "rep": "xdut.xcore.rep"}
 LINES = {"vbn": "xdut.xcore.vbn", "vbp": "xdut.xcore.vbp", "vbp2": "xdut.xcore.vbp2",
-         "vcn": "xdut.xcore.vcn", "vcp": "xdut.xcore.vcp", "rfout": "rfout"}
+         "vcn": "xdut.xcore.vcn", "vcp": "xdut.xcore.vcp", "pb": "xdut.xcore.xbias.pb",
+         "iref": "iref", "rfout": "rfout"}
+# gm/Id of the cascodes at the typical operating point (an op of the schematic at tt, 3.3 V, 27 C:
+# Mn5 17.2 mS at 2.36 mA, Mp5 8.58 mS at 2.51 mA): a reading's mV to its branch current's %
+G_N, G_P = 7.27, 3.42
 MOVE_MIN_MV = 100.0
 OFF_MAX_MV = 100.0
 TMOVE = 1e-6
@@ -115,6 +125,10 @@ def figures(path, sched, nslots=len(SLOTS)):
                        f"{res['tmon_before_sel_mv']:.1f} mV before the first selection")
     k_pre, k_tm = at(ten - 10e-9), at(ten + tpre - 10e-9)
     res["tm_shift_mv"] = max(1e3 * abs(v(n, k_tm) - v(n, k_pre)) for n in LINES.values())
+    kicks = {n: 1e3 * float(np.max(np.abs(np.real(vec[f"v({p})"][k_pre:k_tm + 1]) - v(p, k_pre))))
+             for n, p in LINES.items()}
+    kick_at = max(kicks, key=kicks.get)
+    res["tm_kick_mv"] = kicks[kick_at]
     where = {}
     for slot, code in enumerate(SLOTS[:nslots]):
         ch = CHANNELS[code]
@@ -135,14 +149,16 @@ def figures(path, sched, nslots=len(SLOTS)):
     chs = [CHANNELS[c] for c in SLOTS[:nslots]]
     res["err_mv"] = max(res[f"err_{c}_mv"] for c in chs)
     res["shift_mv"] = max(res[f"shift_{c}_mv"] for c in chs)
-    for name, a, b in (("d_rfout_mv", "rfout", "rep"), ("vgs5n_mv", "vcn", "sn"),
-                       ("vsg5p_mv", "sp", "vcp")):
+    for name, a, b in (("d_rfout_mv", "rfout", "rep"), ("n_mv", "sn", "rn"), ("p_mv", "sp", "rp")):
         if a in chs and b in chs:
             res[name] = 1e3 * (res[f"read_{a}_v"] - res[f"read_{b}_v"])
+    if "n_mv" in res and "p_mv" in res:
+        res["ratio_pct"] = 0.1 * (G_P * res["p_mv"] + G_N * res["n_mv"])
     worst_ch = max(chs, key=lambda c: res[f"shift_{c}_mv"])
     notes = [f"mon: worst error on channel {max(chs, key=lambda c: res[f'err_{c}_mv'])}",
              f"mon: the largest bias shift while a line is read: {where[worst_ch]} while "
-             f"{worst_ch} is read"]
+             f"{worst_ch} is read",
+             f"mon: the largest move on entering test mode: {kick_at}"]
     return res, notes
 
 

@@ -3,9 +3,9 @@
 // TEST_EN high puts the block in test mode (tm high) and selects TEST_SEL's channel; the mux
 // closes channel k's transmission gate while sel[k] = 1 and selb[k] = 0:
 //   0 sn     NMOS branch: the mirror output drains
-//   1 vcn    NMOS cascode gate line
+//   1 rn     NMOS branch reference (a copy of the cascode Mn5 at its density)
 //   2 sp     PMOS branch
-//   3 vcp    PMOS cascode gate line
+//   3 rp     PMOS branch reference (a copy of the cascode Mp5 at its density)
 //   4 rfout  RFOUT's DC level
 //   5 rep    the on-die replica of a balanced part's RFOUT level
 //   6, 7     test mode on, no channel closed
@@ -15,8 +15,8 @@
 //   synchroniser before any logic sees it. Bits that move together may resolve at different
 //   edges, so the synchronised code can pass through another code for one cycle; that code's
 //   channel never closes, as any state must hold through the gap below first.
-// - tm (test mode; tmb its complement) powers the screen's replica and stiffens the read bias
-//   lines. It rises at the first edge at which the synchronised test_en is seen high, which is
+// - tm (test mode; tmb its complement) powers the screen's replica and the branches'
+//   references. It rises at the first edge at which the synchronised test_en is seen high, which is
 //   the edge that starts the gap below, so no channel closes earlier than GAP_CYCLES edges after
 //   it. It falls only at an edge at which every sel[k] is already low (one cycle after the last
 //   one fell), and a channel closes only while tm is already high: no channel is ever closed

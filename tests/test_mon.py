@@ -13,8 +13,8 @@ from conftest import figures, run_module, write_raw
 from lipsa import mon
 
 SCHED = mon.schedule()
-LEVEL = {"sn": 0.55, "vcn": 1.55, "sp": 2.37, "vcp": 0.88, "rfout": 1.131, "rep": 1.128}
-LINES = {"vbn": 2.2, "vbp": 0.9, "vbp2": 2.2}
+LEVEL = {"sn": 0.55, "rn": 0.543, "sp": 2.37, "rp": 2.376, "rfout": 1.131, "rep": 1.128}
+LINES = {"vbn": 2.2, "vbp": 0.9, "vbp2": 2.2, "vcn": 1.55, "vcp": 0.88, "pb": 2.53, "iref": 0.9}
 
 
 def _names():
@@ -23,7 +23,8 @@ def _names():
     return list(dict.fromkeys(names))
 
 
-def _run(path, tau=0.8e-6, skip=None, never=None, off_leak=0.0, move_line=None, short=False):
+def _run(path, tau=0.8e-6, skip=None, never=None, off_leak=0.0, move_line=None, short=False,
+         kick=None):
     ten, tpre, tslot, tread = (SCHED[k] for k in ("ten", "tpre", "tslot", "tread"))
     tend = ten + tpre + 6 * tslot - tslot + tread + 20e-9
     if short:
@@ -47,6 +48,10 @@ def _run(path, tau=0.8e-6, skip=None, never=None, off_leak=0.0, move_line=None, 
         node, dv, slot = move_line
         ts = ten + tpre + slot * tslot
         cols[f"v({node})"] = cols[f"v({node})"] + np.where(t >= ts + 5e-6, dv, 0.0)
+    if kick:                        # a pulse on a line 0.1-0.3 us after test mode is entered
+        node, dv = kick
+        cols[f"v({node})"] = cols[f"v({node})"] + np.where((t >= ten + 0.1e-6) & (t < ten + 0.3e-6),
+                                                           dv, 0.0)
     names = [n for n in _names() if n != skip]
     write_raw(path, names, [cols[n] for n in names])
 
@@ -57,12 +62,14 @@ def test_a_settled_run_reads_every_channel(tmp_path):
     # each channel settled 9.8 us with a 0.8 us time constant: the error is level x exp(-12.25)
     for ch, level in LEVEL.items():
         assert res[f"err_{ch}_mv"] == pytest.approx(1e3 * level * np.exp(-9.8 / 0.8), rel=0.02)
-    assert res["err_mv"] == pytest.approx(res["err_sp_mv"])
+    assert res["err_mv"] == pytest.approx(res["err_rp_mv"])
     assert res["d_rfout_mv"] == pytest.approx(3.0, abs=0.01)
-    assert res["vgs5n_mv"] == pytest.approx(1000.0, abs=0.1)
-    assert res["vsg5p_mv"] == pytest.approx(1490.0, abs=0.1)
-    assert res["shift_mv"] == 0.0 and res["tm_shift_mv"] == 0.0
-    assert "worst error on channel sp" in notes[0]
+    assert res["n_mv"] == pytest.approx(7.0, abs=0.01)
+    assert res["p_mv"] == pytest.approx(-6.0, abs=0.01)
+    # 0.1 x (3.42 x -6.0 + 7.27 x 7.0) %
+    assert res["ratio_pct"] == pytest.approx(0.1 * (mon.G_P * -6.0 + mon.G_N * 7.0), abs=0.01)
+    assert res["shift_mv"] == 0.0 and res["tm_shift_mv"] == 0.0 and res["tm_kick_mv"] == 0.0
+    assert "worst error on channel rp" in notes[0]
 
 
 def test_a_slow_channel_shows_its_error(tmp_path):
@@ -75,15 +82,23 @@ def test_a_bias_line_moved_by_a_reading_is_named(tmp_path):
     _run(tmp_path / "mon.raw", move_line=("xdut.xcore.vcn", 4e-3, 4))
     res, notes = mon.figures(str(tmp_path / "mon.raw"), SCHED)
     assert res["shift_mv"] == pytest.approx(4.0, rel=1e-6)
-    assert res["shift_vcn_mv"] == pytest.approx(4.0, rel=1e-6)    # slot 4 reads vcn
-    assert "vcn while vcn is read" in notes[1]
+    assert res["shift_rn_mv"] == pytest.approx(4.0, rel=1e-6)     # slot 4 reads rn
+    assert "vcn while rn is read" in notes[1]
+
+
+def test_a_kick_on_entering_test_mode_is_caught_though_it_settles(tmp_path):
+    _run(tmp_path / "mon.raw", kick=("xdut.xcore.xbias.pb", -16e-3))
+    res, notes = mon.figures(str(tmp_path / "mon.raw"), SCHED)
+    assert res["tm_shift_mv"] == 0.0                 # gone before the first selection
+    assert res["tm_kick_mv"] == pytest.approx(16.0, rel=1e-6)
+    assert "entering test mode: pb" in notes[2]
 
 
 def test_the_testers_two_slots_give_the_screen_alone(tmp_path):
     _run(tmp_path / "mon.raw", short=True)          # ends long after slot 1's reading
     res, _ = mon.figures(str(tmp_path / "mon.raw"), SCHED, 2)
     assert res["d_rfout_mv"] == pytest.approx(3.0, abs=0.01)
-    assert "vgs5n_mv" not in res and "read_sp_v" not in res
+    assert "n_mv" not in res and "ratio_pct" not in res and "read_sp_v" not in res
     assert res["err_mv"] == pytest.approx(max(res["err_rfout_mv"], res["err_rep_mv"]))
     r = run_module("mon", "--post", "--slots", "2", signoff_dir=tmp_path)
     assert r.returncode == 0 and "d_rfout_mv" in figures(r.stdout)
