@@ -26,7 +26,7 @@
 *           is switched between vbp2 and vdd (no switch in its current path, whose drop would move
 *           the level).
 *  Outside test mode every test-only node is held by a device: rp, pdt and rep pulled to vss
-*  (tmhb high), vcd and g2s held at vdd, rn held at vss by its idle sinks.
+*  (tmhb high), vcd, g2s and swg held at vdd, rn and sws held at vss by idle sinks.
 * NMOS mirror at L = 4u, PMOS at 1u and wide: the sources' drains sit 0.2-2.7 V apart; at L = 1u
 * channel-length modulation put XMnba 12% above its design current, at 3u 4.9%.
 .subckt bias vdd vss iref vbn vbp vbp2 vcp vcn tmh tmhb rep rn rp
@@ -58,8 +58,9 @@ XMn3r gnr gnr vss vss sg13_hv_nmos w=2.1u l=0.45u ng=1 as=0.714p ad=0.714p ps=4.
 XMn5r vcn vcn cnr vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XRcn cnr vss vss rppd w=1u l=40u
 * vcp: Mp3 replica 5.1u/0.4u at 50 uA (Mp3's density) under VDD, then Mp5r 10u/0.4u: sp = VDD -
-* Vsg(Mp3) + (Vsg(Mp5r) - Vsg(Mp5)); Mp5r at a lower density than Mp5 keeps XMnbc's drain >= 0.6 V
-* at 3.0 V, -40 C (two PMOS diodes stacked from VDD)
+* Vsg(Mp3) + (Vsg(Mp5r) - Vsg(Mp5)); Mp5r at a lower density than Mp5 keeps XMnbc's drain, vcp,
+* >= 0.35 V at ss, 3.0 V, -40 C (two PMOS diodes stacked from VDD; vcp 0.35-1.31 V over the five
+* corners x 3.0/3.6 V x -40/105 C, op runs), where the 80u/4u sink needs ~0.15 V
 XMp3r cpr cpr vdd vdd sg13_hv_pmos w=5.1u l=0.4u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u
 XMp5r vcp vcp cpr vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * vbp2: Mp2 replica 10u/0.4u at 175 uA (Mp2 720u): I2 ~13 mA; more I2 buys gain and NF at the hot
@@ -78,8 +79,9 @@ XMpcsa vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u
 XMpcsb vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 XMpcsc vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 XMpcsd vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-* switch (tmhb low: on), ~0.5 kohm at Vsg >= 2 V: ~0.1 V at 200 uA, out of the sources' >= 0.9 V
-XMswn rp tmhb vcd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* switch (on in test mode: swg low, below): 0.13-0.23 V at 200 uA, leaving the sources 0.69-0.81 V
+* of Vsd (Vdsat ~0.17 V; op runs at the five corners x 3.0/3.6 V x -40/105 C)
+XMswn rp swg vcd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * PMOS reference: Mp5's density (Mp5 192u at ~2.5 mA, 13 uA/um; here 16u at 200 uA, 12.5 uA/um), L
 * and finger width (8u), bulk at vdd as Mp5's; WL 6.4 um2: 1.8 mV of threshold offset (sigma)
 XMp5t pdt vcp rp vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
@@ -91,14 +93,24 @@ XMn2t pdt pdt vss vss sg13_hv_nmos w=2.7u l=0.45u ng=1 as=0.918p ad=0.918p ps=6.
 * N sinks: 2 x XMnbc (80u/4u from iref): 100 uA; idle outside test mode, holding rn at vss
 XMnpsa rn iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 XMnpsb rn iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+* swg, the gate of the stack's switch XMswn and of the replica's gate pass XMpg2: held at vdd outside
+* test mode (XMsu, gate tmh), fast off on leaving it; on entering it pulled down by 0.3 uA alone
+* (XMsd, 0.5u/4u from iref: 50 uA x 0.5/80) through XMse into its ~80 fF (XCsw and the two gates),
+* a ~1 us ramp: the stack's sources leave triode, and g2s joins vbp2, slowly enough that the charge
+* they throw onto pb, iref and vbp2 is taken by those lines' own diodes as it comes (switched at
+* once by tmhb, it kicked vcn by 42 mV, vbn 21 mV and pb 18 mV: mon at tt, schematic)
+XMsu swg tmh vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMse swg tmh sws vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsd sws iref vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCsw swg vss cap_cmim w=6u l=6u
 * hold-downs outside test mode (tmhb high): rp, pdt and rep at vss, so that no test-only node is
 * held by leakage alone (a replica diode with no current holds its node by ~1e-16 A); off in test mode
 XMqrp rp tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMqpd pdt tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMqre rep tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * RFOUT replica: one Mp2 unit and one Mn2 unit (cs_inv.spice's sizes); g2s is vbp2 in test mode
-* (PMOS pass, tmhb low) and vdd otherwise (PMOS pull-up, tmh low)
-XMpg2 g2s tmhb vbp2 vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* (PMOS pass, swg low) and vdd otherwise (PMOS pull-up, tmh low)
+XMpg2 g2s swg vbp2 vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpu2 g2s tmh vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMp2s rep g2s vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMn2r rep rep vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
