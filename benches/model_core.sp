@@ -12,7 +12,7 @@ Vddd vddd 0 {vddd}
 Iref vdd iref 50u
 Rref vdd iref 1meg
 Cref vdd iref 1p
-Xcore vdd 0 vddd rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+Xcore vdd 0 rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 lipsa_core
 Xties vddd 0 tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 sel_ties

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref vdd iref 50u
 Rref vdd iref 1meg
-Xcore vdd 0 vddd rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+Xcore vdd 0 rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 lipsa_core_op
 * test mode and every channel off, as the controller's reset puts them (benches/sel_ties.spice)
 Xlo_tm tm vddd 0 sg13g2_tielo

@@ -11,7 +11,7 @@ Rref vdd iref 1meg
 Cref vdd iref 1p
 * the core first: should mismatch draws follow netlist order, every deck that draws them expands
 * the core before anything else, and a sample is the same chip in each
-Xcore vdd 0 vddd rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+Xcore vdd 0 rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 lipsa_core
 Xties vddd 0 tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 sel_ties

@@ -19,7 +19,7 @@
 .include ../build/ctrl/lipsa_ctrl.spice
 
 .subckt lipsa VDD VSS VDDD RFIN RFOUT IREF TMON CLK RST_N TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2
-Xcore VDD VSS VDDD RFIN RFOUT IREF TMON tm tmb sel0 selb0 sel1 selb1 sel2 selb2 sel3 selb3
+Xcore VDD VSS RFIN RFOUT IREF TMON tm tmb sel0 selb0 sel1 selb1 sel2 selb2 sel3 selb3
 + sel4 selb4 sel5 selb5 lipsa_core
 Xctrl CLK RST_N TEST_EN TEST_SEL0 TEST_SEL1 TEST_SEL2 tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 VDDD VSS lipsa_ctrl

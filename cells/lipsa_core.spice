@@ -4,12 +4,15 @@
 * production screen, the mirror output nodes sn and sp against their cascode gate lines vcn and vcp
 * (each branch's current), and RFOUT's DC level against the bias block's replica rep (the inverter's
 * N/P balance); tm (test mode) powers the replica and stiffens vcn and vcp.
-.subckt lipsa_core vdd vss vddd rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+* No device of the core runs on the logic supply: the mux's level shifters take tm/tmb and the
+* selects as complementary 0..VDDD pairs from the controller, whose cells VDDD supplies, so the core
+* (a hard macro) has no VDDD pin; tmux's vddd port, used by none of its devices, is left open.
+.subckt lipsa_core vdd vss rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5
 Xcg   vdd vss rfin gp gn vbn vbp cg_pair
 Xmir  vdd vss rfout gp gn vcp vcn sp sn mirrors
 Xcs   vdd vss rfin rfout vbp2 cs_inv
 Xbias vdd vss iref vbn vbp vbp2 vcp vcn tmh tmhb rep bias
-Xmux  vdd vss vddd sn vcn sp vcp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+Xmux  vdd vss vddd_open sn vcn sp vcp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 tmh tmhb tmux
 .ends lipsa_core

@@ -2,8 +2,8 @@
 
 Draws cg_pair, mirrors and cs_inv device by device, places the bias block, its test band and the
 test mux drawn by layout/periphery.py, wires the five blocks as cells/lipsa_core.spice and labels
-the core's ports (vdd vss vddd rfin rfout iref tmon tm tmb sel0..sel5 selb0..selb5) on metal in
-the top cell.
+the core's ports (vdd vss rfin rfout iref tmon tm tmb sel0..sel5 selb0..selb5) on metal in the top
+cell, each on a shape that reaches the macro's edge.
 
     $PYTHON_EXE layout/lipsa_core.py           writes build/layout/lipsa_core.gds (cell lipsa_core),
                                                its electromigration record lipsa_core.em.json and
@@ -113,6 +113,42 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 CUTS = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05),
         ("Via3", 0.19, 0.29, 0.05, 0.05), ("Via4", 0.19, 0.29, 0.05, 0.05),
         ("TopVia1", 0.42, 0.42, 0.10, 0.42), ("TopVia2", 0.90, 1.06, 0.50, 0.50)]
+
+# The kit's routing rules of each metal, from its tech LEF: the abstract's obstructions are the
+# drawn metal bloated by the spacing, and RFIN's edge strap takes TopMetal1's minimum width
+TECH_LEF = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+
+
+def metal_rules(path):
+    """{metal: (minimum width, smallest spacing)} in um from the kit's tech LEF: each routing layer's
+    WIDTH, and the least of its SPACING and of its SPACINGTABLE's entries."""
+    text = open(path).read()
+    rules = {}
+    for name, body in re.findall(r"(?ms)^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text):
+        statements = [st.split() for st in re.sub(r"#[^\n]*", "", body).split(";")]
+        if ["TYPE", "ROUTING"] not in statements:
+            continue
+        width = [float(st[1]) for st in statements if len(st) == 2 and st[0] == "WIDTH"]
+        spacing = [float(st[1]) for st in statements if len(st) == 2 and st[0] == "SPACING"]
+        for st in statements:
+            if st and st[0] == "SPACINGTABLE":
+                prl = st.index("WIDTH") - st.index("PARALLELRUNLENGTH") - 1
+                for k, tok in enumerate(st):
+                    if tok == "WIDTH":
+                        spacing += [float(v) for v in st[k + 2:k + 2 + prl]]
+        if len(width) != 1 or not spacing:
+            raise RuntimeError(f"{path}: layer {name} has no single WIDTH or no spacing")
+        rules[name] = (width[0], min(spacing))
+    missing = [m for m in METALS if m not in rules]
+    if missing:
+        raise RuntimeError(f"{path}: no routing rules for {missing}")
+    return rules
+
+
+# width / spacing (um): Metal1 0.16 / 0.18, Metal2-Metal5 0.20 / 0.21, TopMetal1 1.64 / 1.64,
+# TopMetal2 2 / 2
+RULES = metal_rules(TECH_LEF)
+TM1_MIN_W = RULES["TopMetal1"][0]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -762,6 +798,19 @@ def draw_core():
 
     p = port("in")
     box(top, "TopMetal1", c1_top.right - 2.0, YB + 5.0, p.right, YB + 9.0)
+    # RFIN's access: a TopMetal1 strap from the left column's plate out to the macro's left edge, in
+    # line with in's join to the CG column, so that a router meets the pin on its own layer at
+    # the boundary. It carries no DC (RFIN is AC-coupled off chip; the CG current passes from Mn1
+    # to Mp1 on the in strip), so it is TopMetal1's minimum width (1.64 um, the tech LEF's WIDTH),
+    # and only the 1.06 um outside the plate is new: ~2 um2 over C1's own Metal5 bottom plate (x)
+    # and its fringe. Magic reads 0.09 fF more from in to x (beside C1's 49 pF) and 0.06 fF more
+    # to vss: 0.15 fF on the 139 fF of wiring capacitance that it puts on RFIN.
+    y_in = YB + 7.0
+    strap = pya.DBox(0.0, y_in - TM1_MIN_W / 2, c1_top.left + 2.0, y_in + TM1_MIN_W / 2)
+    land = pya.Region(pya.DBox(c1_top.left, strap.bottom, strap.right, strap.top).to_itype(layout.dbu))
+    if not (land - pya.Region(top.begin_shapes_rec(layout.layer(*LY["TopMetal1"])))).is_empty():
+        raise RuntimeError(f"RFIN's edge strap at y = {y_in:.2f} does not land whole on a plate of C1")
+    box(top, "TopMetal1", strap.left, strap.bottom, strap.right, strap.top)
     p = port("x")
     box(top, "Metal5", c1_bot.right - 1.0, p.bottom, p.left + 0.1, p.top)
 
@@ -965,7 +1014,9 @@ def draw_core():
     via(top, pin.center().x - 1.2, s_.bottom + 0.3, pin.center().x + 1.2, s_.top - 0.3, "Metal2", "TopMetal2")
     # logic pins: the mux's Metal4 tracks on to the right edge
     edge_pins = {"iref": ("Metal3", iref)}
-    for net in ["tm", "tmb", "tmon", "vddd"] + [f"{s}{k}" for k in range(6) for s in ("sel", "selb")]:
+    # (the mux's vddd stub stays unlabelled inside it: no device of the core uses the logic supply,
+    # so the core has no vddd pin; its inputs swing 0..VDDD from the controller beside it)
+    for net in ["tm", "tmb", "tmon"] + [f"{s}{k}" for k in range(6) for s in ("sel", "selb")]:
         layer, pin = mpin[net]
         edge_pins[net] = (layer, hbox(top, layer, pin.left, x_edge, (pin.bottom, pin.top)))
 
@@ -1034,7 +1085,7 @@ def draw_core():
     via(top, b.left, b.bottom, b.right, b.top, "Metal1", "Metal3")
 
     # ---- port labels on the pins' metal, in the top cell
-    label(top, "TopMetal1", "rfin", c1_top.left + 1.0, (c1_top.bottom + c1_top.top) / 2)
+    label(top, "TopMetal1", "rfin", strap.left + 0.5, y_in)
     label(top, "TopMetal2", "rfout", x_edge - 1.0, (rfout.bottom + rfout.top) / 2)
     for net, b in straps.items():
         label(top, "TopMetal2", net, x_edge - 1.0, (b.bottom + b.top) / 2)
@@ -1076,18 +1127,22 @@ def write_em(path):
 
 # ---------------------------------------------------------------------------------------------
 # The macro's abstract (LEF): its size, a PIN for every port label of the top cell on the metal
-# under the label, and an obstruction over the rest of every metal layer
+# under the label (each reaches the macro's edge), and on each metal layer an obstruction over the
+# metal drawn there, bloated by the layer's spacing: a router may use the free room of every layer
+# and meets each pin on its own layer at the boundary
 # ---------------------------------------------------------------------------------------------
 LEF = os.path.join(ROOT, "build/layout/lipsa_core.lef")
-PIN_USE = {"vdd": ("INOUT", "POWER"), "vddd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"),
+PIN_USE = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"),
            "rfin": ("INPUT", "ANALOG"), "rfout": ("OUTPUT", "ANALOG"), "iref": ("INPUT", "ANALOG"),
            "tmon": ("OUTPUT", "ANALOG")}        # any other port: a logic input (the test selects)
 
 
 def write_lef(top, path):
     """LEF of the top cell: every text on a metal's label purpose (x/25) in the top cell is a port;
-    its PIN is the merged metal under the text. OBS covers the rest of each metal layer, the macro
-    outline less the pins' own shapes."""
+    its PIN is the merged metal under the text. OBS on each metal layer is the rest of the metal
+    drawn on it (every level of the tree), bloated by the layer's smallest spacing (the kit's tech
+    LEF), kept inside the outline and off the pins; a layer with nothing but pins drawn has none.
+    Gaps in it narrower than the layer's minimum width are closed (no wire fits them)."""
     bb = top.dbbox()
     if abs(bb.left) > 1e-6 or abs(bb.bottom) > 1e-6:
         raise RuntimeError(f"lipsa_core's outline does not start at (0, 0): {bb}")
@@ -1132,11 +1187,17 @@ def write_lef(top, path):
     outline = pya.Region(top.bbox())
     for layer in METALS:
         ly, dt = LY[layer]
-        region = outline.dup()
+        width, space = (int(round(v / dbu)) for v in RULES[layer])
+        on_pins = pya.Region()
         for name, shapes in pins.items():
             for lay, r in shapes:
                 if lay == layer:
-                    region -= r
+                    on_pins += r
+        rest = pya.Region(top.begin_shapes_rec(layout.layer(ly, dt))).merged() - on_pins
+        if rest.is_empty():
+            continue
+        region = rest.sized(space).sized(width // 2).sized(-(width // 2)).merged() & outline
+        region -= on_pins
         lines.append(f"    LAYER {layer} ;")
         lines += [f"      RECT {r} ;" for r in rects(region)]
     lines += ["  END", "END lipsa_core", "", "END LIBRARY", ""]
