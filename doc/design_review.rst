@@ -6,7 +6,8 @@ first cut, with the test or run that shows its fix and what that run gave. R1-R1
 review of the block design, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
 (schematic), D1-D6 the review of the drawn core, the model and the tester, G1-G5 the review of
 the repairs (G2: the production screen) and of the gain-mode plan (G1, G3-G5, open until the gain
-modes are built). Each cell names its
+modes are built), J1 the abstract's finding of the review of the screen, the EM record and the
+LEF. Each cell names its
 source: rows R1-R10 and S1-S3 were run on the first cut's schematic (junction areas and
 estimated wire loads), except the tester's results in S1-S3, run on this cut's schematic by
 ``make tester``; rows C and D on the schematic of this cut or on the extracted drawn core,
@@ -375,6 +376,23 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
      - A -10 dB bypass match is out of reach with ~1.7 pF left on RFIN and ~1.45 pF on RFOUT.
      - Open: the gain modes; BP's sp at every corner against the -7 dB target.
      - open
+   * - J1
+     - The LEF's RF input cannot be reached: ``rfin`` was the TopMetal1 of C1's top plates, 1.06 um
+       inside the left edge, ringed by TopMetal1 OBS, with TopMetal2 and Metal5 obstructed over
+       it; ``vddd`` was a POWER pin on a stub that joined nothing.
+     - Every pin drawn to the macro's edge on its own layer (RFIN: a 1.64 um TopMetal1 strap from
+       C1's plate to the left edge); each layer's OBS from the metal drawn on it, bloated by its
+       spacing (the kit's tech LEF); vddd no longer a port of the core (none of its devices uses
+       it). ``tests/test_lef.py``: every pin of the generated LEF reaches the boundary with no OBS
+       of its layer over it, and the hand-written ``tests/cases/lef_inner_pin.lef`` and
+       ``lef_obs_on_edge_pin.lef`` are rejected; ``signoff run signoff/lipsa_core.toml``;
+       ``signoff sim signoff/lipsa.toml sp`` and ``stab`` with ``--corner tt --samples 0`` on
+       commit 15c8860 and on the repair.
+     - Commit 520542a: test_lef passes (the same check run by hand on 15c8860's LEF names rfin
+       alone, 1.060 um inside the left edge); SIGNOFF PASS, lef 3 of 3 (20 pins, no metal outside
+       a PIN or OBS), LVS 197 devices and 20 ports matched, core_gain 10.82 dB at ss_hot.
+       Extracted, tt, before / after: lowest gain 11.822 / 11.822 dB, highest S11 -9.5450 /
+       -9.5448 dB, mu 1.0543 / 1.0543; RFIN's wiring capacitance 138.9 / 139.1 fF.
 
 Margin before drawing (C1-C5 mended, plates and wiring estimated)
 -----------------------------------------------------------------

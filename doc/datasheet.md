@@ -310,11 +310,29 @@ of `em` on a patched copy with its redrawn GDS; the CI's faults check plants it 
 ## Abstract (LEF)
 
 `layout/lipsa_core.py` writes build/layout/lipsa_core.lef with the GDS (generated, not committed):
-MACRO lipsa_core, CLASS BLOCK, SIZE 544.860 BY 236.500, every port of the top cell's labels as a PIN on its own
-metal (21 pins: the supplies, RFIN and RFOUT, IREF, TMON, VDDD, tm/tmb and the twelve select
-lines), OBS over the rest of each metal layer. signoff's lef check (size, each pin on its own
-net's metal, all metal under a PIN or OBS) passes in `signoff run signoff/lipsa_core.toml`
-(the CI run named at the top: lef 3 of 3 items passed).
+MACRO lipsa_core, CLASS BLOCK, SIZE 544.860 BY 236.500, every port of the top cell's labels as a
+PIN on its own metal (20 pins: the supplies, RFIN and RFOUT, IREF, TMON, tm/tmb and the twelve
+select lines), each reaching the macro's edge on that metal: RFIN on TopMetal1 at the left edge
+(a 1.64 um strap from C1's plate), the others at the right edge (vdd, vss and RFOUT on
+TopMetal2, IREF on Metal3, TMON and the logic lines on Metal4). OBS on each metal layer covers
+the metal drawn there, bloated by the layer's smallest spacing in the kit's tech LEF (Metal1
+0.18, Metal2-Metal5 0.21, TopMetal1 1.64 um), gaps narrower than the layer's minimum width
+closed; TopMetal2 holds only the three pins and has no OBS. A router may therefore cross the
+core where a layer is free, over C1 and the transistor band too: keep aggressors off them, where
+they couple into RFIN and the RF nodes. The core has no VDDD pin: none of its devices runs on
+the logic supply (the mux's level shifters take complementary 0..VDDD lines from the
+controller), so VDDD supplies the controller alone.
+
+Runs of commit 520542a: `signoff run signoff/lipsa_core.toml` SIGNOFF PASS, lef 3 of 3 items
+(20 pins, 0 pieces of metal under no PIN or OBS, the size), LVS 197 devices and 20 ports matched.
+signoff's lef check does not judge whether a pin can be reached; `tests/test_lef.py` does: every
+pin has a shape on the boundary with no OBS of its layer over it. It rejects the hand-written
+`tests/cases/lef_inner_pin.lef` (a pin 1.06 um inside the edge, ringed by OBS of its layer, as
+RFIN stood in the abstract of commit 15c8860: the same check, run by hand on that abstract, names
+RFIN alone) and `lef_obs_on_edge_pin.lef` (OBS over a pin at the edge). The strap adds 0.15 fF to RFIN's 139 fF
+of extracted wiring capacitance; at tt on the extraction (`signoff sim signoff/lipsa.toml sp`
+and `stab --corner tt --samples 0`, commit 15c8860 against 520542a) the lowest gain stays
+11.822 dB, the highest S11 moves from -9.5450 to -9.5448 dB and mu stays 1.0543.
 
 ## Curves
 
@@ -331,11 +349,12 @@ extracted core (2026-12-23).
 ![the drawn core](lipsa_core_layout.png)
 
 The layout: `make layout-png` (layout/lipsa_core.py --png). C1 (6 x 8.2 pF) on the left with
-RFIN on its top plate; the transistor band (PMOS rows over NMOS rows, the CG column, the 12 + 12
-inverter units, the mirrors in common centroid with dummies, the cascodes); C2 above; the bias
+RFIN on its top plate (a TopMetal1 strap to the left edge); the transistor band (PMOS rows over
+NMOS rows, the CG column, the 12 + 12 inverter units, the mirrors in common centroid with
+dummies, the cascodes); C2 above; the bias
 block with its bypass caps below; the six-channel test mux at the right end under the RFOUT bus
 (RFOUT's channel nearest it) with the bias block's test band (stiffening legs, replica) over it,
-and the logic pins (tm, tmb, sel0-5, selb0-5, TMON, VDDD) on Metal4 at the right edge, away from
+and the logic pins (tm, tmb, sel0-5, selb0-5, TMON) on Metal4 at the right edge, away from
 RFIN.
 
 ## Not yet in this datasheet

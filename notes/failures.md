@@ -342,3 +342,19 @@ bench deck at the named corner.
   synchroniser flop takes a new TEST_SEL value. The root cause is not found: lipsa/mon.py runs a
   deck that stops with 'timestep too small' once more with gear, says so, and fails if that run
   stops too. The tester's decks, run by signoff, have no such second run.
+
+## 32. The abstract's RF input could not be reached (review J1)
+- Failed: in the drawn core's LEF, `rfin` was the TopMetal1 of C1's top plates, 1.06 um inside
+  the left edge, ringed by TopMetal1 OBS, with TopMetal2 OBS over the whole left part (no
+  TopMetal2 is drawn there) and Metal5 obstructed: no layer reached it. `vddd` was a POWER pin on
+  a stub that joined nothing. signoff's lef check passed it (it judges size, pins on their own
+  net's metal and metal under PIN or OBS, not whether a pin can be reached).
+- Cause: a pin was the metal under its label wherever that stood, and a MIM's top plate stands
+  inside its bottom plate, which sets the outline; OBS was the outline less the pins on every
+  layer, drawn or not; vddd was carried as a port of the core though none of its devices uses it.
+- Fix: a TopMetal1 strap of its minimum width (1.64 um) from C1's plate to the left edge, the
+  label on it (0.15 fF more on RFIN, extracted); OBS from the metal drawn on each layer, bloated
+  by the layer's spacing from the kit's tech LEF; vddd left open at the mux and dropped from the
+  core's ports (VDDD supplies the controller alone). `tests/test_lef.py` fails on a pin that does
+  not reach the boundary or an OBS of its layer over it there, and rejects the hand-written
+  tests/cases/lef_inner_pin.lef; run by hand on the old abstract, it names rfin alone.
