@@ -75,9 +75,9 @@ XMTn tmon on t vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 XMTp tmon onb t vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends tmux_ch
 
-.subckt tmux vdd vss vddd sn rn sp rp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+.subckt tmux vdd vss sn rn sp rp rfout rep tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 tmh tmhb
-* vddd is the logic supply of the driving cells; the shifters need none of it (inputs swing 0..VDDD).
+* No VDDD port: the shifters take their inputs as 0..VDDD pairs and draw nothing from the logic supply.
 Xc0 vdd vss sn    tmon sel0 selb0 tmux_ch
 Xc1 vdd vss rn    tmon sel1 selb1 tmux_ch
 Xc2 vdd vss sp    tmon sel2 selb2 tmux_ch

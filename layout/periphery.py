@@ -594,8 +594,6 @@ def draw_tmux(layout, em=None):
         s.via("Metal3", "Metal4", xp + wc, y)
     s.rect(METAL4, pairs[0] + wc - 0.2, y - 0.175, right, y + 0.175)
     s.pin("tmon", METAL4, right - 0.8, y - 0.175, right, y + 0.175)
-    # vddd: no device uses it (cells/tmux.spice); a stub pin beside the tracks
-    s.pin("vddd", METAL4, right - 2.0, y + 0.55, right, y + 0.9)
 
     # the shifter's outputs, and the supply stubs: vdd down to the bottom edge in the last gap, vss
     # up to the top edge in the first
