@@ -1,10 +1,11 @@
 * mon_body: the test mux read channel by channel through TMON (Lipsa), the body of two decks:
-* benches/mon.sp (the `mon` command bench: CLK running, clk_gated = 0) and benches/tester.sp (the
-* production screen per mismatch sample: clk_gated = 1). Each deck sets clk_gated before including it.
+* benches/mon.sp (the `mon` command bench) and benches/tester.sp (the tester's program on the nominal
+* parts), both with CLK in the tester program's bursts (clk_gated = 1; `make mon-clk` runs mon with
+* CLK running, clk_gated = 0). Each deck sets clk_gated and nslots before including it.
 * Sequence (pins through 50 ohm, 1 ns edges): RST_N low until 0.2 us; TEST_SEL = 6 (test mode, no
-* channel) at 0.25 us; TEST_EN high at ten = 0.5 us: test mode on (the replica powered, vcn and vcp
-* stiffened), nothing selected for tpre = 3 us (entering test mode kicks vbn and vbp by ~16 mV
-* through the stiffening sources' drain switches; 0.1 mV is left after 3 us, tt); TMON from .ic 0 V
+* channel) at 0.25 us; TEST_EN high at ten = 0.5 us: test mode on (the replica and the branches'
+* references powered), nothing selected for tpre = 3 us (lipsa/mon.py prints the largest move of a
+* bias line in that time, tm_kick_mv, and what is left of it at its end, tm_shift_mv); TMON from .ic 0 V
 * must stay there (> 100 mV before the first selection: not high impedance outside a channel, an
 * error).
 * Then nslots slots (set by the deck: 6, every channel, in mon; 2 in the tester's program) of
@@ -27,12 +28,10 @@
 .include cells/lipsa.spice
 .include benches/fixture.spice
 
-* The trapezoidal rule here, in place of the sign-off's gear: with gear the sf_cold run of this
-* sequence stopped at a clock edge with 'timestep too small' (node tmhb, 45.566 us), the same each
-* time it ran; with trap it ran to its end and read the same figures (within 1 uV). Trap in turn
-* stopped the tt and ff_cold runs of a CI run, where gear had run through: lipsa/mon.py runs a deck
-* that stops so once more with gear and says so (notes/failures.md, 31).
-.options method=trap
+* Integration: the sign-off's gear, as every other bench. Transients of this sequence stopped now and
+* then with 'timestep too small' at a clock edge while the test-mode legs' nodes and the replica's
+* node were held by leakage alone (1e-16 A); with every test-only node held by a device they run to
+* their end at every corner (notes/failures.md, 31).
 
 .param ten=0.5u tpre=3u tslot=10.5u tread=10u tsel0=0.25u
 .param ts0={ten+tpre} ts1={ts0+tslot} ts2={ts1+tslot} ts3={ts2+tslot} ts4={ts3+tslot} ts5={ts4+tslot}

@@ -26,7 +26,7 @@
 *           is switched between vbp2 and vdd (no switch in its current path, whose drop would move
 *           the level).
 *  Outside test mode every test-only node is held by a device: rp, pdt and rep pulled to vss
-*  (tmhb high), vcd, g2s and swg held at vdd, rn and sws held at vss by idle sinks.
+*  (tmhb high), vcd and g2s held at vdd, rn held at vss by its idle sinks.
 * NMOS mirror at L = 4u, PMOS at 1u and wide: the sources' drains sit 0.2-2.7 V apart; at L = 1u
 * channel-length modulation put XMnba 12% above its design current, at 3u 4.9%.
 .subckt bias vdd vss iref vbn vbp vbp2 vcp vcn tmh tmhb rep rn rp
@@ -67,21 +67,33 @@ XMp5r vcp vcp cpr vdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u p
 * corners but 108u here put the macro at 59.8 mW against the 60 mW row
 XMp2r vbp2 vbp2 vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * ---- test mode: the branches' references and the RFOUT replica ----
-* One stack, 200 uA in, powered in test mode only: XMpcsa-d (4x XMpbc from pb) -> XMswn -> rp ->
+* One stack, 200 uA in, powered in test mode only: XMpcsa-d (200 uA from pbt) -> XMswn -> rp ->
 * XMp5t -> pdt; pdt feeds XMn5t's 100 uA down to rn and the XMnpsa-b sinks, and the diode XMn2t
 * takes the other 100 uA, so pdt sits at Vgs(Mn2 density), RFOUT's level, and each copy sees its
 * cascode's Vds (with XMn5t's drain at vdd, sn - rn spread 23 mV over the five corners, against
 * ~5 mV for a copy at its cascode's Vds: trial op runs of the schematic).
-* P sources: 4 x 160u/1u like XMpbc (200 uA, Vdsat ~0.17 V): rp charges the tester's 100 pF from
-* 0 V at 200 uA alone (XMp5t, a PMOS follower, cannot pull rp up): ~1.2 us of slew, then R_iso's
-* settling, inside the 10 us to the reading
-XMpcsa vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMpcsb vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMpcsc vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMpcsd vcd pb vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-* switch (on in test mode: swg low, below): 0.13-0.23 V at 200 uA, leaving the sources 0.69-0.81 V
-* of Vsd (Vdsat ~0.17 V; op runs at the five corners x 3.0/3.6 V x -40/105 C)
-XMswn rp swg vcd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* The stack's own references, on at all times (25 uA, 83 uW at 3.3 V): its sources and sinks leave triode when test
+* mode turns the stack on, and the channel charge they give up lands on their gate line; on pb and
+* iref, which every bias source shares, it moved vcn by 42 mV and vcp by 13 mV for ~0.5 us (mon at
+* tt, schematic). Here it lands on pbt and nbt, which bias nothing else; iref and pb see only gates
+* that never switch (pb 0.03 mV, iref 0.07 mV; vcn and vcp still ~3 mV through the references'
+* gates as rn and rp rise: mon at tt).
+*  pbt: XMnpt (20u/4u from iref: 12.5 uA, XMnba's finger) into the diode XMpbt (40u/1u, XMpbd's
+*       density and finger); nbt: XMpnt (40u/1u on pbt: 12.5 uA) into the diode XMnnt (20u/4u)
+XMnpt pbt iref vss vss sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMpbt pbt pbt vdd vdd sg13_hv_pmos w=40u l=1u ng=4 as=8.8p ad=7.6p ps=51.76u pd=41.52u
+XMpnt nbt pbt vdd vdd sg13_hv_pmos w=40u l=1u ng=4 as=8.8p ad=7.6p ps=51.76u pd=41.52u
+XMnnt nbt nbt vss vss sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* P sources: 4 x 160u/1u on pbt (16 x XMpbt: 200 uA, Vdsat ~0.17 V): rp charges the tester's
+* 100 pF from 0 V at 200 uA alone (XMp5t, a PMOS follower, cannot pull rp up): ~1.2 us of slew,
+* then R_iso's settling, inside the 10 us to the reading
+XMpcsa vcd pbt vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMpcsb vcd pbt vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMpcsc vcd pbt vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMpcsd vcd pbt vdd vdd sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+* switch (tmhb low: on): 0.13-0.23 V at 200 uA, leaving the sources 0.69-0.81 V of Vsd (Vdsat
+* ~0.17 V; op runs at the five corners x 3.0/3.6 V x -40/105 C)
+XMswn rp tmhb vcd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * PMOS reference: Mp5's density (Mp5 192u at ~2.5 mA, 13 uA/um; here 16u at 200 uA, 12.5 uA/um), L
 * and finger width (8u), bulk at vdd as Mp5's; WL 6.4 um2: 1.8 mV of threshold offset (sigma)
 XMp5t pdt vcp rp vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
@@ -90,27 +102,18 @@ XMp5t pdt vcp rp vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u 
 XMn5t pdt vcn rn vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * pdt's diode: Mn2's density (30u at ~1.1 mA, 37 uA/um; 2.7u at 100 uA)
 XMn2t pdt pdt vss vss sg13_hv_nmos w=2.7u l=0.45u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
-* N sinks: 2 x XMnbc (80u/4u from iref): 100 uA; idle outside test mode, holding rn at vss
-XMnpsa rn iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-XMnpsb rn iref vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-* swg, the gate of the stack's switch XMswn and of the replica's gate pass XMpg2: held at vdd outside
-* test mode (XMsu, gate tmh), fast off on leaving it; on entering it pulled down by 0.3 uA alone
-* (XMsd, 0.5u/4u from iref: 50 uA x 0.5/80) through XMse into its ~80 fF (XCsw and the two gates),
-* a ~1 us ramp: the stack's sources leave triode, and g2s joins vbp2, slowly enough that the charge
-* they throw onto pb, iref and vbp2 is taken by those lines' own diodes as it comes (switched at
-* once by tmhb, it kicked vcn by 42 mV, vbn 21 mV and pb 18 mV: mon at tt, schematic)
-XMsu swg tmh vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMse swg tmh sws vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsd sws iref vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCsw swg vss cap_cmim w=6u l=6u
+* N sinks: 2 x 80u/4u on nbt (8 x XMnnt: 100 uA); idle outside test mode, holding rn at vss
+XMnpsa rn nbt vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+XMnpsb rn nbt vss vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 * hold-downs outside test mode (tmhb high): rp, pdt and rep at vss, so that no test-only node is
 * held by leakage alone (a replica diode with no current holds its node by ~1e-16 A); off in test mode
 XMqrp rp tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMqpd pdt tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMqre rep tmhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * RFOUT replica: one Mp2 unit and one Mn2 unit (cs_inv.spice's sizes); g2s is vbp2 in test mode
-* (PMOS pass, swg low) and vdd otherwise (PMOS pull-up, tmh low)
-XMpg2 g2s swg vbp2 vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* (PMOS pass, tmhb low) and vdd otherwise (PMOS pull-up, tmh low). Joining vbp2, g2s shares its
+* charge with it: vbp2 moves 14 mV for ~0.1 us on entering test mode (mon at tt; notes/failures.md)
+XMpg2 g2s tmhb vbp2 vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpu2 g2s tmh vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMp2s rep g2s vdd vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMn2r rep rep vss vss sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u

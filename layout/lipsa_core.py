@@ -954,18 +954,18 @@ def draw_core():
     # at the right end); the nodes arrive on Metal3 tracks under the mux. Its logic strip is on
     # top: select lines, tm/tmb and tmon leave on Metal4 to the right edge. The bias block's test
     # band stands over it, across the vdd strap, fed through a corridor of vertical lines between
-    # Csn and the mux (Metal5: pb, iref, vcn, vcp up, rn, rp down; Metal4: rep down; Metal2: sp down;
+    # Csn and the mux (Metal5: iref, vcn, vcp up, rn, rp down; Metal4: rep down; Metal2: sp down;
     # TopMetal1: vss up).
     y_mux = rfout.bottom + 0.5
     mux_at = pya.DTrans(pya.DTrans.M0, x_tmux, y_mux + tmux_h)
     top.insert(pya.DCellInstArray(tmux.cell_index(), mux_at))
     mpin = {k: (layer_name(v[0]), mux_at * v[1]) for k, v in tmux_pins.items()}
-    x_pb = bpin["pb"][1].center().x
+    x_pb = bpin["iref"][1].center().x + 2.2    # the corridor's first line (sp), 2.2 um beside iref's pin
     x_iref, x_vcn, x_vcp, x_rep = x_pb + 1.1, x_pb + 2.2, x_pb + 3.3, x_pb + 4.6
     x_rn, x_rp = x_rep + 1.1, x_rep + 2.2       # the references, down from the test band
     x_sp = x_pb
     if x_pb - 0.25 < x_tmux - 8.9 or x_rp + 0.3 > x_tmux - 0.5:
-        raise RuntimeError(f"core: the corridor's lines no longer fit between Csn and the mux ({x_pb:.2f})")
+        raise RuntimeError(f"core: the corridor's lines no longer fit between Csn and the mux ({x_pb:.2f}, {x_rp:.2f}, {x_tmux:.2f})")
     # the nodes' Metal3 tracks under the mux, each with a Metal2 drop into its pin
     y_node = {"vcn": port("vcn").center().y + 1.6, "rep": 0.0, "sp": 0.0, "vcp": 0.0,
               "sn": port("sn").center().y}
@@ -1060,10 +1060,8 @@ def draw_core():
     EM.wire("test band vss: its riser (TopMetal1)", [("TopMetal1", 2.0)], test_supply["vss"])
     v = via(top, rail.left + 0.2, rail.bottom, rail.left + 3.0, rail.top, "Metal2", "TopMetal1")
     EM.stack("test band vss: its rail up to the riser", counts(v), test_supply["vss"])
-    # pb, iref, vcn, vcp up the corridor on Metal5 to its left-edge tracks, rn and rp down from it
-    pin = bpin["pb"][1]
-    via(top, pin.left, pin.bottom, pin.right, pin.top, "Metal3", "Metal5")
-    ys = {"pb": pin.bottom}
+    # iref, vcn, vcp up the corridor on Metal5 to its left-edge tracks, rn and rp down from it
+    ys = {}
     via(top, x_iref - 0.25, iref.bottom + 0.25, x_iref + 0.25, iref.top - 0.25, "Metal3", "Metal5")
     ys["iref"] = iref.bottom + 0.25
     via(top, x_vcn - 0.25, y_node["vcn"] - 0.25, x_vcn + 0.25, y_node["vcn"] + 0.25, "Metal3", "Metal5")
@@ -1074,7 +1072,7 @@ def draw_core():
     ys["rn"] = y_node["vcn"] - 0.25
     via(top, x_rp - 0.25, y_node["vcp"] - 0.25, x_rp + 0.25, y_node["vcp"] + 0.25, "Metal3", "Metal5")
     ys["rp"] = y_node["vcp"] - 0.25
-    for net, x in (("pb", x_pb), ("iref", x_iref), ("vcn", x_vcn), ("vcp", x_vcp), ("rn", x_rn),
+    for net, x in (("iref", x_iref), ("vcn", x_vcn), ("vcp", x_vcp), ("rn", x_rn),
                    ("rp", x_rp)):
         b = tpin[net][1]
         yc = b.center().y

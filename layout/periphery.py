@@ -966,17 +966,9 @@ def draw_bias(layout, em=None):
     s.em.stack("iref onto XMnr's block", {"Via1": 1, "Via2": 1}, [("XMnr", 1)])
     s.em.wire("iref line", [("Metal3", 0.4)], [("XMnr", 1)])
 
-    # ---- pb for the test band's vcn leg (draw_bias_test): Metal3 from its track up to the top edge,
-    # beside iref
-    x_pb = x_iref - 2.2
-    if not mid(n_pb) - 0.15 <= x_pb <= mid(p_ref) + 0.15:
-        raise RuntimeError(f"bias: the pb line at x = {x_pb:.2f} misses pb's track")
-    s.via("Metal2", "Metal3", x_pb, T_PB)
-    s.rect(METAL3, x_pb - 0.2, T_PB - 0.2, x_pb + 0.2, y_top)
-
     # ---- pins: the Metal3 lines end on the top edge; vdd along the top, vss from the left edge
     lines = {"vcp": x_cap_line["vcp"], "vbp2": x_cap_line["vbp2"], "vcn": x_cap_line["vcn"],
-             "iref": x_iref, "vbn": x_line["vbn"], "vbp": x_line["vbp"], "pb": x_pb}
+             "iref": x_iref, "vbn": x_line["vbn"], "vbp": x_line["vbp"]}
     near = sorted(list(lines.values()) + [x_vdd, x_cnr, x_gnr])
     if min(b - a for a, b in zip(near, near[1:])) < 2.0:
         raise RuntimeError(f"bias: Metal3 lines too close after a size change: {near}")
@@ -995,8 +987,8 @@ def draw_bias(layout, em=None):
 # mux (the bias block's own band is full). PMOS row at the bottom over the vdd rail, NMOS row at the
 # top under the vss rail, Metal2 tracks in the gap between. Left to right: the RFOUT replica (XMpg2,
 # XMpu2, XMp2s over XMn2r, its hold-down XMqre), the PMOS reference XMp5t over the NMOS reference
-# XMn5t, pdt's diode XMn2t and the hold-downs XMqrp and XMqpd, the reference stack's switch XMswn,
-# then its mirror units (XMpcsa-d over XMnpsa-b).
+# XMn5t, pdt's diode XMn2t and the hold-downs XMqrp and XMqpd, the stack's own references (XMpbt,
+# XMpnt over XMnpt, XMnnt) and its switch XMswn, then its mirror units (XMpcsa-d over XMnpsa-b).
 # Electromigration: these devices carry current in test mode only (tmh high); their conductors are
 # sized for it: the replica's ~1.3 mA runs in strapped columns (Column: Metal1 widened, Metal2 over
 # it, Via1 cuts along it) and in bars sized for it, the references' 0.2 mA in 0.4 um Metal1. Every
@@ -1006,15 +998,15 @@ def draw_bias(layout, em=None):
 
 # the test-mode devices whose drain currents the test band's rails carry (the RFOUT replica, the
 # references' stack: in at XMpcsa-d, out at XMnpsa-b and XMn2t)
-BIAS_TEST_FROM_VDD = ("XMp2s", "XMpcsa", "XMpcsb", "XMpcsc", "XMpcsd")
-BIAS_TEST_TO_VSS = ("XMn2r", "XMnpsa", "XMnpsb", "XMn2t")
+BIAS_TEST_FROM_VDD = ("XMp2s", "XMpcsa", "XMpcsb", "XMpcsc", "XMpcsd", "XMpbt", "XMpnt")
+BIAS_TEST_TO_VSS = ("XMn2r", "XMnpsa", "XMnpsb", "XMn2t", "XMnpt", "XMnnt")
 # their test-mode currents (mA, highest corner), for which the straps are sized
 I_REP, I_LEG = 1.3, 0.25
 
 
 def draw_bias_test(layout, em=None):
     """The test-mode part of cells/bias.spice drawn as the subcell "bias_test"; returns (cell, pins).
-    pb, iref, vcp, vcn, rp, rn (Metal2 tracks), rep (Metal2 bar) and vbp2 (Metal1) end on the left
+    iref, vcp, vcn, rp, rn (Metal2 tracks), rep (Metal2 bar) and vbp2 (Metal1) end on the left
     edge, tmh and tmhb on Metal3 at the bottom edge; vdd and vss are the bottom and top rails
     (Metal2). Its DC conductors join `em` (an EmRecord) as "bias.<instance>"."""
     # sizes, as in cells/bias.spice
@@ -1027,14 +1019,17 @@ def draw_bias_test(layout, em=None):
     N_5T = dict(w=10.0, l=0.45, ng=1)       # XMn5t: pdt - rn (source), gate vcn
     N_2T = dict(w=2.7, l=0.45, ng=1)        # XMn2t: diode on pdt
     P_SWN = dict(w=10.0, l=0.4, ng=2)       # XMswn: rp - vcd, gate tmhb
-    P_CS = dict(w=160.0, l=1.0, ng=16)      # XMpcsa-d: vcd <- vdd, gate pb
-    N_PS = dict(w=80.0, l=4.0, ng=4)        # XMnpsa-b: rn -> vss, gate iref
+    P_CS = dict(w=160.0, l=1.0, ng=16)      # XMpcsa-d: vcd <- vdd, gate pbt
+    N_PS = dict(w=80.0, l=4.0, ng=4)        # XMnpsa-b: rn -> vss, gate nbt
+    P_BT = dict(w=40.0, l=1.0, ng=4)        # XMpbt: diode on pbt; XMpnt: nbt <- vdd, gate pbt
+    N_BT = dict(w=20.0, l=4.0, ng=1)        # XMnpt: pbt -> vss, gate iref; XMnnt: diode on nbt
 
     s = Sketch(layout, "bias_test")
     Y_VDD, Y_NTAP = (0.3, 2.7), 1.0          # vdd rail (Metal2) over the n-tap row
     YP = 13.5                                # PMOS Activ tops (the tallest, 10 um, stands 1.5 over the taps)
     T = [YP + 1.9 + 0.7 * k for k in range(9)]   # Metal2 tracks in the gap, 0.3 um wide
-    T_TMHB, T_PB, T_VCP, T_RP, T_PDT, T_VCN, T_RN, T_IREF, T_TMH = T
+    T_TMHB, T_PBT, T_VCP, T_RP, T_PDT, T_VCN, T_RN, T_IREF, T_TMH = T
+    T_NBT = T_TMH                            # nbt on tmh's level, right of where tmh ends
     YN = T[-1] + 1.9                         # NMOS Activ bottoms
     Y_PTAP = YN + N_PS["w"] / N_PS["ng"] + 1.0
     Y_VSS = (Y_PTAP - 0.4, Y_PTAP + 1.4)     # vss rail (Metal2) over the p-tap row
@@ -1200,9 +1195,37 @@ def draw_bias_test(layout, em=None):
     stub(swn.x - 0.75, swn.gate_y(), T_TMHB)                         # tmhb
     s.em.wire("pdt track", [("Metal2", 0.3)], [("XMp5t", 1)])
 
-    # ---- the stack's mirror units: XMpcsa-d on one poly bar (pb), XMnpsa-b on another (iref)
+    # ---- the stack's own references: XMpbt and XMpnt (PMOS row), XMnpt and XMnnt (NMOS row)
+    pbt = pmos(18.6, P_BT, "XMpbt")
+    pbt.source_strap(Y_NTAP + 0.9, bar=0)                             # vdd
+    pbt.drain_strap()
+    pbt.gate_bar(pbt.fingers[0].left)
+    diode(pbt)
+    x_pbt = pbt.x + 0.2
+    stub(x_pbt, pbt.at(Mos.GATE[1]), T_PBT)                          # pbt
+    pnt = pmos(25.6, P_BT, "XMpnt")
+    pnt.source_strap(Y_NTAP + 0.9, bar=0)                             # vdd
+    pnt.drain_strap()
+    x_pnt_d = (pnt.drains[-1].left + pnt.drains[-1].right) / 2
+    stub(x_pnt_d, pnt.at(Mos.DRAIN[0]), T_NBT)                        # nbt
+    pnt.gate_bar(pnt.x - 0.35)
+    s.gate_contact(pnt.x - 0.2, pnt.gate_y(), "Metal1")
+    stub(pnt.x - 0.2, pnt.gate_y(), T_PBT)                           # pbt
+    npt = nmos(33.0, N_BT, "XMnpt")
+    x_npt_d = drain_to(npt, T_PBT, w=0.2)                             # pbt
+    x_npt_g = gate_down(npt, T_IREF)                                  # iref
+    npt.source_strap(Y_PTAP + 0.1, bar=0)
+    nnt = nmos(39.2, N_BT, "XMnnt")
+    nnt.drain_strap()
+    nnt.gate_bar(nnt.fingers[0].left)
+    diode(nnt)
+    x_nnt_d = (nnt.drains[0].left + nnt.drains[0].right) / 2
+    stub(x_nnt_d, nnt.at(Mos.DRAIN[0]), T_NBT)                        # nbt
+    nnt.source_strap(Y_PTAP + 0.1, bar=0)
+
+    # ---- the stack's mirror units: XMpcsa-d on one poly bar (pbt), XMnpsa-b on another (nbt)
     pcs = [pmos(39.0 + k * (mos_width(1.0, 16) + 1.2), P_CS, f"XMpcs{u}") for k, u in enumerate("abcd")]
-    nps = [nmos(39.5 + k * (mos_width(4.0, 4) + 1.5), N_PS, f"XMnps{u}") for k, u in enumerate("ab")]
+    nps = [nmos(45.4 + k * (mos_width(4.0, 4) + 1.5), N_PS, f"XMnps{u}") for k, u in enumerate("ab")]
     for m in pcs:
         m.source_strap(Y_NTAP + 0.9, bar=0)                           # vdd
         m.drain_strap()
@@ -1223,20 +1246,21 @@ def draw_bias_test(layout, em=None):
             for f in m.fingers:
                 s.rect(GATPOLY, f.left, min(m.edge, y_bar), f.right, max(m.edge, y_bar + 0.4))
         s.rect(GATPOLY, row[0].fingers[0].left, y_bar, row[-1].fingers[-1].right, y_bar + 0.4)
-    for a, b in zip(pcs, pcs[1:]):                                    # pb: a contact in each space
+    for a, b in zip(pcs, pcs[1:]):                                    # pbt: a contact in each space
         xc = (a.right + b.x) / 2
         s.gate_contact(xc, YP + 1.25, "Metal1")
-        stub(xc, YP + 1.25, T_PB)
-    for a, b in zip(nps, nps[1:]):                                    # iref likewise
+        stub(xc, YP + 1.25, T_PBT)
+    for a, b in zip(nps, nps[1:]):                                    # nbt likewise
         xc = (a.right + b.x) / 2
         s.gate_contact(xc, YN - 1.25, "Metal1")
-        stub(xc, YN - 1.25, T_IREF)
+        stub(xc, YN - 1.25, T_NBT)
 
     # ---- tracks
     track(T_TMHB, pg2.x - 0.2, X_TMHB, swn.x - 0.75, x_qre_g, x_qrp_g, x_qpd_g)
     track(T_TMH, pu2.x - 0.2, X_TMH)
-    track(T_PB, 0.0, (pcs[-2].right + pcs[-1].x) / 2)
-    track(T_IREF, 0.0, (nps[-2].right + nps[-1].x) / 2)
+    track(T_PBT, x_pbt, pnt.x - 0.2, x_npt_d, (pcs[-2].right + pcs[-1].x) / 2)
+    track(T_IREF, 0.0, x_npt_g)
+    track(T_NBT, x_pnt_d, x_nnt_d, (nps[-2].right + nps[-1].x) / 2)
     track(T_VCP, 0.0, p5t.x - 0.2)
     track(T_VCN, 0.0, x_n5t_g)
     track(T_RP, 0.0, x_rp, x_qrp_d, x_swd)
@@ -1246,7 +1270,7 @@ def draw_bias_test(layout, em=None):
         s.via("Metal2", "Metal3", x, y)
         s.rect(METAL3, x - 0.2, 0.0, x + 0.2, y)
         s.pin(name, METAL3, x - 0.2, 0.0, x + 0.2, 0.8)
-    for name, y in (("pb", T_PB), ("iref", T_IREF), ("vcp", T_VCP), ("vcn", T_VCN), ("rp", T_RP),
+    for name, y in (("iref", T_IREF), ("vcp", T_VCP), ("vcn", T_VCN), ("rp", T_RP),
                     ("rn", T_RN)):
         s.pin(name, METAL2, 0.0, y - 0.15, 0.8, y + 0.15)
 
@@ -1262,8 +1286,8 @@ def draw_bias_test(layout, em=None):
         s.via("Metal1", "Metal2", xv, Y_PTAP + 0.5, columns=3, rows=2)
     # the rails' currents: the PMOS sources that land on the n-tap row (XMp2s's straps land on the
     # rail itself), the NMOS sources on the p-tap row (XMn2r's on the rail)
-    on_ntap = [(m.name, 1) for m in pcs]
-    on_ptap = [(m.name, 1) for m in nps] + [("XMn2t", 1)]
+    on_ntap = [(m.name, 1) for m in pcs + [pbt, pnt]]
+    on_ptap = [(m.name, 1) for m in nps + [npt, nnt]] + [("XMn2t", 1)]
     s.em.wire("n-tap row (the PMOS sources)", [("Metal1", 1.0)], on_ntap)
     s.em.cuts("each n-tap row to vdd rail via (3 x 2)", "Via1", 6, on_ntap)
     s.em.wire("vdd rail", [("Metal2", Y_VDD[1] - Y_VDD[0])], [(d, 1) for d in BIAS_TEST_FROM_VDD])
@@ -1272,7 +1296,7 @@ def draw_bias_test(layout, em=None):
     s.em.wire("vss rail", [("Metal2", Y_VSS[1] - Y_VSS[0])], [(d, 1) for d in BIAS_TEST_TO_VSS])
     # latch-up (LU.b): p-tap strips from the p-tap row down between the NMOS units
     strips = [(n2r.right + qre.x) / 2, (qre.right + n5t.x) / 2, (n2t.right + qrp.x) / 2,
-              (qpd.right + nps[0].x) / 2]
+              (qpd.right + npt.x) / 2, (npt.right + nnt.x) / 2, (nnt.right + nps[0].x) / 2]
     strips += [(a.right + b.x) / 2 for a, b in zip(nps, nps[1:])] + [nps[-1].right + 0.9]
     for xc in (round(x, 2) for x in strips):
         s.place("ptap1", xc - 0.39, YN + 0.5, w="0.78u", l=f"{Y_PTAP - 0.6 - YN - 0.5:.2f}u")
