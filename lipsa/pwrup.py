@@ -4,29 +4,45 @@ The `post` script of the `pwrup` bench (run from the project root with $SIGNOFF_
 
     python3 -m lipsa.pwrup [--raw FILE] [--tramp S] [--tclk S] [--window S]
 
-The deck (benches/pwrup.sp) ramps VDD, VDDD and the reference current from 0 over `tramp` and
-writes pwrup.raw (time, v(vdd), i(vdd), v(vddd), i(vddd), v(rfout), v(tmon)) in its run folder.
-Supply currents are -i(source). With Q(t) the running integral of the VDD current (trapezoids
-on ngspice's own steps, exact for its piecewise-linear waveform):
+The deck (benches/pwrup.sp) ramps VDD, VDDD and the reference current from 0 over `tramp`, holds
+RST_N low through the ramp, runs CLK in one burst that ends 1 us after RST_N's release and holds it
+low after, and writes pwrup.raw (time, v(vdd), i(vdd), v(vddd), i(vddd), v(rfout), v(tmon), v(clk),
+v(rst_n), and the controller's outputs v(xdut.tm), v(xdut.sel0) .. v(xdut.sel5)) in its run
+folder. Supply currents are -i(source). With Q(t) the running integral of the VDD current
+(trapezoids on ngspice's own steps, exact for its piecewise-linear waveform):
 
     idd_avg(t)  = (Q(t) - Q(t - tclk)) / tclk                 VDD current over one CLK period
+                                                              (tclk also where CLK stands still)
     settled     = means over [tend - window, tend]           of the VDD current and v(rfout)
     drift       = the same means over [tend - 2 window, tend - window], against the settled ones
     settle_us   = (last t >= tramp + tclk with |idd_avg - I_set| > 1% I_set
                    or |v(rfout) - V_set| > 10 mV)  - tramp,  0 if none
-    p_mw        = mean of v(vdd) i(vdd) + v(vddd) i(vddd) over [tend - window, tend]
-    iddd_ua     = mean of the VDDD current over [tend - window, tend]
+    clocked     = [r_a, r_b]: r_a CLK's IDLE_EDGE-th rising edge after RST_N's release (the
+                  controller idle: its synchronisers have passed TEST_EN and TEST_SEL), r_b its last
+                  rising edge; whole CLK periods, at least MIN_PERIODS of them
+    p_mw        = mean of v(vdd) i(vdd) over [tend - window, tend]
+                  + mean of v(vddd) i(vddd) over the clocked stretch:
+                  the idle power with CLK running. No part of the macro on VDD is clocked (in RF
+                  mode the controller's outputs stand still), so VDD's part is the same with CLK
+                  running or held; the controller's, on VDDD, is taken while CLK runs.
+    iddd_ua     = mean of the VDDD current over the clocked stretch (CLK running)
+    iddd_held_ua = mean of the VDDD current over [tend - window, tend] (CLK held low)
 
-Every mean is over time (the running integral), not over ngspice's uneven steps.
+Rising edges and RST_N's release are where the pin crosses half of the settled VDDD, interpolated
+between steps. Every mean is over time (the running integral), not over ngspice's uneven steps.
 
 The reference current's source hangs from the VDD net, so its power is in the VDD term.
 A run that drifts (settled means move by more than a tenth of a tolerance, 0.1% or 1 mV, over
 the window before) has no settled values: it prints no figure, says why and exits with 1, as do
-a missing or short file, a missing vector or a non-finite value.
+a missing or short file, a missing vector, a non-finite value, a CLK with fewer than MIN_PERIODS
+whole periods after its IDLE_EDGE-th edge past the release, and a controller output (tm or a sel)
+that rises above half of VDDD after the ramp (the controller left its idle state in RF mode).
 
 It prints `name = value`: settle_us, p_mw, and beside them settle_idd_us, settle_rfout_us,
-idd_ma, iddd_ua, rfout_v, drift_idd_pct, drift_rfout_mv, tmon_max_v (the highest TMON after the
-ramp: both mux gates stay open in RF mode).
+idd_ma, iddd_ua, iddd_held_ua, p_vdd_mw, p_vddd_uw, rfout_v, drift_idd_pct, drift_rfout_mv,
+tmon_max_v (the highest TMON after the ramp: every mux gate stays open in RF mode), ctrl_out_max_v
+(the highest of tm and sel0-5 after the ramp), clk_edges (CLK's rising edges in the run),
+clk_edges_after_release, clk_last_us (its last rising edge) and clk_periods (the clocked stretch).
 """
 
 import argparse
@@ -39,6 +55,10 @@ from lipsa import raw
 IDD_TOL = 0.01        # VDD current within 1% of settled
 RFOUT_TOL = 10e-3     # RFOUT within 10 mV of settled
 DRIFT_SHARE = 0.1     # drift allowed between the last two windows: a tenth of each tolerance
+IDLE_EDGE = 4         # CLK's 4th rising edge after RST_N's release: the synchronisers' two, the
+                      # state and output flops' one, and one more; the controller is idle from it
+MIN_PERIODS = 8       # whole CLK periods that VDDD's clocked mean needs at least
+CTRL_OUTS = ("v(xdut.tm)",) + tuple(f"v(xdut.sel{k})" for k in range(6))
 
 
 class PwrupError(Exception):
@@ -106,14 +126,42 @@ def settle(t, idd, vout, tramp, tclk, window):
     }
 
 
-def power(t, vdd, idd, vddd, iddd, window):
-    """Mean power from both supplies over the last `window` of the run, in W."""
+def rising_edges(t, v, level):
+    """Times at which v crosses level upwards, interpolated between steps."""
     t = np.asarray(t, dtype=float)
-    p = np.asarray(vdd) * np.asarray(idd) + np.asarray(vddd) * np.asarray(iddd)
-    if not np.all(np.isfinite(p)):
+    v = np.asarray(v, dtype=float)
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def clocked_stretch(t, clk, rst_n, level):
+    """CLK's rising edges, RST_N's release and the clocked stretch [r_a, r_b] (module's text)."""
+    edges = rising_edges(t, clk, level)
+    rel = rising_edges(t, rst_n, level)
+    if rel.size == 0:
+        raise PwrupError("RST_N is never released")
+    after = edges[edges > rel[0]]
+    periods = after.size - IDLE_EDGE
+    if periods < MIN_PERIODS:
+        raise PwrupError(f"CLK has {after.size} rising edges after RST_N's release: fewer than the"
+                         f" {IDLE_EDGE + MIN_PERIODS} that {MIN_PERIODS} whole periods of the idle"
+                         " controller need; VDDD's clocked power cannot be taken")
+    return {"edges": edges, "release": rel[0], "after": after.size,
+            "a": after[IDLE_EDGE - 1], "b": after[-1], "periods": periods}
+
+
+def power(t, vdd, idd, vddd, iddd, window, clocked):
+    """Idle power in W with CLK running: VDD's over the last `window`, VDDD's over `clocked`.
+
+    Returns (total, VDD's part, VDDD's part)."""
+    t = np.asarray(t, dtype=float)
+    pa = np.asarray(vdd) * np.asarray(idd)
+    pd = np.asarray(vddd) * np.asarray(iddd)
+    if not (np.all(np.isfinite(pa)) and np.all(np.isfinite(pd))):
         raise PwrupError("non-finite supply power")
-    q = _cumulative(t, p)
-    return _window_mean(t, p, q, t[-1] - window, t[-1])
+    p_vdd = _window_mean(t, pa, _cumulative(t, pa), t[-1] - window, t[-1])
+    p_vddd = _window_mean(t, pd, _cumulative(t, pd), *clocked)
+    return p_vdd + p_vddd, p_vdd, p_vddd
 
 
 def main(argv=None):
@@ -125,24 +173,40 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         path = raw.run_file(a.raw, "pwrup.raw")
-        t, vdd, i_vdd, vddd, i_vddd, vout, tmon = raw.vectors(
-            path, "time", "v(vdd)", "i(vdd)", "v(vddd)", "i(vddd)", "v(rfout)", "v(tmon)")
+        t, vdd, i_vdd, vddd, i_vddd, vout, tmon, clk, rst_n, *outs = raw.vectors(
+            path, "time", "v(vdd)", "i(vdd)", "v(vddd)", "i(vddd)", "v(rfout)", "v(tmon)",
+            "v(clk)", "v(rst_n)", *CTRL_OUTS)
+        tt = np.asarray(t, dtype=float)
         idd, iddd = -np.asarray(i_vdd), -np.asarray(i_vddd)
         s = settle(t, idd, vout, a.tramp, a.tclk, a.window)
-        p = power(t, vdd, idd, vddd, iddd, a.window)
-        after = np.asarray(t) >= a.tramp
+        level = 0.5 * _window_mean(tt, np.asarray(vddd), _cumulative(tt, np.asarray(vddd)),
+                                   tt[-1] - a.window, tt[-1])
+        c = clocked_stretch(tt, clk, rst_n, level)
+        p, p_vdd, p_vddd = power(t, vdd, idd, vddd, iddd, a.window, (c["a"], c["b"]))
+        after = tt >= a.tramp
         tmon_max = float(np.max(np.asarray(tmon)[after]))
-        tt = np.asarray(t, dtype=float)
-        iddd_set = _window_mean(tt, iddd, _cumulative(tt, iddd), tt[-1] - a.window, tt[-1])
+        ctrl_max = float(max(np.max(np.asarray(o)[after]) for o in outs))
+        qd = _cumulative(tt, iddd)
+        iddd_clk = _window_mean(tt, iddd, qd, c["a"], c["b"])
+        iddd_held = _window_mean(tt, iddd, qd, tt[-1] - a.window, tt[-1])
+        if ctrl_max > level:
+            raise PwrupError(f"a controller output rose to {ctrl_max:.3f} V after the ramp: the"
+                             " controller left its idle state (RF mode, every gate open)")
     except (raw.RawError, OSError, KeyError, PwrupError) as e:
         print(f"error: pwrup: {e}")
         return 1
     print(f"idd_ma = {s['i_set'] * 1e3:.4f}")
-    print(f"iddd_ua = {iddd_set * 1e6:.3f}")
+    print(f"iddd_ua = {iddd_clk * 1e6:.3f}")
+    print(f"iddd_held_ua = {iddd_held * 1e6:.3f}")
     print(f"rfout_v = {s['v_set']:.5f}")
     print(f"drift_idd_pct = {s['drift_i'] * 100:.4f}")
     print(f"drift_rfout_mv = {s['drift_v'] * 1e3:.4f}")
     print(f"tmon_max_v = {tmon_max:.4f}")
+    print(f"ctrl_out_max_v = {ctrl_max:.4f}")
+    print(f"clk_edges = {c['edges'].size}")
+    print(f"clk_edges_after_release = {c['after']}")
+    print(f"clk_last_us = {c['b'] * 1e6:.4f}")
+    print(f"clk_periods = {c['periods']}")
     if s["drift_i"] > DRIFT_SHARE * IDD_TOL or s["drift_v"] > DRIFT_SHARE * RFOUT_TOL:
         print(f"error: pwrup: the run still drifts over its last {2 * a.window * 1e6:g} us"
               f" (VDD current {s['drift_i'] * 100:.3f}%, RFOUT {s['drift_v'] * 1e3:.3f} mV):"
@@ -151,6 +215,8 @@ def main(argv=None):
     print(f"settle_idd_us = {s['settle_i'] * 1e6:.4f}")
     print(f"settle_rfout_us = {s['settle_v'] * 1e6:.4f}")
     print(f"settle_us = {s['settle'] * 1e6:.4f}")
+    print(f"p_vdd_mw = {p_vdd * 1e3:.4f}")
+    print(f"p_vddd_uw = {p_vddd * 1e6:.3f}")
     print(f"p_mw = {p * 1e3:.4f}")
     return 0
 
