@@ -7,7 +7,8 @@
 #                  DRC, LVS, extraction, core_gain), then every bench on the extraction
 #                  (signoff/lipsa.toml); `make layout-png` redraws doc/lipsa_core_layout.png
 #   make typ       the whole LNA at typical: S-parameters, NF (.noise), two-tone at -28, -22 and
-#                  -16 dBm a tone with the IMD slopes (table)
+#                  -16 dBm a tone with the IMD slopes (table); typ, corners and crossings run their
+#                  benches side by side, JOBS at once (the core count unless JOBS=N is given)
 #   make corners   the same benches, stab and poles at every locked corner and at the extension
 #                  set outside it (ss_cold, sf_hot, fs_cold: benches/lipsa_ext.toml), one table
 #   make crossings the specification's ranges crossed (benches/lipsa_ext.toml): each block's
@@ -78,16 +79,32 @@ CROSSINGS     := ss_cold ff_hot ff_hot_3v6 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff
 CROSS_BENCHES := sp noise op ctrl_gates
 MON_CROSSINGS := ss_cold ff_hot_3v6
 
+# Runs side by side: $(1) the runs as CONFIG:BENCH:CORNER, $(2) the folder that keeps each run's
+# printed lines in BENCH.CORNER.txt (its messages in BENCH.CORNER.log), $(3) the folder under which
+# each run has its own run folder (two signoff sims of one configuration cannot share one). At most
+# $(JOBS) signoff sims at once (one ngspice each); every run is made, then each one's lines are
+# printed in the list's order, and $$fail names every run that failed or missed a row.
+JOBS ?= $(shell nproc)
+define run_sims
+	mkdir -p $(2); \
+	for run in $(1); do IFS=: read -r cfg b c <<< "$$run"; \
+	  while [ "$$(jobs -rp | wc -l)" -ge $(JOBS) ]; do wait -n; done; rm -f $(2)/$$b.$$c.rc; \
+	  ( signoff sim $$cfg $$b --corner $$c --samples 0 --out $(3)/$$b.$$c \
+	      > $(2)/$$b.$$c.txt 2> $(2)/$$b.$$c.log; echo $$? > $(2)/$$b.$$c.rc ) & \
+	done; wait; fail=""; \
+	for run in $(1); do IFS=: read -r cfg b c <<< "$$run"; \
+	  cat $(2)/$$b.$$c.txt; cat $(2)/$$b.$$c.log >&2; \
+	  [ "$$(cat $(2)/$$b.$$c.rc 2>/dev/null)" = 0 ] || fail="$$fail $$b.$$c"; \
+	done
+endef
+
 # Each bench at each corner, its printed figures kept in $(RESULTS)/BENCH.CORNER.txt: $(2) of
-# $(CONFIG), then $(3) (if any) of $(EXT_CONFIG); every run is made and the table printed, then
-# the target fails if any run failed or missed a row (signoff sim exits 1 then).
+# $(CONFIG), then $(3) (if any) of $(EXT_CONFIG), side by side ($(JOBS) at once); every run is made
+# and the table printed, then the target fails if any run failed or missed a row (signoff sim
+# exits 1 then).
 define sims
-	@mkdir -p $(RESULTS); set -o pipefail; fail=""; \
-	for run in $(foreach c,$(2),$(CONFIG):$(c)) $(foreach c,$(3),$(EXT_CONFIG):$(c)); do \
-	  cfg=$${run%:*}; c=$${run#*:}; for b in $(1); do \
-	  signoff sim $$cfg $$b --corner $$c --samples 0 | tee $(RESULTS)/$$b.$$c.txt \
-	    || fail="$$fail $$b.$$c"; \
-	done; done; \
+	@$(call run_sims,$(foreach c,$(2),$(foreach b,$(1),$(CONFIG):$(b):$(c))) \
+	  $(foreach c,$(3),$(foreach b,$(1),$(EXT_CONFIG):$(b):$(c))),$(RESULTS),build/signoff/$@); \
 	python3 -m lipsa.table $(RESULTS) $(2) $(if $(3),--ext $(EXT_CONFIG) $(3)) || exit 1; \
 	if [ -n "$$fail" ]; then echo "make $@: failed or missed a row:$$fail" >&2; exit 1; fi
 endef
@@ -106,14 +123,9 @@ comma := ,
 empty :=
 csv    = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
 crossings: build
-	@d=$(RESULTS)/crossings; mkdir -p $$d; set -o pipefail; fail=""; \
-	for run in $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(b):$(c))) \
-	           $(foreach c,$(MON_CROSSINGS),mon:$(c)); do \
-	  b=$${run%:*}; c=$${run#*:}; \
-	  signoff sim $(EXT_CONFIG) $$b --corner $$c --samples 0 | tee $$d/$$b.$$c.txt \
-	    || fail="$$fail $$b.$$c"; \
-	done; \
-	python3 -m lipsa.table --crossings $$d $(EXT_CONFIG) \
+	@$(call run_sims,$(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(EXT_CONFIG):$(b):$(c))) \
+	  $(foreach c,$(MON_CROSSINGS),$(EXT_CONFIG):mon:$(c)),$(RESULTS)/crossings,build/signoff/$@); \
+	python3 -m lipsa.table --crossings $(RESULTS)/crossings $(EXT_CONFIG) \
 	  $(foreach b,$(CROSS_BENCHES),$(b)=$(call csv,$(CROSSINGS))) mon=$(call csv,$(MON_CROSSINGS)) \
 	  || exit 1; \
 	if [ -n "$$fail" ]; then echo "make $@: failed or missed a row:$$fail" >&2; exit 1; fi
