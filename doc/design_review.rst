@@ -6,7 +6,7 @@ first cut, with the test or run that shows its fix and what that run gave. R1-R1
 review of the block design, S1-S3 its second review, C1-C8 and M1-M8 the review of the first cut
 (schematic), D1-D6 the review of the drawn core, the model and the tester, G1-G5 the review of
 the repairs (G2: the production screen) and of the gain-mode plan (G1, G3-G5, open until the gain
-modes are built). Each cell names its
+modes are built), J6 of the review of the screen, EM and LEF landing (CI's time). Each cell names its
 source: rows R1-R10 and S1-S3 were run on the first cut's schematic (junction areas and
 estimated wire loads), except the tester's results in S1-S3, run on this cut's schematic by
 ``make tester``; rows C and D on the schematic of this cut or on the extracted drawn core,
@@ -375,6 +375,19 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
      - A -10 dB bypass match is out of reach with ~1.7 pF left on RFIN and ~1.45 pF on RFOUT.
      - Open: the gain modes; BP's sp at every corner against the -7 dB target.
      - open
+   * - J6
+     - CI runs 76 min of its 120 before the gain modes: ``pwrup`` 39-43 min a corner (the
+       controller's 46 cells as transistors clocking at 27 MHz for 21 us on the extraction),
+       ``mon`` ~12 min a corner.
+     - ``pwrup`` clocks in one 41-cycle burst, from the ramp's end to 1 us after RST_N's release,
+       then holds CLK low as the tester does; same 21 us window, step and netlist; p_mw adds VDDD's
+       power over the burst's idle clock periods to VDD's over the last 5 us (benches/pwrup.sp,
+       tests/test_pwrup.py). ``make typ``, ``corners`` and ``crossings`` run their benches side
+       by side (JOBS). Shown by: CI's time printed at the end of ``.ci/run``, <= 45 min.
+     - ``signoff sim signoff/lipsa.toml pwrup --corner tt`` (extracted, 2026-12-24): 40 min 17 s
+       with CLK running, 4 min 43 s with the burst, settle_us 3.1411 / 3.1410 us and p_mw
+       58.7699 / 58.7699 mW; fs_hot 5 min 54 s, settle_us 2.428 us; a held-clock run 2 min 2 s
+       (notes/failures.md, 32). Open: the whole CI has not been timed with this change.
 
 Margin before drawing (C1-C5 mended, plates and wiring estimated)
 -----------------------------------------------------------------

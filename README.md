@@ -114,7 +114,7 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 |---|---|
 | `make build` | synthesises the test controller (yosys, kit 1.2 V cells) and writes its gate netlist as SPICE; draws the core's GDS with its LEF abstract and its record of DC conductors (`layout/lipsa_core.py`: build/layout/lipsa_core.gds, .lef, .em.json, generated, not committed); compiles the Verilog-A model (`make model`: OpenVAF, build/model/) |
 | `make layout` | the GDS, then `signoff run signoff/lipsa_core.toml` (DRC, LVS, extraction, core_gain), then `signoff run signoff/lipsa.toml` (every bench on the extraction); `make layout-png` redraws `doc/lipsa_core_layout.png` |
-| `make typ` | S-parameters, NF (.noise) and the two-tone test (200 + 250 MHz at -22 dBm each, and 6 dB lower and higher: IIP2 with its tone level and the IMD slopes) at tt, as a table |
+| `make typ` | S-parameters, NF (.noise) and the two-tone test (200 + 250 MHz at -22 dBm each, and 6 dB lower and higher: IIP2 with its tone level and the IMD slopes) at tt, as a table; like `make corners` and `make crossings` it runs its benches side by side, `JOBS=N` at once (the core count by default), each bench's lines in build/results/BENCH.CORNER.txt |
 | `make corners` | the same benches, stab and poles at the five locked corners and at the extension set outside them (ss_cold, sf_hot, fs_cold at 3.0 V: `benches/lipsa_ext.toml`), one table |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives at the other extreme), with whether each block still works |
 | `make mc` | the two-tone bench over the 20-sample fixed-seed mismatch run at tt: nominal, lowest, highest and sigma of each figure |
@@ -155,3 +155,18 @@ window, step, sample count or unit instance was cut for time. The run took 4581 
 `make tester` at the lowest priority beside it, and its `signoff run signoff/lipsa.toml` failed as
 above (its planted faults, em_mn2_strap among them, were all caught: 4 of 4). `make corners` took 1
 h 56 min and `make crossings` 59 min before this change (one core a run, in parallel).
+
+Since that run `pwrup` clocks the controller only where it has work, as the tester's program does:
+RST_N holds it in reset through the ramp, CLK runs one burst of 41 cycles from the ramp's end to
+1 us after RST_N's release (27 edges after it; the synchronisers need two to reach the idle state)
+and then stands still, low, for the rest of the same 21 us window at the same step. The `power`
+row still counts the running clock: p_mw is VDD's power over the last 5 us plus VDDD's over the
+burst's whole clock periods once the controller is idle (benches/pwrup.sp, lipsa/pwrup.py). One
+corner now takes 4 min 43 s at tt and 5 min 54 s at fs_hot, against 40 min 17 s at tt with CLK
+running throughout, with the same figures (tt: settle_us 3.141 us, p_mw 58.770 mW both ways; fs_hot:
+settle_us 2.428 us, the CI's 2.43); runs: `signoff sim signoff/lipsa.toml pwrup --corner C
+--samples 0` on the extracted core, one other of these runs beside each and a machine shared with
+other work, 2026-12-24 (notes/failures.md, 32). The whole CI has not been timed with this change
+yet. `make typ` runs its five benches side by side: 909 s with `JOBS=2` (2026-12-24, same
+machine), where its runs' own times add up to 1315 s (sp 5 s, noise 6 s, the three two-tone
+transients 383-501 s); with the default of one job a core it is bounded by its longest run.

@@ -192,8 +192,8 @@ over the five corners x 3.0/3.6 V x -40/105 C: 107.9 mV (Mn1, ss_hot at 3.0 V, 1
 
 | pin | level | note |
 |---|---|---|
-| VDD | 3.0-3.6 V | 58.77 mW idle at tt from VDD, VDDD and IREF together (pwrup, extracted core, CI); 17.81 mA from VDD; ~1.5 mA more in test mode (the replica and the stiffening legs) |
-| VDDD | 1.08-1.32 V | the test controller (kit 1.2 V cells); 10.1 uA idle at tt with the clock running (pwrup, extracted core, CI) |
+| VDD | 3.0-3.6 V | 58.77 mW idle at tt from VDD, VDDD and IREF together, the running clock's power included (pwrup, extracted core, CI; the same 58.770 mW from the deck that clocks in a burst, `signoff sim ... pwrup --corner tt`, 2026-12-24); 17.81 mA from VDD; ~1.5 mA more in test mode (the replica and the stiffening legs) |
+| VDDD | 1.08-1.32 V | the test controller (kit 1.2 V cells); 10.1 uA idle at tt with the clock running (pwrup, extracted core, CI; 10.10 uA over the burst's idle clock periods and 0.011 uA with CLK held, `signoff sim ... pwrup --corner tt`, 2026-12-24) |
 | IREF | 50 uA into the pin | from a current source on VDD |
 | RFIN, RFOUT | AC-coupled off chip | RFIN biased at ~1.35 V by the CG pair, RFOUT at ~1.1 V |
 | TMON | 0 to VDD | high impedance outside test mode; into the tester's 100 pF |

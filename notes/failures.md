@@ -342,3 +342,25 @@ bench deck at the named corner.
   synchroniser flop takes a new TEST_SEL value. The root cause is not found: lipsa/mon.py runs a
   deck that stops with 'timestep too small' once more with gear, says so, and fails if that run
   stops too. The tester's decks, run by signoff, have no such second run.
+
+## 32. CI ran 74-76 min: pwrup clocked the controller through all 21 us (review J6)
+- Failed: `.ci/run` took 4451-4581 s on 8 cores against the 45 min aimed at; `pwrup` alone took
+  39-43 min a corner (40 min 17 s at tt, `signoff sim signoff/lipsa.toml pwrup --corner tt`,
+  extracted core, 48,167 time points).
+- Cause: CLK ran at 27 MHz through the whole 21 us window, 567 cycles, and the solver took ~89 steps
+  at each cycle's edges through the controller's 46 cells as transistors, though after RST_N's
+  release the controller has nothing to do in RF mode: its reset state is its idle state. A run
+  with CLK held throughout took 2 min 2 s (4,266 points): the edges cost the rest.
+- Fix: CLK runs in one burst (PULSE with its own count of cycles, NP = 41) from the ramp's end to
+  1 us after RST_N's release, then stands still, low, as the tester's program holds it; the
+  window, step, corners and devices are unchanged. p_mw still counts the running clock: VDD's
+  power over the last 5 us plus VDDD's over the burst's 23 whole periods after its 4th edge past
+  the release (the VDD side has nothing clocked); the deck saves CLK, RST_N and the controller's
+  outputs, and lipsa/pwrup.py fails a run whose clock has too few idle periods or whose controller
+  leaves its idle state. tt: 4 min 43 s, 7,619 points; settle_us 3.1410 us, p_mw 58.7699 mW
+  (58.7578 mW VDD + 12.1 uW VDDD; VDDD 10.10 uA clocked, 0.011 uA held), against 3.1411 us and
+  58.7699 mW with CLK running (that run's raw file read by the previous lipsa/pwrup.py, which needs
+  no CLK vector); fs_hot 5 min 54 s, settle_us 2.428 us (CI 2.43). Co-simulating the controller event-driven (d_cosim) was not built: it could save at
+  most the 2.7 min a corner between the burst and the held-clock run, and pwrup is the corner's one
+  transistor-level controller run. `make typ`, `corners` and `crossings` now run their benches
+  side by side (JOBS). The whole CI has not been timed with this change.
