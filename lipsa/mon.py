@@ -201,30 +201,14 @@ def deck(header, netlist):
             f".include {stdcell}\n{body}\n.end\n")
 
 
-TRAP = ".options method=trap"
-GEAR = ".options method=gear"
-
-
 def run(dirname, text):
-    """The deck run as op runs its own (lipsa/op.py); the operating-point lines and errors that
-    the deck echoes are passed on. A run that ngspice stops with 'Timestep too small' (a Newton
-    failure at a clock edge, notes/failures.md 31) is run once more with the other integration
-    method, gear in place of the body's trapezoidal rule, and says so; a second stop, or any other
-    failure, is an error."""
-    decks = [("mon_run", text)]
-    if TRAP in text:
-        decks.append(("mon_run_gear", text.replace(TRAP, GEAR)))
-    for k, (name, deck) in enumerate(decks):
-        try:
-            out = op.run(dirname, deck, name=name, done="MON_DONE")
-            break
-        except op.OpError as e:
-            log = open(os.path.join(dirname, name + ".log")).read()
-            stop = re.search(r"Timestep too small; time = (\S+),[^\n]*?trouble with node (\S+)", log)
-            if stop is None or k == len(decks) - 1:
-                raise MonError(str(e)) from None
-            print(f"mon: note: the {name} run stopped at {float(stop.group(1)) * 1e6:.3f} us "
-                  f"('timestep too small', node {stop.group(2)}); run again with {GEAR}")
+    """The deck run as op runs its own (lipsa/op.py), with the sign-off's integration method (gear);
+    the operating-point lines and errors that the deck echoes are passed on. A run that stops short
+    (ngspice's 'timestep too small' among them) is an error, never retried."""
+    try:
+        out = op.run(dirname, text, name="mon_run", done="MON_DONE")
+    except op.OpError as e:
+        raise MonError(str(e)) from None
     for line in out.splitlines():
         if line.startswith(("op_", "error")):
             print(line)

@@ -142,37 +142,13 @@ def test_the_schedule_is_the_decks():
     assert SCHED == pytest.approx({"ten": 0.5e-6, "tpre": 3e-6, "tslot": 10.5e-6, "tread": 10e-6})
 
 
-def _fake_runs(monkeypatch, tmp_path, outcomes):
-    """op.run replaced: each call takes the next outcome, 'stop' (ngspice's timestep stop in its
-    log), 'fail' (another failure) or 'ok'; returns the decks it was given."""
+def test_a_run_that_stops_short_is_an_error_not_retried(monkeypatch, tmp_path):
     seen = []
 
     def fake(dirname, text, name, done):
-        seen.append((name, text))
-        what = outcomes[len(seen) - 1]
-        log = {"stop": "doAnalyses: TRAN:  Timestep too small; time = 1.35846e-05, timestep = "
-                       "6.25e-21: trouble with node \"xdut.xcore.tmhb\"\n",
-               "fail": "Error: no such vector\n", "ok": "MON_DONE\n"}[what]
-        (tmp_path / f"{name}.log").write_text(log)
-        if what != "ok":
-            raise mon.op.OpError("ngspice failed (exit 1)")
-        return "op_rfout_v = 1.13\nMON_DONE\n"
+        seen.append(name)
+        raise mon.op.OpError("ngspice failed (exit 1)")
     monkeypatch.setattr(mon.op, "run", fake)
-    return seen
-
-
-def test_a_timestep_stop_is_run_again_with_gear(monkeypatch, tmp_path, capsys):
-    seen = _fake_runs(monkeypatch, tmp_path, ["stop", "ok"])
-    mon.run(str(tmp_path), "deck\n.options method=trap\n")
-    assert [n for n, _ in seen] == ["mon_run", "mon_run_gear"]
-    assert ".options method=gear" in seen[1][1] and ".options method=trap" not in seen[1][1]
-    assert "stopped at 13.585 us" in capsys.readouterr().out
-
-
-def test_a_second_stop_or_another_failure_is_an_error(monkeypatch, tmp_path):
-    _fake_runs(monkeypatch, tmp_path, ["stop", "stop"])
     with pytest.raises(mon.MonError):
-        mon.run(str(tmp_path), "deck\n.options method=trap\n")
-    _fake_runs(monkeypatch, tmp_path, ["fail", "ok"])
-    with pytest.raises(mon.MonError):
-        mon.run(str(tmp_path), "deck\n.options method=trap\n")
+        mon.run(str(tmp_path), "deck\n")
+    assert seen == ["mon_run"]
