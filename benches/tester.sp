@@ -13,11 +13,14 @@ Lipsa tester: the production IM2 screen's readings through TMON into the tester'
 * Xctrl), so mismatch draws that follow netlist order give the core the same draws as in
 * tester_twotone (benches/rfcore.spice: Xcore first); benches/tester_draws.spice prints them.
 * mm_scale (benches/tester_mm.spice) scales the kit's MOS mismatch for the enlarged set.
-.param clk_gated=1 nslots=2
+.param clk_gated=1 nslots=6 gear=0
 .include benches/tester_mm.spice
 .control
 set drawcore = xdut.xcore
 .endc
 .include benches/tester_draws.spice
 .include benches/mon_body.spice
+.if (gear == 1)
+.options method=gear
+.endif
 .end
