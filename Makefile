@@ -21,11 +21,14 @@
 #                  channel (lipsa/multitone.py); `make multitone-png` redraws doc/lipsa_multitone.png
 #   make mon-clk   the monitor row's bench with CLK running throughout (mon --at clk_gated=0) at tt
 #                  and sf_cold: recorded, not in CI (~50 min a corner, schematic)
-#   make tester    the production IM2 screen (lipsa/tester.py, benches/tester.toml): test mode
-#                  through the controller as transistors, every channel read into 100 pF, pass/fail
-#                  on RFOUT's level against the replica, scored against each part's IIP2 over the
-#                  mismatch run, the five corners' nominal parts, planted imbalances and a defect
-#                  set; recorded, not in CI (schematic)
+#   make tester    the production IM2 screen (lipsa/tester.py, benches/tester.toml): both
+#                  branches against their references, their current ratio and RFOUT against the
+#                  replica, each with static limits from the mismatch run, read from an operating
+#                  point a channel and scored against each part's IIP2 over the mismatch run, an
+#                  enlarged set, planted imbalances and ladders, a defect set and the five corners'
+#                  nominal parts, whose transient tester program (test mode through the controller
+#                  as transistors, every channel read into 100 pF) is held against the op;
+#                  recorded, not in CI (schematic)
 #
 # Benches are plain ngspice decks in benches/; `signoff sim` supplies the kit's models, the
 # corner's temperature and supplies, and the listed cells (signoff/lipsa.toml).
@@ -174,13 +177,15 @@ mon-clk: build
 multitone-png:
 	python3 -m lipsa.multitone --plot doc/lipsa_multitone.png --dir $(MULTITONE_DIR)
 
-# The screen: every run of lipsa/tester.py's plan (clean chip, the other corners' nominal chips,
-# the two planted cases, the 20-sample mismatch run, the enlarged-mismatch set, the
-# planted-imbalance ladders, the defect set of one open unit each; both tester decks each,
-# schematic, at most TESTER_JOBS ngspice processes at once), then the table and the misses, kept
-# in build/tester.txt. Exit 1 only if a run failed, a figure is missing or the two
-# decks drew different mismatch; listed misses do not fail it.
-TESTER_JOBS ?= 3
+# The screen: every run of lipsa/tester.py's plan (the operating-point readings and the two-tone
+# run of every part: the mismatch run, the enlarged set, the planted cases and ladders, the defect
+# set and the five corners' nominal parts, whose transient tester program also runs; schematic),
+# at most TESTER_JOBS ngspice processes at once, the transients first; then the limits, the
+# verdicts, the score and the misses, kept in build/tester.txt. Exit 1 only if a run failed, a
+# figure is missing or unreadable, the decks drew different mismatch or the kit check failed;
+# listed misses do not fail it. TESTER_JOBS defaults to the machine's 8 cores: one transient (the
+# longest run) takes ~12 min at tt and the rest ~175 core-minutes in all (lipsa/tester.py).
+TESTER_JOBS ?= 8
 tester: build
 	@mkdir -p build; set -o pipefail; \
 	python3 -m lipsa.tester run -j $(TESTER_JOBS) --out build/tester | tee build/tester.txt

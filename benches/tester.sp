@@ -1,14 +1,17 @@
 Lipsa tester: the production IM2 screen's readings through TMON into the tester's 100 pF
 * The tester's program on the whole top lipsa (core + lipsa_ctrl as kit standard-cell transistors):
-* test mode entered through the controller, then the two channels that the screen judges, RFOUT's
-* level (TEST_SEL 4) and the replica's (5), each selected from 0 V and read 10 us after its
-* selection (benches/mon_body.spice, the monitor row's sequence, its first nslots = 2 slots), with
-* CLK stopped between the bursts that carry each pin change through the controller (clk_gated = 1:
-* the die quiet while TMON settles). The branch channels (sn, vcn, sp, vcp) are for diagnosis and
-* are not read here: Vgs(Mn5) and Vsg(Mp5) follow process and temperature (mon at the five
-* corners), which static limits cannot, and each reading costs the tester 10 us a die. The post
-* script lipsa.mon --post --slots 2 prints the readings and the screen's figure d_rfout_mv (RFOUT
-* against the replica); lipsa.tester sets the limits and scores it.
+* test mode entered through the controller, then every channel that the screen judges, each
+* selected from 0 V and read 10 us after its selection (benches/mon_body.spice, the monitor row's
+* sequence, all nslots = 6 slots in its order: rfout, rep, sp, sn, rn, rp), with CLK stopped
+* between the bursts that carry each pin change through the controller (clk_gated = 1: the die
+* quiet while TMON settles). The post script lipsa.mon --post --slots 6 prints the readings and
+* the screen's figures (n_mv, p_mv, ratio_pct, d_rfout_mv); lipsa.tester takes the same readings
+* from this run's mon.raw at full precision, holds them against the operating points of the same
+* netlist (benches/tester_op.sp, from which the populations are scored) and gives this run's
+* verdict. lipsa.tester runs it for the nominal parts at the five locked corners (minutes each).
+* gear = 1 (--at gear=1) integrates with gear in place of the body's trapezoidal rule: either
+* method stops now and then with 'timestep too small' at a clock edge (notes/failures.md, 31), and
+* lipsa.tester runs a deck that stopped once more with the other.
 * The core is the first instance of the deck and lipsa's first (cells/lipsa.spice: Xcore before
 * Xctrl), so mismatch draws that follow netlist order give the core the same draws as in
 * tester_twotone (benches/rfcore.spice: Xcore first); benches/tester_draws.spice prints them.
@@ -20,6 +23,7 @@ set drawcore = xdut.xcore
 .endc
 .include benches/tester_draws.spice
 .include benches/mon_body.spice
+* after the body's '.options method=trap', so that this one holds where it is taken
 .if (gear == 1)
 .options method=gear
 .endif

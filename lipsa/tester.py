@@ -8,26 +8,24 @@ each part's IIP2.
 The channels (TEST_SEL code: what it reads; CHANNELS below, the one table of them):
 
     0 sn     the NMOS branch: the drain of the NMOS mirror's output units, under the cascode Mn5
-    1 vcn    the NMOS branch's reference: Mn5's gate line
+    1 rn     the NMOS branch's reference: the source of a copy of Mn5 at its density, gate on vcn
     2 sp     the PMOS branch: the drain of the PMOS mirror's output units, under the cascode Mp5
-    3 vcp    the PMOS branch's reference: Mp5's gate line
+    3 rp     the PMOS branch's reference: the source of a copy of Mp5 at its density, gate on vcp
     4 rfout  RFOUT's DC level, V(x) = Vgs(Mn2) at the current that Mn2 sinks
     5 rep    the on-die replica of a balanced part's RFOUT level (one Mp2 unit into one Mn2 unit)
 
 The readings (mV and %; V(k) is what the tester reads on channel k; DIFFS and ratio_pct()):
 
-    n_mv       = V(0) - V(1)       the NMOS branch against its reference: -(dI_n/I_n) / G_N
-    p_mv       = V(2) - V(3)       the PMOS branch against its reference: +(dI_p/I_p) / G_P
+    n_mv       = V(sn) - V(rn)     the NMOS branch against its reference: -(dI_n/I_n) / G_N
+    p_mv       = V(sp) - V(rp)     the PMOS branch against its reference: +(dI_p/I_p) / G_P
     ratio_pct  = 100 (G_P p + G_N n)   (p, n in V) the change of the branches' current ratio
                                    I_p/I_n, in %
-    d_rfout_mv = V(4) - V(5)       RFOUT against the replica: the inverter's N/P balance
+    d_rfout_mv = V(rfout) - V(rep) RFOUT against the replica: the inverter's N/P balance
 
 G_N and G_P are gm/Id of the cascodes Mn5 and Mp5 at the typical operating point (the op deck
 prints them for every part; the nominal part at tt must agree with the constants within
-GMID_TOL). Each branch reading is a cascode's source against its gate line, so its offset is
-that cascode's Vgs; the reference channels 1 and 3 are the gate lines themselves on this circuit,
-so n_mv and p_mv carry -Vgs(Mn5) and +Vsg(Mp5), which move with process and temperature (see
-the corners' verdicts).
+GMID_TOL). A branch and its reference share the gate line and the density, so a reading moves
+with the branch's current against the bias's own, not with the line's process and temperature.
 
 A part passes if every reading lies within its limits
 
@@ -74,6 +72,13 @@ The plan (PLAN), one run folder per set under --out:
              Mp4, Mn1 and Mp1 (tests/cases/tester/open_*.patch on a copy), no mismatch
 Every set but the corners' runs tester_op and tester_twotone.
 
+Time (wall, one ngspice process each, schematic, at tt on this 8-core machine beside other work):
+a tester_op part 2.7 s through signoff sim (its 20-sample mismatch run 11 s on 2 cores); a
+tester_twotone part 2.2 min; the transient 12.1 min with trap (12.6 min with gear). The plan
+holds 5 transients (~60 core-minutes) and 49 two-tone runs (~110), so `make tester` needs about
+175 core-minutes: ~22 min on 8 cores at best, and never less than one transient. run_plan starts
+the transients first, then the two-tone sets largest first, each on the cores left.
+
 Why the schematic (--schematic): the specification holds the mismatch row on the schematic
 ("schematic, typical"), the decks must simulate one netlist, and the planted cases and defects
 patch the cells, which the drawn core's extraction would not see. The extracted core is not scored
@@ -110,14 +115,15 @@ OP, TWOTONE, TRAN = "tester_op", "tester_twotone", "tester"
 # ---- the channels and the readings ---------------------------------------------------------
 # TEST_SEL code -> the channel's name (cells/tmux.spice's order; lipsa.mon names the transient's
 # readings by the same names, and the score refuses a transient whose names differ)
-CHANNELS = {0: "sn", 1: "vcn", 2: "sp", 3: "vcp", 4: "rfout", 5: "rep"}
+CHANNELS = {0: "sn", 1: "rn", 2: "sp", 3: "rp", 4: "rfout", 5: "rep"}
 # reading -> (channel, reference channel): V(a) - V(b) in mV
 DIFFS = {"n_mv": (0, 1), "p_mv": (2, 3), "d_rfout_mv": (4, 5)}
 READINGS = ("n_mv", "p_mv", "ratio_pct", "d_rfout_mv")
 UNIT = {"n_mv": "mV", "p_mv": "mV", "ratio_pct": "%", "d_rfout_mv": "mV"}
-# gm/Id of the cascodes at the typical operating point, 1/V: tester_op's gmid_mn5 = 7.2716 and
-# gmid_mp5 = 3.4174 (signoff sim benches/tester.toml tester_op --corner tt --schematic
-# --samples 0: the nominal part, test mode, no channel selected; PSP's gm over |ids|)
+# gm/Id of the cascodes at the typical operating point, 1/V: tester_op's gmid_mn5 = 7.2736 and
+# gmid_mp5 = 3.4173 (signoff sim benches/tester.toml tester_op --corner tt --schematic
+# --samples 0: the nominal part, test mode, no channel selected; PSP's gm over |ids|); lipsa.mon
+# forms the transient's ratio_pct with the same two (a test holds them equal)
 G_N = 7.27
 G_P = 3.42
 GMID_TOL = 0.02            # the nominal part's own gm/Id may differ from G_N, G_P by 2% at most
@@ -142,13 +148,12 @@ OPENS = (("mn2", "Mn2, one of 12 units"), ("mp2", "Mp2, one of 12 units"),
 SCREEN_BENCHES = (OP, TWOTONE)
 CORNER_BENCHES = (TRAN, OP, TWOTONE)   # the transient first: the longest runs start first
 # The transient's integration method (benches/tester.sp: gear = 1 puts gear in place of the
-# body's trapezoidal rule). Either stops now and then with 'timestep too small' at a clock edge
-# (notes/failures.md 31), the same at each rerun of a deck: with trap at tt (13.585 us) and
-# ff_cold (45.084 us), with gear at sf_cold (45.566 us), in the monitor row's runs of this
-# sequence (lipsa.mon, the CI record); this deck stopped with trap at tt at 13.585 us too. A
-# corner starts with the method that ran through there, and a run that stops is run once more
-# with the other.
-GEAR_FIRST = ("tt", "ff_cold")
+# body's trapezoidal rule). Either has stopped now and then with 'timestep too small' at a clock
+# edge (notes/failures.md 31); a stop repeats at each rerun of the same deck. A corner named in
+# GEAR_FIRST starts with gear, the others with the body's trap, and a run that stops is run once
+# more with the other method. None is named: on this circuit (test-only nodes held by devices, no
+# rshunt) the trap run at tt ran to its end (12.1 min), where it had stopped at 13.585 us before.
+GEAR_FIRST = ()
 RETRY = TRAN + "_retry"                # the rerun's folder
 
 
@@ -721,7 +726,7 @@ def report(out):
             print(f"          note: {p['retry']}")
         if acc_t != acc_o:
             all_misses.append((name, "typ", "the transient's verdict differs from the op's", p))
-    print("  (ratio_pct's difference in units of 1e-4 %, i.e. ppm of the ratio)")
+    print("  (ratio_pct's difference in ppm of the ratio, 1e-4 %)")
     print()
 
     if "clean" in sets and "typ" in sets["clean"]:

@@ -18,7 +18,7 @@ from lipsa import mon, tester
 
 DEVICES = ("xmir.xmn4a", "xmir.xmp4a", "xcs.xmn2a")
 # a balanced part's levels on the six channels (V), about the typical chip's
-BASE = {0: 0.555, 1: 1.555, 2: 2.375, 3: 0.876, 4: 1.1314, 5: 1.1286}
+BASE = {0: 0.5533, 1: 0.5463, 2: 2.3746, 3: 2.3811, 4: 1.1314, 5: 1.1286}
 
 
 def _volts(n=0.0, p=0.0, d=0.0):
@@ -56,6 +56,11 @@ def test_readings_from_the_channels():
     assert r["d_rfout_mv"] == pytest.approx(1e3 * (BASE[4] - BASE[5]) + 5.0)
     assert r["ratio_pct"] == pytest.approx(100 * (tester.G_P * r["p_mv"] + tester.G_N * r["n_mv"])
                                            * 1e-3)
+
+
+def test_the_ratio_weights_are_the_transient_programs():
+    # lipsa.mon forms the transient's ratio_pct with its own G_N, G_P: the same circuit constants
+    assert (tester.G_N, tester.G_P) == (mon.G_N, mon.G_P)
 
 
 def test_ratio_follows_the_branch_currents():
@@ -209,7 +214,7 @@ def test_no_draws_fail():
                                           ("tt_tb_mirror_1.30", "tb_mirror=1.3"),
                                           ("tt_tb_inverter_0.25_tb_mirror_0.6",
                                            "tb_inverter=0.25,tb_mirror=0.6"),
-                                          ("tt_gear_1.0", "typ")])
+                                          ("tt_gear_1.0", "typ"), ("tt_gear_0.0", "typ")])
 def test_part_names(folder, part):
     assert tester.part_name(f"/x/{folder}") == part
 
@@ -383,7 +388,7 @@ def test_a_transient_that_stopped_without_a_rerun_fails(tmp_path):
 def test_transient_channels_that_differ_from_the_screens_fail(tmp_path, monkeypatch):
     _write_run(str(tmp_path), "clean", "tt", _volts(), 34.9, 1, zero=True,
                benches=tester.CORNER_BENCHES)
-    monkeypatch.setattr(tester, "CHANNELS", {**tester.CHANNELS, 1: "rn"})
+    monkeypatch.setattr(tester, "CHANNELS", {**tester.CHANNELS, 1: "vcn"})
     with pytest.raises(tester.TesterError, match="channels"):
         tester.read_set(os.path.join(tmp_path, "clean"), "tt", tester.CORNER_BENCHES)
 
@@ -587,9 +592,17 @@ def test_a_transient_that_stopped_runs_again_with_gear(tmp_path, monkeypatch):
     assert len(again) == 1 and again[0][0] == "corner_sf_cold"
     first = [c for c in calls if c[:2] == ("corner_sf_cold", tester.TRAN)]
     assert first[0][3][-2:] == ("--at", "gear=0") and again[0][3][-2:] == ("--at", "gear=1")
-    # every transient names its method; tt starts with gear
+    # every transient names its method
     tt = [c for c in calls if c[:2] == ("clean", tester.TRAN)]
-    assert tt[0][3][-2:] == ("--at", "gear=1")
+    assert tt[0][3][-2:] == ("--at", f"gear={int('tt' in tester.GEAR_FIRST)}")
+
+
+def test_method_per_corner(monkeypatch):
+    monkeypatch.setattr(tester, "GEAR_FIRST", ("ff_cold",))
+    assert tester.method("ff_cold") == ["--at", "gear=1"]
+    assert tester.method("ff_cold", retry=True) == ["--at", "gear=0"]
+    assert tester.method("tt") == ["--at", "gear=0"]
+    assert tester.method("tt", retry=True) == ["--at", "gear=1"]
 
 
 def test_a_transient_that_failed_otherwise_is_not_run_again(tmp_path, monkeypatch):

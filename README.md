@@ -122,7 +122,7 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `make ctrl-tb` | the controller's self-checking Icarus bench |
 | `make test` | pytest, then the sign-off of both configurations |
 | `make multitone` | the model fitted anew at tt, then 137 carriers at -40 dBm each (55.25 + 6k MHz): CSO at every channel and CTB with each channel's carrier off (`lipsa/multitone.py`); `make multitone-png` redraws `doc/lipsa_multitone.png` from it |
-| `make tester` | the production IM2 screen, recorded and not in CI (`lipsa/tester.py`, `benches/tester.toml`; `TESTER_JOBS=N` ngspice at once, 3 by default): test mode through the controller as transistors, RFOUT's channel and the replica's read into 100 pF, pass/fail on their difference; scored against each part's IIP2 over the 20-sample mismatch run, the nominal part at each of the five corners, the planted mirror and inverter imbalances, an enlarged-mismatch set, imbalance ladders and a defect set (one unit open in each of Mn2, Mp2, Mn4, Mp4, Mn1, Mp1); prints the correlation, the table and the misses |
+| `make tester` | the production IM2 screen, recorded and not in CI (`lipsa/tester.py`, `benches/tester.toml`; `TESTER_JOBS=N` ngspice at once, 8 by default): both branches against their references (sn - rn, sp - rp), their current ratio and RFOUT against the replica, each within static limits from the 20-sample mismatch run, read from an operating point a channel (`benches/tester_op.sp`) and scored against each part's IIP2 over the mismatch run, an enlarged-mismatch set, the planted mirror and inverter imbalances and their ladders, a defect set (one unit open in each of Mn2, Mp2, Mn4, Mp4, Mn1, Mp1) and the five corners' nominal parts; for those five, the transient tester program (test mode through the controller as transistors, every channel read into 100 pF) is held against the op; prints the limits, each reading's correlation with IIP2, the verdicts, the ladders, the score and the misses |
 | `make mon-clk` | the monitor row's bench with CLK running at 27 MHz throughout (`mon --at clk_gated=0`) at tt and sf_cold, recorded and not in CI (~50 min a corner) |
 
 ## Repository
@@ -133,7 +133,7 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `layout/` | `lipsa_core.py`, the script that draws the whole core from the kit's PCells, and `periphery.py`, its bias and test-mux blocks |
 | `rtl/` | `lipsa_ctrl.sv`, its bench, the synthesis script and the gate-netlist-to-SPICE converter |
 | `model/` | `lipsa_lna.va`, the Verilog-A model of the core (OpenVAF) |
-| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon with its body `mon_body.spice`, pwrup, ctrl_gates; the model bench's block, core and model decks `model_*.sp`, multitone, tester, tester_twotone); `lipsa_ext.toml` and `tester.toml`, configurations for `signoff sim` only, the fixture, the RF harness, the tie cells |
+| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon with its body `mon_body.spice`, pwrup, ctrl_gates, tester, tester_op, tester_twotone; the model bench's block, core and model decks `model_*.sp`, multitone, tester, tester_twotone); `lipsa_ext.toml` and `tester.toml`, configurations for `signoff sim` only, the fixture, the RF harness, the tie cells |
 | `lipsa/` | Python: ngspice raw reader, intercept extractor, stability, power-up, operating-point (`op` bench), the test mux's readings (`mon` bench, `mon.py`), electromigration (`em` bench, `em.py`), the model's characterisation (`model` bench), multitone CSO/CTB, the tester's screen and score (`tester.py`), plot and results-table scripts |
 | `flow/ctrl/` | the controller through the kit's stock OpenROAD flow (command bench ctrl_flow) |
 | `signoff/` | the two sign-off configurations (`lipsa.toml`, `lipsa_core.toml`), the locked limits' copies, the pending list |
