@@ -133,7 +133,7 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `layout/` | `lipsa_core.py`, the script that draws the whole core from the kit's PCells, and `periphery.py`, its bias and test-mux blocks |
 | `rtl/` | `lipsa_ctrl.sv`, its bench, the synthesis script and the gate-netlist-to-SPICE converter |
 | `model/` | `lipsa_lna.va`, the Verilog-A model of the core (OpenVAF) |
-| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon with its body `mon_body.spice`, pwrup, ctrl_gates, tester, tester_op, tester_twotone; the model bench's block, core and model decks `model_*.sp`, multitone, tester, tester_twotone); `lipsa_ext.toml` and `tester.toml`, configurations for `signoff sim` only, the fixture, the RF harness, the tie cells |
+| `benches/` | plain ngspice decks (sp, noise, twotone, twotone_low, twotone_high, stab, poles, op, mon with its body `mon_body.spice`, pwrup, ctrl_gates; the model bench's block, core and model decks `model_*.sp`, multitone, tester, tester_op, tester_twotone); `lipsa_ext.toml` and `tester.toml`, configurations for `signoff sim` only, the fixture, the RF harness, the tie cells |
 | `lipsa/` | Python: ngspice raw reader, intercept extractor, stability, power-up, operating-point (`op` bench), the test mux's readings (`mon` bench, `mon.py`), electromigration (`em` bench, `em.py`), the model's characterisation (`model` bench), multitone CSO/CTB, the tester's screen and score (`tester.py`), plot and results-table scripts |
 | `flow/ctrl/` | the controller through the kit's stock OpenROAD flow (command bench ctrl_flow) |
 | `signoff/` | the two sign-off configurations (`lipsa.toml`, `lipsa_core.toml`), the locked limits' copies, the pending list |
