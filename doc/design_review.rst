@@ -392,6 +392,56 @@ is one bench at one corner. A cell that says "open" has no test or run yet.
        a PIN or OBS), LVS 197 devices and 20 ports matched, core_gain 10.82 dB at ss_hot.
        Extracted, tt, before / after: lowest gain 11.822 / 11.822 dB, highest S11 -9.5450 /
        -9.5448 dB, mu 1.0543 / 1.0543; RFIN's wiring capacitance 138.9 / 139.1 fF.
+   * - J2
+     - Test-only nodes (the legs' vcs, vps, cprs; the replica's rep) were held by 1e-16 A of
+       leakage and set by the sign-off's rshunt; transients stopped with 'timestep too small' at
+       clock edges.
+     - The vcn/vcp legs removed (nothing reads the gate lines now, J4); rp, pdt and rep pulled to
+       vss outside test mode (XMqrp, XMqpd, XMqre, gate tmhb), vcd and g2s held at vdd by their
+       devices, rn by its idle sinks; rshunt out of both configurations; mon's body on the
+       sign-off's gear with no retry. A slow gate line (0.3 uA into ~80 fF) tried for the replica
+       stopped a run at its own weakly held node and was dropped (notes/failures.md, 34).
+     - ``op`` probe of the schematic at the five corners, test mode off: every test-only node at
+       vss or vdd. ``signoff sim signoff/lipsa.toml mon`` at tt, ss_hot, ff_cold, sf_cold, fs_hot
+       (schematic, commit 2733273's circuit): all five ran to their end with gear, no stop, err
+       0.0136 / 0.0681 / 0.0027 / 0.0214 / 0.0103 mV. The tester's transient at sf_cold (the
+       earlier circuit, its own run) still stopped at 13.603 us: listed in signoff/pending.
+   * - J3
+     - Entering test mode threw the legs' charge onto vcn and vcp (and pb, iref).
+     - No leg joins a line any more; the reference stack's sources and sinks hang on their own
+       always-on diodes pbt and nbt (25 uA), so their triode-to-saturation charge lands on lines
+       that bias nothing else. mon prints tm_kick_mv, the largest move of vbn, vbp, vbp2, vcn, vcp,
+       pb, iref or RFOUT between test mode's entry and the first selection.
+     - mon at tt, schematic: with the stack's sources on pb, vcn moved 42.5 mV (pb 18 mV); with
+       pbt/nbt, pb 0.03 mV, iref 0.07 mV, vcn 2.9 mV, vcp 3.4 mV; the largest is vbp2, 13.7 mV,
+       where the replica's gate g2s joins it (9.8-16.3 mV over the five corners), all settled to
+       <= 0.007 mV by the first selection (tm_shift_mv). vbp2's kick is left (notes/failures.md, 35).
+   * - J4
+     - The screen judged RFOUT's balance only; the branch readings were referred to their gate
+       lines, whose Vgs moves 166 mV over the corners.
+     - Channels 1 and 3 read rn and rp, the sources of copies of Mn5 and Mp5 at the cascodes' own
+       density and Vds, gates on vcn and vcp (cells/bias.spice); the tester judges n = sn - rn,
+       p = sp - rp, their ratio (each times its cascode's gm/Id) and d_rfout, each against static
+       limits from the mismatch run.
+     - mon, schematic, nominal parts at tt / ss_hot / ff_cold / sf_cold / fs_hot: n 12.8 / 13.1 /
+       18.0 / 20.0 / 9.3 mV, p -6.4 / -7.9 / -15.3 / -18.6 / -0.1 mV, ratio 7.16 / 6.79 / 7.88 /
+       8.22 / 6.75 %. ``make tester`` (the circuit before pbt/nbt, 2026-12-24, 54 min with -j 8
+       beside other work): tt, ss_hot, ff_cold, fs_hot passed, sf_cold's transient stopped; the
+       Mn2 and Mp2 opens, the inverter case and both ladder parts under 20 dBm (17.8, 19.0 dBm)
+       rejected; the Mn4, Mp4, Mn1, Mp1 opens and the mirror case accepted (largest reading 2.8-4.0
+       robust sigma): listed misses; correlations with IIP2 over the 20 samples -0.20 (n), -0.23
+       (p), -0.32 (ratio), -0.26 (d_rfout), all samples at 34.1-35.4 dBm.
+   * - J5
+     - Budgets worked at the wrong levels (vcp, vcn, XMswn's drop).
+     - tmux.spice and bias.spice comments at the levels that op prints: sn 0.50-0.61 V, sp
+       VDD-0.94..VDD-0.90 V, vcp 0.35-1.31 V, XMswn 0.13-0.23 V at 200 uA.
+     - Op probes of the schematic at the five corners and at ss, tt, fs x 3.0/3.6 V x -40/105 C.
+   * - J7
+     - The screen's population cost a transient per part.
+     - Populations scored from an operating point a channel (benches/tester_op.sp, test-mode and
+       select lines static); the transient program only for the five corners' nominal parts,
+       printing its agreement with the op.
+     - ``make tester`` prints the agreement; its record is in the datasheet's screen section.
    * - J6
      - CI runs 76 min of its 120 before the gain modes: ``pwrup`` 39-43 min a corner (the
        controller's 46 cells as transistors clocking at 27 MHz for 21 us on the extraction),

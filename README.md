@@ -23,8 +23,8 @@ which the sign-off judges and the project never edits.
                                    (49 pF)   x -- C2 -- gp2 > Mp2 gate              |   |
                                              x <-------- RF (rppd, 1.1k) -----------+   +-- snubber 95R+0.54p
  IREF --> bias --> vbn, vbp (CG gates, replicas), vcp, vcn (cascodes), vbp2 -- Rb --> gp2
-          bias, test mode only: vcn/vcp stiffened (4x legs), rep (one Mp2 unit into one Mn2 unit)
- sn, vcn, sp, vcp, RFOUT, rep -- R_iso --> tmux: level shifters, thick-oxide TGs --> TMON (100 pF)
+          bias, test mode only: rn/rp (copies of Mn5/Mp5), rep (one Mp2 unit into one Mn2 unit)
+ sn, rn, sp, rp, RFOUT, rep -- R_iso --> tmux: level shifters, thick-oxide TGs --> TMON (100 pF)
  CLK, RST_N, TEST_EN, TEST_SEL[2:0] --> lipsa_ctrl (1.2 V kit cells) --> tm/tmb, sel0-5/selb0-5 --> tmux
 ```
 
@@ -62,7 +62,7 @@ plots):
 | iip2_stretch (tt) | >= 30 dBm | 33.9 dBm | tt | extracted, CI |
 | iip3 (reported, not held) | - | 8.3 dBm | fs_hot | extracted, CI |
 | function_tt, function (200 MHz gain in the transient) | >= 10 dB | 13.7 dB (tt), 12.9 dB | fs_hot | extracted, CI |
-| monitor (every channel, TMON 10 us after selection, 100 pF) | <= 2 mV | 0.387 mV | ss_hot, channel vcn (the largest bias move while a line is read 0.196 mV) | schematic, controller as transistors, tester's program; the CI run for ss_hot, sf_cold, fs_hot and `signoff sim signoff/lipsa.toml mon` of the mended code (commit 9d7cda9) at all five (the same figures; tt and ff_cold ran a second time with gear after a 'timestep too small' stop) |
+| monitor (every channel, TMON 10 us after selection, 100 pF) | <= 2 mV | 0.068 mV | ss_hot, channel rp (the largest bias move while a line is read 0.005 mV; on entering test mode vbp2 9.8-16.3 mV, settled by the first selection) | schematic, controller as transistors, tester's program, gear, no retry; `signoff sim signoff/lipsa.toml mon` at all five corners, 2026-12-24 (this circuit) |
 | power (tt) | <= 60 mW | 58.77 mW | tt | extracted core, CI |
 | stability (mu, 10 MHz-6 GHz) | >= 1 | 1.045 | sf_cold, 5.9 GHz | extracted, CI |
 | startup | <= 10 us | 5.02 us | sf_cold | extracted core, controller as transistors, CI |
@@ -75,14 +75,14 @@ plots):
 | model_gain (\|model - transistors\|, 200 MHz) | <= 0.5 dB | 0.063 dB | tt (the other corners not rerun) | model against extracted; `signoff sim signoff/lipsa.toml model --corner tt` of commit 1112c57 (the CI's model bench had failed on benches/model_cs.sp) |
 | cso_stretch (137 carriers at -40 dBm, one seeded realisation) | <= -45 dBc | -47.84 dBc | tt, channel 128 (823.25 MHz) | model fitted at tt; `signoff sim signoff/lipsa.toml multitone --corner tt` of commit 1112c57 (the CI's had failed with the model bench) |
 
-The production IM2 screen reads RFOUT's DC level against the on-die replica of a balanced part
-(`make tester`, recorded, not in CI; schematic). It has not yet run to its end on this circuit
-(datasheet, "Production screen"): a partial run (commit 14c361b, before the numerical repairs of
-notes/failures.md 31) put the nominal parts of all five corners within 0.72 mV of each other,
--0.33 to -0.14 robust sigmas from the mismatch run's median, and rejected the planted inverter
-imbalance (+6.87 robust sigmas) and an open Mp2 unit (-6.05); an open Mn2 unit (+5.93), the
-planted mirror imbalance and the mirror and CG opens stayed inside the limits. The correlation
-with IIP2 over the mismatch run is not measured yet.
+The production IM2 screen (`make tester`, recorded, not in CI; schematic) judges both branches
+against their references (sn - rn, sp - rp), their current ratio and RFOUT against the on-die
+replica, each within static limits from the mismatch run (datasheet, "Production screen"). Its
+last full run (the circuit just before the reference stack got its own diodes, 2026-12-24)
+passed the nominal parts of tt, ss_hot, ff_cold and fs_hot (sf_cold's transient stopped),
+rejected the planted inverter imbalance, the Mn2 and Mp2 opens and both ladder parts under 20 dBm,
+and accepted the mirror imbalance and the Mn4, Mp4, Mn1, Mp1 opens (listed misses); over the
+mismatch run, whose IIP2 spans only 34.1-35.4 dBm, no reading correlates with IIP2 beyond |0.32|.
 
 The drawn core alone (`signoff/lipsa_core.toml`): DRC clean, LVS matched, its LEF abstract
 (build/layout/lipsa_core.lef, written by the layout script: 544.86 x 236.5 um, 20 pins, each on

@@ -192,7 +192,7 @@ over the five corners x 3.0/3.6 V x -40/105 C: 107.9 mV (Mn1, ss_hot at 3.0 V, 1
 
 | pin | level | note |
 |---|---|---|
-| VDD | 3.0-3.6 V | 58.77 mW idle at tt from VDD, VDDD and IREF together, the running clock's power included (pwrup, extracted core, CI; the same 58.770 mW from the deck that clocks in a burst, `signoff sim ... pwrup --corner tt`, 2026-12-24); 17.81 mA from VDD; ~1.5 mA more in test mode (the replica and the stiffening legs) |
+| VDD | 3.0-3.6 V | 58.77 mW idle at tt from VDD, VDDD and IREF together, the running clock's power included (pwrup, extracted core, CI; the same 58.770 mW from the deck that clocks in a burst, `signoff sim ... pwrup --corner tt`, 2026-12-24); 17.81 mA from VDD; ~1.4 mA more in test mode (the replica and the branches' references); 25 uA at all times for the references' own diodes (op, tt) |
 | VDDD | 1.08-1.32 V | the test controller (kit 1.2 V cells); 10.1 uA idle at tt with the clock running (pwrup, extracted core, CI; 10.10 uA over the burst's idle clock periods and 0.011 uA with CLK held, `signoff sim ... pwrup --corner tt`, 2026-12-24) |
 | IREF | 50 uA into the pin | from a current source on VDD |
 | RFIN, RFOUT | AC-coupled off chip | RFIN biased at ~1.35 V by the CG pair, RFOUT at ~1.1 V |
@@ -200,15 +200,15 @@ over the five corners x 3.0/3.6 V x -40/105 C: 107.9 mV (Mn1, ss_hot at 3.0 V, 1
 | CLK | 27 MHz, 0/VDDD | |
 | RST_N, TEST_EN, TEST_SEL0-2 | 0/VDDD, asynchronous | the controller synchronises them |
 
-Test mode: TEST_EN high turns test mode on (tm: the RFOUT replica powered and vcn and vcp
-stiffened, ~1.5 mA more from VDD) and TEST_SEL picks the channel read on TMON:
+Test mode: TEST_EN high turns test mode on (tm: the RFOUT replica and the branches' references
+powered, ~1.4 mA more from VDD: op, tt) and TEST_SEL picks the channel read on TMON:
 
 | TEST_SEL | channel | node, level at tt | what it reads |
 |---|---|---|---|
-| 0 | sn | the NMOS mirror outputs' drains, 0.55 V | with 1, Vgs(Mn5) at the NMOS branch current |
-| 1 | vcn | Mn5's gate line, 1.56 V | |
-| 2 | sp | the PMOS mirror outputs' drains, 2.37 V | with 3, Vsg(Mp5) at the PMOS branch current |
-| 3 | vcp | Mp5's gate line, 0.88 V | |
+| 0 | sn | the NMOS mirror outputs' drains, 0.553 V | with 1, the NMOS branch's current against the bias's |
+| 1 | rn | the NMOS reference: a copy of Mn5 at its density, 0.541 V | |
+| 2 | sp | the PMOS mirror outputs' drains, 2.375 V | with 3, the PMOS branch's current against the bias's |
+| 3 | rp | the PMOS reference: a copy of Mp5 at its density, 2.381 V | |
 | 4 | rfout | RFOUT's DC level, 1.131 V | with 5, the screen (below) |
 | 5 | rep | the replica: one Mp2 unit into one Mn2 unit, 1.129 V | |
 | 6, 7 | none | | test mode on, every gate open |
@@ -220,54 +220,49 @@ its node 10 us after selection (monitor row above; every channel at every corner
 
 ## Production screen (`make tester`, schematic)
 
-The screen sees the die's IM2 balance at DC. RFOUT's DC level is V(x) = Vgs(Mn2) at the current
-that Mn2 sinks: Mp2's current plus the PMOS branch's less the NMOS branch's. It moves with the
-inverter's N/P balance, which sets most of the IM2 residue, and with the mirrors' balance. The
-replica (one Mp2 unit with its gate at vbp2 feeding one Mn2 unit as a diode, powered in test mode
-only) gives a balanced part's level at the die's own process and temperature. The tester's
-program (benches/tester.sp: the monitor's sequence with CLK in bursts, the controller as
-transistors) reads RFOUT's channel and the replica's, each 10 us after its selection into 100 pF
-from 0 V, and a part passes on
+In test mode the mux reads six channels (TEST_SEL): 0 sn and 2 sp, the mirrors' output drains
+under their cascodes; 1 rn and 3 rp, their references; 4 RFOUT's DC level and 5 rep, the on-die
+replica of a balanced part's level. rn and rp are the sources of copies of the cascodes Mn5 and
+Mp5 at their own density and Vds, gates on vcn and vcp, fed 100 and 200 uA from the bias (a stack
+powered in test mode only, on its own always-on diodes). The tester forms four readings
 
-    d_rfout = V(TMON | rfout) - V(TMON | rep)   within   median +- 6 x robust sigma
+    n = V(sn) - V(rn)          p = V(sp) - V(rp)
+    ratio = 0.1 x (3.42 x p + 7.27 x n) %      (the branches' current ratio: each reading times
+                                                its cascode's gm/Id at tt, per mV)
+    d_rfout = V(rfout) - V(rep)
 
-of the 20-sample mismatch run at tt (static part-average limits, set from d_rfout's own spread and
-never from IIP2). Each part is scored against its IIP2 (two-tone at -22 dBm a tone, the twotone
-netlist with the same mismatch draws; good: IIP2 >= 22 dBm at tt, the mismatch row's limit, and
->= 20 dBm at the other corners).
+and a part passes if each lies within median +- 6 robust sigma of the 20-sample mismatch run at
+tt (static part-average limits, never from IIP2). Populations are scored from an operating point
+a channel (benches/tester_op.sp, test-mode and select lines static); the nominal parts of the five
+locked corners also run the transient program (benches/tester.sp: entry through the controller as
+transistors, each channel read 10 us after selection into 100 pF), held against the op.
 
-**Not yet recorded.** `make tester` has not run to its end on this circuit: its last full attempt
-was stopped for the numerical repairs of notes/failures.md 31, and the rerun did not finish within
-the session. What a partial attempt measured (make tester's runs at commit 14c361b, schematic, the
-same circuit, before the smooth relay, rshunt and trapezoidal integration, which moved no reading
-by more than ~1 uV where both ran; the run folders were not kept):
+Nominal parts (`mon`, schematic, the circuit of this datasheet, 2026-12-24):
 
-| part | d_rfout (mV) | from the median, robust sigmas | IIP2 (dBm) | screen |
+| corner | n (mV) | p (mV) | ratio (%) | d_rfout (mV) |
 |---|---|---|---|---|
-| nominal tt / ss_hot / ff_cold / sf_cold / fs_hot | 2.755 / 2.802 / 2.473 / 2.413 / 3.136 | -0.24 / -0.23 / -0.31 / -0.33 / -0.14 | 34.89 / 34.66 / 37.09 / 37.91 / 29.50 | pass (all five) |
-| planted mirror imbalance (Mn4 10% narrow) | 6.661 | +0.81 | 33.28 | pass: a miss |
-| planted inverter imbalance (Mn2 10% narrow) | 29.137 | +6.87 | 31.54 | reject |
-| Mn2 one of 12 units open | 25.657 | +5.93 | 32.26 | pass: a miss (just inside) |
-| Mp2 one of 12 units open | -18.822 | -6.05 | 41.53 | reject |
-| Mn4 one of 8 units open | 8.135 | +1.21 | 32.98 | pass: a miss |
-| Mp4 one of 8 units open | -3.085 | -1.81 | 40.09 | pass: a miss |
-| Mn1 one of 3 units open | 2.226 | -0.38 | 30.95 | pass: a miss |
-| Mp1 one of 4 units open | 2.308 | -0.36 | 38.02 | pass: a miss |
+| tt | 12.84 | -6.37 | 7.16 | 2.77 |
+| ss_hot | 13.05 | -7.90 | 6.79 | 2.82 |
+| ff_cold | 18.04 | -15.30 | 7.88 | 2.48 |
+| sf_cold | 20.04 | -18.56 | 8.22 | 2.43 |
+| fs_hot | 9.33 | -0.08 | 6.75 | 3.15 |
 
-Limits there: -18.64 to 25.92 mV (median 3.639, robust sigma 3.713 mV) from 19 of the 20
-mismatch samples (sample 16 had stopped, notes/failures.md 31); that attempt did not reach the
-mismatch samples' two-tone runs, so the correlation with IIP2 and the score of the mismatch run,
-the ladders and the enlarged set are not measured. The nominal parts of all five corners stand
-within 0.72 mV of each other (the replica tracks process and temperature); the inverter's planted
-imbalance and the Mp2 open leave the limits; the Mn2 open sits just inside, and the mirror and CG
-defects move d_rfout by less than 1.3 robust sigmas: none of them takes IIP2 under 22 dBm here
-(30.95-41.53 dBm).
-
-The branch channels (sn against vcn, sp against vcp) are for diagnosis and are not read by the
-tester's program: Vgs(Mn5) and Vsg(Mp5) follow process and temperature (915-1081 mV and
-1390-1590 mV over the five corners: the CI run's and the mended code's `mon`, schematic), which
-static limits cannot, while d_rfout's nominal parts stand within 2.41-3.14 mV at all
-five corners. Runs: as named above.
+`make tester`'s last full run was made on the circuit just before the stack got its own diodes
+(its sources on pb and sinks on iref; the readings' offsets differ from the table above by a few
+mV), 2026-12-24, 54 min with 8 jobs beside other work, schematic:
+- limits: n -18.97..36.13 mV, p -64.43..37.47 mV, ratio -21.58..28.82 %, d_rfout -8.86..19.52 mV;
+- nominal parts: tt, ss_hot, ff_cold, fs_hot pass (every reading within 1.6 robust sigma); the
+  sf_cold transient stopped at 13.603 us ('timestep too small', with both methods): not scored;
+- correlation with IIP2 over the 20 samples (all 34.1-35.4 dBm): n -0.20, p -0.23, ratio -0.32,
+  d_rfout -0.26 (V(RFOUT) itself -0.85): the mismatch run holds no bad part, and IIP2 varies by
+  only 1.3 dB over it;
+- rejected: the inverter's planted imbalance (d_rfout +10.1 robust sigma, IIP2 31.54 dBm), the Mn2
+  and Mp2 opens (d_rfout +8.7, -10.2), both ladder parts under 20 dBm (17.80 and 18.96 dBm: n,
+  ratio and d_rfout outside), the inverter ladder (22.04, 23.75 dBm) and the mirror ladder;
+- misses (listed, not hidden): the planted mirror imbalance and the Mn4, Mp4, Mn1 and Mp1 opens
+  accepted (largest reading 2.5-4.0 robust sigma; IIP2 30.95-40.09 dBm, all above 22 dBm); one
+  good mismatch sample (s20, d_rfout +6.8 robust sigma) and six of the ten 4x-mismatch parts
+  rejected though good (IIP2 32.7-34.7 dBm).
 
 ## Electromigration (`em` bench)
 
@@ -353,7 +348,7 @@ RFIN on its top plate (a TopMetal1 strap to the left edge); the transistor band 
 NMOS rows, the CG column, the 12 + 12 inverter units, the mirrors in common centroid with
 dummies, the cascodes); C2 above; the bias
 block with its bypass caps below; the six-channel test mux at the right end under the RFOUT bus
-(RFOUT's channel nearest it) with the bias block's test band (stiffening legs, replica) over it,
+(RFOUT's channel nearest it) with the bias block's test band (the branches' references, replica) over it,
 and the logic pins (tm, tmb, sel0-5, selb0-5, TMON) on Metal4 at the right edge, away from
 RFIN.
 

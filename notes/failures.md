@@ -380,3 +380,28 @@ bench deck at the named corner.
   most the 2.7 min a corner between the burst and the held-clock run, and pwrup is the corner's one
   transistor-level controller run. `make typ`, `corners` and `crossings` now run their benches
   side by side (JOBS). The whole CI has not been timed with this change.
+
+## 34. Transients stopped at clock edges: nodes held by leakage alone (review J2)
+- Failed: runs of the monitor's sequence and the tester's program stopped now and then with
+  'timestep too small' at a clock edge (note 31), with either integration method, and the
+  sign-off carried rshunt (1 Tohm everywhere) to give the test-mode legs' nodes some conductance.
+- Cause: outside test mode vcs, vps, cprs and rep had no device holding them (1e-16 A of leakage);
+  such a node has almost no conductance to anything, so the Newton step at an edge that couples
+  into it is ill-conditioned. A node added later to slow a gate (swg: 0.3 uA into ~80 fF) stopped
+  a gear run at ff_cold at 55.566 us with the solver naming it, the same failure on purpose.
+- Fix: every test-only node held by a device outside test mode (hold-downs on rp, pdt, rep; vcd
+  and g2s at vdd by their devices; rn by its idle sinks), the legs removed, rshunt removed, the
+  slow gate dropped, mon on the sign-off's gear with no retry: mon ran to its end at all five
+  corners (schematic, 2026-12-24).
+
+## 35. Entering test mode kicked vcn by 42 mV through pb (review J3)
+- Failed: with the reference stack's 200 uA sources mirrored from pb and its sinks from iref, the
+  first mon run of the new screen moved vcn by 42.5 mV, vbn 21 mV and pb 18 mV for ~0.5 us on
+  entering test mode (mon at tt, schematic, tm_kick_mv).
+- Cause: the sources sit in triode with no current outside test mode; leaving triode, their
+  channel charge goes to their gate line, pb, which every PMOS bias source shares.
+- Fix: the stack's own diodes pbt and nbt, on at all times (25 uA, 83 uW): pb 0.03 mV, iref
+  0.07 mV, vcn 2.9 mV. Left: vbp2 moves 9.8-16.3 mV over the five corners where the replica's
+  gate g2s (held at vdd) joins it; a slow gate line for it removed the kick (2.1 mV at tt) but
+  made the solver stop (note 34), so it is not in the design.
+
