@@ -24,7 +24,7 @@ Lipsa tester_op: the production screen's readings from operating points, one a m
 .include benches/fixture.spice
 
 * ---- the core first: its devices take the first mismatch draws ----
-Xcore vdd 0 vddd rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
+Xcore vdd 0 rfin rfout iref tmon tm tmb sel0 selb0 sel1 selb1 sel2 selb2
 + sel3 selb3 sel4 selb4 sel5 selb5 lipsa_core
 
 * ---- supplies and reference, as in the tester's deck (mon_body.spice) ----
