@@ -10,7 +10,7 @@ Lipsa pwrup: power-up of the whole macro in RF mode, controller as transistors
 * its synchronisers to see TEST_EN and TEST_SEL low and stays in its reset state, which is its idle
 * state (RF mode); the outputs tm and sel0-5 are saved to show it. The burst is a PULSE with its
 * own count of cycles (NP), so no clock edge exists after it for the solver to step through
-* (notes/failures.md, 27); running CLK through all 21 us took ~40 min a corner (notes, 32).
+* (notes/failures.md, 27); running CLK through all 21 us took ~40 min a corner (notes, 33).
 * TMON: a board pin with the tester's relay open (2 pF, 10 Mohm), as in the RF benches.
 * The deck writes pwrup.raw in its run folder ($SIGNOFF_DIR); the post script lipsa/pwrup.py
 * ([[bench]] post = "python3 -m lipsa.pwrup" in signoff/lipsa.toml)

@@ -9,22 +9,15 @@ Lipsa tester: the production IM2 screen's readings through TMON into the tester'
 * from this run's mon.raw at full precision, holds them against the operating points of the same
 * netlist (benches/tester_op.sp, from which the populations are scored) and gives this run's
 * verdict. lipsa.tester runs it for the nominal parts at the five locked corners (minutes each).
-* gear = 1 (--at gear=1) integrates with gear in place of the body's trapezoidal rule: either
-* method stops now and then with 'timestep too small' at a clock edge (notes/failures.md, 31), and
-* lipsa.tester runs a deck that stopped once more with the other.
 * The core is the first instance of the deck and lipsa's first (cells/lipsa.spice: Xcore before
 * Xctrl), so mismatch draws that follow netlist order give the core the same draws as in
 * tester_twotone (benches/rfcore.spice: Xcore first); benches/tester_draws.spice prints them.
 * mm_scale (benches/tester_mm.spice) scales the kit's MOS mismatch for the enlarged set.
-.param clk_gated=1 nslots=6 gear=0
+.param clk_gated=1 nslots=6
 .include benches/tester_mm.spice
 .control
 set drawcore = xdut.xcore
 .endc
 .include benches/tester_draws.spice
 .include benches/mon_body.spice
-* after the body's '.options method=trap', so that this one holds where it is taken
-.if (gear == 1)
-.options method=gear
-.endif
 .end

@@ -72,10 +72,10 @@ XMp2r vbp2 vbp2 vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u
 * takes the other 100 uA, so pdt sits at Vgs(Mn2 density), RFOUT's level, and each copy sees its
 * cascode's Vds (with XMn5t's drain at vdd, sn - rn spread 23 mV over the five corners, against
 * ~5 mV for a copy at its cascode's Vds: trial op runs of the schematic).
-* The stack's own references, on at all times (25 uA, 83 uW at 3.3 V): its sources and sinks leave triode when test
-* mode turns the stack on, and the channel charge they give up lands on their gate line; on pb and
-* iref, which every bias source shares, it moved vcn by 42 mV and vcp by 13 mV for ~0.5 us (mon at
-* tt, schematic). Here it lands on pbt and nbt, which bias nothing else; iref and pb see only gates
+* The stack's own references, on at all times (25 uA, 83 uW at 3.3 V): its sources and sinks
+* leave triode when test mode turns the stack on, and the channel charge they give up lands on
+* their gate line; on pb and iref, which every bias source shares, it moved vcn by 42 mV and vcp by
+* 13 mV for ~0.5 us (mon at tt, schematic). Here it lands on pbt and nbt, which bias nothing else; iref and pb see only gates
 * that never switch (pb 0.03 mV, iref 0.07 mV; vcn and vcp still ~3 mV through the references'
 * gates as rn and rp rise: mon at tt).
 *  pbt: XMnpt (20u/4u from iref: 12.5 uA, XMnba's finger) into the diode XMpbt (40u/1u, XMpbd's

@@ -51,10 +51,9 @@ Three benches of benches/tester.toml, each through `signoff sim benches/tester.t
                   readings are taken from the run's mon.raw by lipsa.mon (every slot). Run for
                   the nominal parts at the five locked corners only (minutes each): the report
                   prints, per channel and per reading, its difference from the op (uV) and its
-                  own verdict. Its integration method is set per corner (GEAR_FIRST), and a
-                  transient that ngspice stops with 'timestep too small' is run once more with
-                  the other (gear or the body's trapezoidal rule, --at gear=1 or 0:
-                  notes/failures.md 31); the report says so, and a second stop is a failed run.
+                  own verdict. It integrates with the sign-off's gear, as mon does; a transient
+                  that ngspice stops ('timestep too small') is a failed run, named with its stop
+                  (notes/failures.md 34: with every test-only node held, none is expected).
 
 The plan (PLAN), one run folder per set under --out:
   clean      the typical chip, no mismatch (--samples 0): the planted cases' reference; op,
@@ -74,7 +73,7 @@ Every set but the corners' runs tester_op and tester_twotone.
 
 Time (wall, one ngspice process each, schematic, at tt on this 8-core machine beside other work):
 a tester_op part 2.7 s through signoff sim (its 20-sample mismatch run 11 s on 2 cores); a
-tester_twotone part 2.2 min; the transient 12.1 min with trap (12.6 min with gear). The plan
+tester_twotone part 2.2 min; the transient 12.6 min with gear. The plan
 holds 5 transients (~60 core-minutes) and 49 two-tone runs (~110), so `make tester` needs about
 175 core-minutes: ~22 min on 8 cores at best, and never less than one transient. run_plan starts
 the transients first, then the two-tone sets largest first, each on the cores left.
@@ -147,19 +146,6 @@ OPENS = (("mn2", "Mn2, one of 12 units"), ("mp2", "Mp2, one of 12 units"),
          ("mn1", "Mn1, one of 3 units"), ("mp1", "Mp1, one of 4 units"))
 SCREEN_BENCHES = (OP, TWOTONE)
 CORNER_BENCHES = (TRAN, OP, TWOTONE)   # the transient first: the longest runs start first
-# The transient's integration method (benches/tester.sp: gear = 1 puts gear in place of the
-# body's trapezoidal rule). Either has stopped now and then with 'timestep too small' at a clock
-# edge (notes/failures.md 31); a stop repeats at each rerun of the same deck. A corner named in
-# GEAR_FIRST starts with gear, the others with the body's trap, and a run that stops is run once
-# more with the other method. None is named: on this circuit (test-only nodes held by devices, no
-# rshunt) the trap run at tt ran to its end (12.1 min), where it had stopped at 13.585 us before.
-GEAR_FIRST = ()
-RETRY = TRAN + "_retry"                # the rerun's folder
-
-
-def method(corner, retry=False):
-    """--at gear=G of the transient at a corner: its first run's method, or the other."""
-    return ["--at", f"gear={int((corner in GEAR_FIRST) != retry)}"]
 TIMESTEP = re.compile(r"Timestep too small; time = (\S+),.*?trouble with node \"?([\w.#]+)")
 
 # name, patch (or None), corner, signoff sim arguments after the bench, benches, what the set is
@@ -267,10 +253,8 @@ def part_name(folder, corner=CORNER):
     """The part a run folder holds: 'tt' -> 'typ', 'tt_sample_3' -> 's3',
     'tt_mm_scale_4.0_sample_1' -> 's1', 'tt_tb_inverter_0.6_tb_mirror_0.7' ->
     'tb_inverter=0.6,tb_mirror=0.7' (a point of an --at sweep); at another corner the same with
-    that corner's name ('ss_hot' -> 'typ'). The transient's method ('tt_gear_1.0') names no
-    part: it is the nominal part ('typ')."""
+    that corner's name ('ss_hot' -> 'typ')."""
     name = os.path.basename(folder)
-    name = re.sub(r"_gear_[01](?:\.0)?$", "", name)
     if name == corner:
         return "typ"
     rest = name[len(corner) + 1:] if name.startswith(corner + "_") else name
@@ -347,20 +331,14 @@ def read_tran(run):
             "draws": read_draws(log)}
 
 
-def _how(run):
-    """'with gear' or 'with trap', from a transient run folder's name."""
-    m = re.search(r"_gear_([01])(?:\.0)?$", os.path.basename(run))
-    return {"1": "with gear", "0": "with trap"}[m.group(1)] if m else "(method not named)"
-
-
 def _runs(out, bench, tag=None):
     return sorted(glob.glob(os.path.join(out, tag or bench, "spec", bench, "*")))
 
 
 def read_set(out, corner=CORNER, benches=SCREEN_BENCHES):
     """{part: {'volts', 'readings', 'node', 'gmid', 'rfout', 'iip2', 'draws': {bench: draws},
-    and for a set with the transient 'tran', 'tran_readings', 'tran_err', 'retry'}} of one set's
-    folder (OUT/BENCH/spec/BENCH/<run>/; the transient's rerun in OUT/tester_retry/)."""
+    and for a set with the transient 'tran', 'tran_readings', 'tran_err'}} of one set's folder
+    (OUT/BENCH/spec/BENCH/<run>/)."""
     parts = {}
     for bench in benches:
         runs = _runs(out, bench)
@@ -376,21 +354,7 @@ def read_set(out, corner=CORNER, benches=SCREEN_BENCHES):
                 r = read_twotone(run)
                 p["iip2"] = r["iip2"]
             else:
-                p["retry"] = ""
-                try:
-                    r = read_tran(run)
-                except TesterError as first:
-                    again = [g for g in _runs(out, bench, RETRY)
-                             if part_name(g, corner) == part_name(run, corner)]
-                    if not again or not TIMESTEP.search("\n".join(_lines(
-                            os.path.join(run, "run.log")))):
-                        raise
-                    how = _how(again[0])
-                    try:
-                        r = read_tran(again[0])
-                    except TesterError as second:
-                        raise TesterError(f"{first}; run again {how}: {second}") from None
-                    p["retry"] = f"{first}; run again {how}"
+                r = read_tran(run)
                 p.update(tran=r["volts"], tran_readings=readings(r["volts"]), tran_err=r["err"])
             p["draws"][bench] = r["draws"]
     for name, p in parts.items():
@@ -559,21 +523,11 @@ def sim(cwd, bench, corner, args, out, cores, tag=None):
     return " ".join(cmd), rc
 
 
-def stopped(out, bench, tag=None):
-    """The 'timestep too small' stop of a run of out/TAG, as (time in s, node), or None."""
-    for run in _runs(out, bench, tag):
-        m = TIMESTEP.search("\n".join(_lines(os.path.join(run, "run.log"))))
-        if m:
-            return float(m.group(1)), m.group(2)
-    return None
-
-
 def run_plan(out, cores):
     """Every run of PLAN, the transients first, then each set's benches in the plan's order;
     returns the failed ones. A bench of a set takes min(its runs, cores) cores, and a job starts
     only while the cores in use leave it room, so no more than `cores` ngspice processes run at
-    once. A transient that stopped with 'timestep too small' is run once more with the other
-    method."""
+    once."""
     jobs = []
     for name, patch, corner, args, benches, _ in PLAN:
         set_out = os.path.abspath(os.path.join(out, name))
@@ -585,8 +539,7 @@ def run_plan(out, cores):
             for one in more:
                 apply_patch(cwd, one)
         for bench in benches:
-            more = method(corner) if bench == TRAN else []
-            jobs.append((name, cwd, bench, corner, args + more, set_out, _runs_of(args), None))
+            jobs.append((name, cwd, bench, corner, args, set_out, _runs_of(args), None))
     # the transients first (the longest single runs), then the two-tone sets, largest first, then
     # the operating points (seconds)
     jobs.sort(key=lambda j: (j[2] != TRAN, j[2] != TWOTONE, -j[6]))
@@ -604,14 +557,7 @@ def run_plan(out, cores):
             name, cwd, bench, corner, args, set_out, n, tag = j
             cmd, rc = done.result()
             print(f"ran {name}/{tag or bench}: exit {rc}: {cmd}", flush=True)
-            stop = stopped(set_out, bench, tag) if rc and bench == TRAN and tag is None else None
-            if stop:
-                again = args[:-2] + method(corner, retry=True)
-                print(f"note: {name}/{bench} stopped at {stop[0] * 1e6:.3f} us ('timestep too "
-                      f"small', node {stop[1]}): run once more with "
-                      f"{'gear' if again[-1] == 'gear=1' else 'trap'}", flush=True)
-                jobs.insert(0, (name, cwd, bench, corner, again, set_out, 1, RETRY))
-            elif rc:
+            if rc:
                 failed.append(f"{name}/{tag or bench}")
     return failed
 
@@ -722,8 +668,6 @@ def report(out):
               " ".join(f"{dr[r]:10.1f}" for r in READINGS) +
               f" | {p['tran_err'][worst]:.4f} mV ({CHANNELS[worst]}) | "
               f"{'pass' if acc_t else 'REJECTED'}{'' if acc_t == acc_o else ' (op differs)'}")
-        if p["retry"]:
-            print(f"          note: {p['retry']}")
         if acc_t != acc_o:
             all_misses.append((name, "typ", "the transient's verdict differs from the op's", p))
     print("  (ratio_pct's difference in ppm of the ratio, 1e-4 %)")

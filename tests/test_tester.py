@@ -1,6 +1,6 @@
 """lipsa.tester: the readings from the channels, each reading's limits and verdict, the part's
 verdict, the score and its misses, the draw comparison between the decks, the run folders as
-signoff writes them (op, two-tone and transient, with the transient's rerun with gear), the
+signoff writes them (op, two-tone and transient), the
 figures it must refuse, the plan's runs and the kit check.
 
 Every input is synthetic, written here: run logs in the form the tester decks print ('name =
@@ -213,15 +213,13 @@ def test_no_draws_fail():
                                           ("tt_tb_inverter_0.3", "tb_inverter=0.3"),
                                           ("tt_tb_mirror_1.30", "tb_mirror=1.3"),
                                           ("tt_tb_inverter_0.25_tb_mirror_0.6",
-                                           "tb_inverter=0.25,tb_mirror=0.6"),
-                                          ("tt_gear_1.0", "typ"), ("tt_gear_0.0", "typ")])
+                                           "tb_inverter=0.25,tb_mirror=0.6")])
 def test_part_names(folder, part):
     assert tester.part_name(f"/x/{folder}") == part
 
 
 def test_part_names_at_another_corner():
     assert tester.part_name("/x/ss_hot", "ss_hot") == "typ"
-    assert tester.part_name("/x/ss_hot_gear_1.0", "ss_hot") == "typ"
     assert tester.part_name("/x/fs_hot_sample_2", "fs_hot") == "s2"
 
 
@@ -246,11 +244,11 @@ def _mon_raw(path, volts, settle_mv=0.05):
 
 
 def _write_run(root, set_name, folder, volts, iip2, seed, zero=False, skip=None, wdraws=None,
-               benches=tester.SCREEN_BENCHES, tran=None, stop=None, gear=None, gmid=None):
+               benches=tester.SCREEN_BENCHES, tran=None, stop=None, gmid=None):
     """One part of a set: the op run (log with the draws, the nodes, the readings, gm/Id), the
     two-tone run (log with the draws, post with IIP2) and, where benches hold it, the transient
     (log with the draws and MON_DONE, mon.raw; tran: its channel levels, BASE's by default;
-    stop: the first run stopped with 'timestep too small' and gear: the rerun's levels).
+    stop: the run stopped with 'timestep too small').
     skip: a figure left out of the op's log."""
     draws = _draws(seed, zero)
     lines = [f"draw {d} {v[0]:g} {v[1]:g} {v[2]:g} {v[3]:g}" for d, v in draws.items()]
@@ -284,13 +282,6 @@ def _write_run(root, set_name, folder, volts, iip2, seed, zero=False, skip=None,
             else:
                 f.write("MON_DONE\n")
                 _mon_raw(os.path.join(t, "mon.raw"), tran or volts)
-        if stop and gear is not False:
-            g = os.path.join(root, set_name, tester.RETRY, "spec", tester.TRAN,
-                             folder + "_gear_1.0")
-            os.makedirs(g)
-            with open(os.path.join(g, "run.log"), "w") as f:
-                f.write("\n".join(lines) + "\nMON_DONE\n")
-            _mon_raw(os.path.join(g, "mon.raw"), gear or volts)
 
 
 def _plan_spec():
@@ -369,16 +360,8 @@ def test_a_transient_verdict_that_differs_is_a_miss(tmp_path):
     assert "corner_ss_hot typ: the transient's verdict differs from the op's" in r.stdout
 
 
-def test_a_transient_run_again_with_gear_is_read_and_said(tmp_path):
+def test_a_transient_that_stopped_fails_and_names_its_stop(tmp_path):
     _write_plan(tmp_path, lambda s, p: {"stop": True} if s == "clean" else {})
-    r = run_module("tester", "score", "--out", str(tmp_path))
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert "note: " in r.stdout and "stopped at 13.585 us ('timestep too small', node " \
-        "xdut.xcore.tmhb); run again with gear" in r.stdout
-
-
-def test_a_transient_that_stopped_without_a_rerun_fails(tmp_path):
-    _write_plan(tmp_path, lambda s, p: {"stop": True, "gear": False} if s == "clean" else {})
     r = run_module("tester", "score", "--out", str(tmp_path))
     assert r.returncode == 1
     assert "the transient did not finish: stopped at 13.585 us ('timestep too small', node " \
@@ -535,7 +518,7 @@ def test_the_installed_kit_agrees():
 
 def _fake_sims(monkeypatch, fail=(), stop=()):
     """sim replaced by a recorder; runs named in fail exit 1, transients named in stop exit 1
-    with a 'timestep too small' stop in their log (their gear reruns pass)."""
+    with a 'timestep too small' stop in their log."""
     import threading
     import time
     lock, now, peak, calls = threading.Lock(), [0], [0], []
@@ -584,28 +567,7 @@ def test_run_plan_runs_every_set_within_its_cores(tmp_path, monkeypatch):
     assert {c[1] for c in calls[:3]} == {tester.TRAN}
 
 
-def test_a_transient_that_stopped_runs_again_with_gear(tmp_path, monkeypatch):
+def test_a_transient_that_stopped_is_a_failed_run_not_run_again(tmp_path, monkeypatch):
     peak, calls = _fake_sims(monkeypatch, stop={("corner_sf_cold", tester.TRAN)})
-    failed = tester.run_plan(str(tmp_path), 8)
-    assert failed == []
-    again = [c for c in calls if c[1] == tester.RETRY]
-    assert len(again) == 1 and again[0][0] == "corner_sf_cold"
-    first = [c for c in calls if c[:2] == ("corner_sf_cold", tester.TRAN)]
-    assert first[0][3][-2:] == ("--at", "gear=0") and again[0][3][-2:] == ("--at", "gear=1")
-    # every transient names its method
-    tt = [c for c in calls if c[:2] == ("clean", tester.TRAN)]
-    assert tt[0][3][-2:] == ("--at", f"gear={int('tt' in tester.GEAR_FIRST)}")
-
-
-def test_method_per_corner(monkeypatch):
-    monkeypatch.setattr(tester, "GEAR_FIRST", ("ff_cold",))
-    assert tester.method("ff_cold") == ["--at", "gear=1"]
-    assert tester.method("ff_cold", retry=True) == ["--at", "gear=0"]
-    assert tester.method("tt") == ["--at", "gear=0"]
-    assert tester.method("tt", retry=True) == ["--at", "gear=1"]
-
-
-def test_a_transient_that_failed_otherwise_is_not_run_again(tmp_path, monkeypatch):
-    peak, calls = _fake_sims(monkeypatch, fail={("clean", tester.TRAN)})
-    assert tester.run_plan(str(tmp_path), 8) == ["clean/tester"]
-    assert not [c for c in calls if c[1] == tester.RETRY]
+    assert tester.run_plan(str(tmp_path), 8) == ["corner_sf_cold/tester"]
+    assert len([c for c in calls if c[:2] == ("corner_sf_cold", tester.TRAN)]) == 1
