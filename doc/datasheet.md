@@ -23,6 +23,9 @@ The later commits change mon.py's second run, that block deck and the documents 
 - Fixture at both ports: 50 ohm source; 1 uH shunt choke with 157 ohm (Q 20 at 500 MHz); 2.2 nF
   series DC block with 7 mohm; 0.25 pF pads at RFIN and RFOUT; 1 nF output block to a 50 ohm load.
 - IREF 50 uA into the pin (source from VDD with 1 Mohm and 1 pF beside it). VDDD 1.2 V +-10%.
+- VDD and VSS are ideal at the macro's pins in every run. Series inductance in either (a bond
+  wire) is not characterised and lowers the stability margin, so VDD must be decoupled to VSS
+  at the macro.
 - Corners (locked): tt 3.3 V 27 C; ss_hot 3.0 V 105 C; ff_cold 3.6 V -40 C; sf_cold 3.6 V -40 C
   (VDDD 1.08 V); fs_hot 3.0 V 105 C. Mismatch: 20 fixed-seed samples at tt.
 - NF from .noise, the source noiseless and F = 1 + inoise^2 / (4 k T0 Rs) at T0 = 290 K; two-tone
@@ -198,7 +201,8 @@ over the five corners x 3.0/3.6 V x -40/105 C: 107.9 mV (Mn1, ss_hot at 3.0 V, 1
 | RFIN, RFOUT | AC-coupled off chip | RFIN biased at ~1.35 V by the CG pair, RFOUT at ~1.1 V |
 | TMON | 0 to VDD | high impedance outside test mode; into the tester's 100 pF |
 | CLK | 27 MHz, 0/VDDD | |
-| RST_N, TEST_EN, TEST_SEL0-2 | 0/VDDD, asynchronous | the controller synchronises them |
+| RST_N | 0/VDDD, asynchronous, active low | hold RST_N low while VDDD comes up: until a reset, or CLK running with TEST_EN low, the controller's flops can start in any state, test mode and a closed channel included |
+| TEST_EN, TEST_SEL0-2 | 0/VDDD, asynchronous | the controller synchronises them |
 
 Test mode: TEST_EN high turns test mode on (tm: the RFOUT replica and the branches' references
 powered, ~1.4 mA more from VDD: op, tt) and TEST_SEL picks the channel read on TMON:
