@@ -265,12 +265,14 @@ class Sketch:
         return sorted((trans * b.to_dtype(self.layout.dbu) for b in (p.bbox() for p in region.each())),
                       key=lambda b: (b.left, b.bottom))
 
-    def mos(self, kind, x, y, w, l, ng, up, name):
+    def mos(self, kind, x, y, w, l, ng, up, name, part=1.0, label=None):
         """One MOS unit with its Activ's lower left at (x, y); `up`: its gap side (drain, gate) is above.
-        name: its instance in the block's schematic, for the electromigration record."""
+        name: its instance in the block's schematic, for the electromigration record; part: the share of
+        that instance's current this unit carries, and label its name in the record ("XMnbe, outer
+        half"), for a device drawn as several units in parallel."""
         cell = self.place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         m = Mos(self, x, y, w / ng, self._boxes(cell, METAL1, pya.DTrans(x, y)),
-                self._boxes(cell, GATPOLY, pya.DTrans(x, y)), up, name)
+                self._boxes(cell, GATPOLY, pya.DTrans(x, y)), up, name, part, label)
         self.devices.append(m)
         return m
 
@@ -280,7 +282,7 @@ class Sketch:
         for m in self.devices:
             for k, (col, share) in enumerate(zip(m.cols, column_shares(len(m.cols) - 1))):
                 kind = "source" if k % 2 == 0 else "drain"
-                col.record(self.em, f"{m.name} {kind} column {k}", [(m.name, share)])
+                col.record(self.em, f"{m.label} {kind} column {k}", [(m.name, share * m.part)])
 
     def finish(self):
         """Move the drawing so that its bounding box starts at (0, 0); the pins move with it."""
@@ -299,8 +301,9 @@ class Mos:
     DRAIN = (0.35, 0.75)  # drain bar, from the Activ's gap-side edge
     GATE = (1.05, 1.45)   # gate bar, from the same edge, beyond the drain bar
 
-    def __init__(self, sketch, x, y, height, columns, fingers, up, name):
-        self.s, self.x, self.up, self.name = sketch, x, up, name
+    def __init__(self, sketch, x, y, height, columns, fingers, up, name, part=1.0, label=None):
+        self.s, self.x, self.up, self.name, self.part = sketch, x, up, name, part
+        self.label = label or name
         self.sources, self.drains = columns[0::2], columns[1::2]
         self.cols = [Column(c) for c in columns]
         self.y1, self.y2 = y, y + height
@@ -320,8 +323,8 @@ class Mos:
             self.s.rect(METAL1, c.left, self.edge, c.right, self.at(self.DRAIN[1]))
         x1 = self.drains[0].left if left is None else left
         x2 = self.drains[-1].right if right is None else right
-        self.s.em.wire(f"{self.name} drain bar", [("Metal1", self.DRAIN[1] - self.DRAIN[0])],
-                       [(self.name, 1)])
+        self.s.em.wire(f"{self.label} drain bar", [("Metal1", self.DRAIN[1] - self.DRAIN[0])],
+                       [(self.name, self.part)])
         return self.s.rect(METAL1, x1, self.at(self.DRAIN[0]), x2, self.at(self.DRAIN[1]))
 
     def strap_drains(self, m1=0.21, m2=0.3):
@@ -354,7 +357,7 @@ class Mos:
         if bar:
             x1 = self.sources[0].left if left is None else left
             x2 = self.sources[-1].right if right is None else right
-            self.s.em.wire(f"{self.name} source bar", [("Metal1", bar)], [(self.name, 1)])
+            self.s.em.wire(f"{self.label} source bar", [("Metal1", bar)], [(self.name, self.part)])
             return self.s.rect(METAL1, x1, to, x2, to - self.sign * bar)
 
 
@@ -671,9 +674,16 @@ def draw_bias(layout, em=None):
     # ---- band rows (y)
     Y_VSS = (60.6, 62.6)                    # vss rail (Metal2), 1.4 um above the 58 um plates
     Y_PTAP = 61.1
-    n_units = (N_VBP2, N_PB, N_REF, N_VCP, N_VBP)                 # XMnbe XMnba XMnr XMnbc XMnbp
+    # the NMOS mirror's units, outer end first: (size, instance, share of its current, name in the record).
+    # XMnbe's 14 fingers would make one 61.6 um unit whose far top corners lie over 20 um from every
+    # p-tie (LU.b): it is drawn as two units of 7 fingers in parallel, a p-tap strip between them
+    N_VBP2_HALF = dict(w=N_VBP2["w"] / 2, l=N_VBP2["l"], ng=N_VBP2["ng"] // 2)
+    n_units = ((N_VBP2_HALF, "XMnbe", 0.5, "XMnbe, outer half"), (N_VBP2_HALF, "XMnbe", 0.5, "XMnbe, inner half"),
+               (N_PB, "XMnba", 1.0, None), (N_REF, "XMnr", 1.0, None), (N_VCP, "XMnbc", 1.0, None),
+               (N_VBP, "XMnbp", 1.0, None))
+    X_GAP = 1.5                             # between the mirror's units (a p-tap strip), and at its outer end
     p_all = (P_REF, P_VBN, P_VCN, P_1R, P_3R, P_5R, P_2R)
-    h_n = max(d["w"] / d["ng"] for d in n_units)
+    h_n = max(d["w"] / d["ng"] for d, *_ in n_units)
     h_p = max(d["w"] / d["ng"] for d in p_all)
     # the NMOS mirror stands on a common bottom 0.9 um over the p-tap row, so each unit's far end is
     # as close to the taps as its length allows; the replicas hang from the row's top edge
@@ -727,7 +737,7 @@ def draw_bias(layout, em=None):
     x_pc = x_p2 - 2.5 - width(P_VCN)
     x_pd = x_pc - 2.0 - width(P_REF)
     x_pr = x_pd - 2.0 - width(P_VBN)
-    n_width = sum(width(d) for d in n_units) + 1.5 * (len(n_units) - 1)
+    n_width = sum(width(d) for d, *_ in n_units) + X_GAP * len(n_units)          # the outer strip too
     x_n = x_p5 - 3.0 - n_width
     if min(x_n, x_pr) < 3.0:
         raise RuntimeError(f"bias: the mirrors no longer fit the band ({x_n:.1f}, {x_pr:.1f})")
@@ -735,25 +745,26 @@ def draw_bias(layout, em=None):
     def pmos(x, d, name):                   # gap side down, sources up to the n-taps
         return s.mos("pmosHV", x, YP, d["w"], d["l"], d["ng"], up=False, name=name)
 
-    def nmos(x, d, name, y=None):           # gap side up, sources down to the p-taps
+    def nmos(x, d, name, y=None, part=1.0, label=None):     # gap side up, sources down to the p-taps
         return s.mos("nmosHV", x, YN - d["w"] / d["ng"] if y is None else y, d["w"], d["l"], d["ng"], up=True,
-                     name=name)
+                     name=name, part=part, label=label)
 
     p_vbn, p_ref, p_vcn = pmos(x_pr, P_VBN, "XMpbr"), pmos(x_pd, P_REF, "XMpbd"), pmos(x_pc, P_VCN, "XMpbc")
     p_2r, p_5r = pmos(x_p2, P_2R, "XMp2r"), pmos(x_p5, P_5R, "XMp5r")
     p_3r, p_1r = pmos(x_p3, P_3R, "XMp3r"), pmos(x_p1, P_1R, "XMp1r")
     n_mirror = []
-    for d, name in zip(n_units, ("XMnbe", "XMnba", "XMnr", "XMnbc", "XMnbp")):
-        n_mirror.append(nmos(x_n, d, name, Y_B))
-        x_n += width(d) + 1.5
-    n_vbp2, n_pb, n_ref, n_vcp, n_vbp = n_mirror
+    x_n += X_GAP                            # the outer end's p-tap strip
+    for d, name, part, label in n_units:
+        n_mirror.append(nmos(x_n, d, name, Y_B, part, label))
+        x_n += width(d) + X_GAP
+    n_be_out, n_be_in, n_pb, n_ref, n_vcp, n_vbp = n_mirror
     n_5r, n_3r, n_1r = nmos(x_p5, N_5R, "XMn5r"), nmos(x_p3, N_3R, "XMn3r"), nmos(x_p1, N_1R, "XMn1r")
-    for m, d in ((p_vbn, P_VBN), (n_vbp2, N_VBP2), (p_1r, P_1R), (n_1r, N_1R)):
+    for m, d in ((p_vbn, P_VBN), (n_be_out, N_VBP2_HALF), (p_1r, P_1R), (n_1r, N_1R)):
         if abs(m.right + 0.07 - m.x - width(d)) > 0.01:   # the width formula placed the rest
             raise RuntimeError("bias: MOS PCell width differs from mos_width()")
 
     # ---- taps and rails
-    x_tap = n_mirror[0].x - 0.5
+    x_tap = n_mirror[0].x - X_GAP - 0.5
     s.place("ptap1", x_tap, Y_PTAP, w=f"{x_p1 + 1.5 - x_tap:.2f}u", l="1u")
     s.rect(METAL2, 0.0, Y_VSS[0], band_right, Y_VSS[1])                       # vss rail
     for xv in range(int(x_tap) + 2, int(x_p1), 6):
@@ -790,11 +801,17 @@ def draw_bias(layout, em=None):
     s.rect(METAL1, x_inr - 0.15, n_1r.outer - 0.75, x_inr + 0.15, y_ntap + 0.5)
     s.em.wire("inr riser", [("Metal1", 0.3)], [("XMn1r", 1)])
     # latch-up (LU.b: every part of an N+ Activ within 20 um of a p-tie): a p-tap strip in each space
-    # between the mirror's units, tied to the p-tap row below
-    for m_l, m_r in zip(n_mirror, n_mirror[1:]):
-        xc = (m_l.right + 0.07 + m_r.x) / 2
+    # between the mirror's units and at its outer end, tied to the p-tap row below. The units' top
+    # edges stand over 20 um above the row, so no point of a unit may lie 20 um or more (in x) from a
+    # strip.
+    x_strips = [n_mirror[0].x - X_GAP / 2] + [(m_l.right + 0.07 + m_r.x) / 2 for m_l, m_r in zip(n_mirror, n_mirror[1:])]
+    for xc in x_strips:
         s.place("ptap1", xc - 0.39, Y_PTAP + 1.5, w="0.78u", l=f"{YN - 0.3 - (Y_PTAP + 1.5):.2f}u")
         s.rect(METAL1, xc - 0.31, Y_PTAP + 0.9, xc + 0.31, Y_PTAP + 1.6)
+    for m in n_mirror:                      # the Activ's farthest x from a strip: an end, or midway between two
+        xs = [m.x, m.right + 0.07] + [(a + b) / 2 for a, b in zip(x_strips, x_strips[1:]) if m.x < (a + b) / 2 < m.right]
+        if max(min(abs(x - xc) for xc in x_strips) for x in xs) > 19.5:
+            raise RuntimeError(f"bias: part of {m.label} lies over 20 um from a p-tap strip (LU.b)")
     # local p-tap under the replicas, tied to the p-tap row;
     # XMn3r's source lands on it
     y_lt = cnr_bar.bottom - 1.5
@@ -816,6 +833,12 @@ def draw_bias(layout, em=None):
     # ---- drains, diodes, and the lines' tracks
     for m in devices:
         m.drain_strap()
+    # XMnbe's halves: their drain bars joined over the strip between them, where its drop leaves
+    x_be = (n_be_out.right + 0.07 + n_be_in.x) / 2
+    s.rect(METAL1, n_be_out.drains[-1].right, n_be_out.at(Mos.DRAIN[0]), n_be_in.drains[0].left,
+           n_be_out.at(Mos.DRAIN[1]))
+    s.em.wire("XMnbe drain bars' link (each half's current)", [("Metal1", Mos.DRAIN[1] - Mos.DRAIN[0])],
+              [("XMnbe", 0.5)])
     p_2r.strap_drains()     # its one drain column carries ~0.19 mA: 1.2 mA/um on the column's Metal1 alone
     diodes = (n_ref, p_ref, p_2r, p_5r, p_3r, p_1r, n_5r, n_3r, n_1r)
     for m in diodes:
@@ -828,7 +851,7 @@ def draw_bias(layout, em=None):
     stub(mid(n_pb), n_pb.at(0.75), T_PB, "pb")            # XMnba
     stub(mid(p_ref), YP - 0.35, T_PB, "pb")               # XMpbd's block
     stub(mid(n_vcp), n_vcp.at(0.75), T_VCP, "vcp")        # XMnbc
-    stub(mid(n_vbp2), n_vbp2.at(0.75), T_VBP2, "vbp2", w=0.4)   # XMnbe: ~0.19 mA, wide for Metal1
+    stub(x_be, n_be_out.at(0.75), T_VBP2, "vbp2", w=0.4)    # XMnbe: ~0.19 mA, wide for Metal1
     stub(mid(n_vbp), n_vbp.at(0.75), T_VBP, "vbp")        # XMnbp
     stub(x_p5 + 0.95, YN + 0.35, T_VCN, "vcn")            # XMn5r's block
     stub(x_p1 + 0.2, YN + 0.35, T_VBN, "vbn")             # XMn1r's block
@@ -877,7 +900,7 @@ def draw_bias(layout, em=None):
     s.via("Metal2", "Metal3", x_cap_line["vcp"], T_VCP)
     track(T_VCP, x_cap_line["vcp"], mid(n_vcp), x_p5 + 0.2, net="vcp")
     s.via("Metal2", "Metal3", x_cap_line["vbp2"], T_VBP2)
-    track(T_VBP2, x_cap_line["vbp2"], mid(n_vbp2), x_2r, net="vbp2")
+    track(T_VBP2, x_cap_line["vbp2"], x_be, x_2r, net="vbp2")
     s.via("Metal2", "Metal3", x_cap_line["vcn"], T_VCN)
     track(T_VCN, x_cap_line["vcn"], x_vcn, x_p5 + 0.95, net="vcn")
 

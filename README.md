@@ -88,6 +88,7 @@ The drawn core alone (`signoff/lipsa_core.toml`): DRC clean, LVS matched, its LE
 (build/layout/lipsa_core.lef, written by the layout script: 544.86 x 236.5 um, 20 pins, each on
 its own metal and reaching the macro's edge, OBS over the metal drawn on each layer bloated by
 its spacing) passing signoff's lef check and the project's reach test (`tests/test_lef.py`),
+every part of its N+ Activ outside NWell within 20 um of a substrate tie (LU.b, `tests/test_latchup.py`),
 core_gain 10.82 dB at ss_hot (extracted); 0.129 mm2 (`signoff run signoff/lipsa_core.toml` of
 commit 520542a, SIGNOFF PASS). Before drawing, the schematic with its plates and wiring estimated
 held gain 10.24 dB, NF 4.81 dB, S11 -7.57 dB at the worst corners, short of the margins set for
@@ -139,7 +140,7 @@ signs a figure off; `SIGNOFF OPEN` means that everything that failed is on the p
 | `lipsa/` | Python: ngspice raw reader, intercept extractor, stability, power-up, operating-point (`op` bench), the test mux's readings (`mon` bench, `mon.py`), electromigration (`em` bench, `em.py`), the model's characterisation (`model` bench), multitone CSO/CTB, the tester's screen and score (`tester.py`), plot and results-table scripts |
 | `flow/ctrl/` | the controller through the kit's stock OpenROAD flow (command bench ctrl_flow) |
 | `signoff/` | the two sign-off configurations (`lipsa.toml`, `lipsa_core.toml`), the locked limits' copies, the pending list |
-| `tests/` | pytest; `cases/` holds the inputs the project writes (decks, planted-fault patches, the tester's planted imbalances and defects in `cases/tester/`, the em bench's hand-written record and tech LEF excerpt, the LEF test's hand-written macros), `fixtures/` what tools printed |
+| `tests/` | pytest; `cases/` holds the inputs the project writes (decks, planted-fault patches, the tester's planted imbalances and defects in `cases/tester/`, the em bench's hand-written record and tech LEF excerpt, the LEF test's hand-written macros, the latch-up test's hand-written layouts), `fixtures/` what tools printed |
 | `doc/` | the datasheet (`datasheet.md`) and its plots, the review table (`design_review.rst`) |
 | `notes/failures.md` | each design failure met: what, cause, fix |
 

@@ -356,6 +356,18 @@ block with its bypass caps below; the six-channel test mux at the right end unde
 and the logic pins (tm, tmb, sel0-5, selb0-5, TMON) on Metal4 at the right edge, away from
 RFIN.
 
+Latch-up (LU.b): every part of the core's N+ Activ outside NWell lies within 20 um of a substrate
+tie. In the bias block the NMOS mirror's units stand 0.9 um over a p-tap row, with a p-tap strip
+at the row's outer end and between units; XMnbe (14 fingers) is drawn as two units of 7 in
+parallel, with a strip between them. `tests/test_latchup.py` measures each part of the N+ Activ
+in build/layout/lipsa_core.gds against the ties grown by 20 um and finds none beyond (pytest,
+2026-12-25); of its hand-written layouts (`tests/cases/latchup_cases.json`) it flags the mirror's
+widest unit drawn whole, 61.6 um with a strip on one side, and passes it drawn as two halves
+between strips. With XMnbe in two units: LVS 196 devices and 20 ports matched, core_gain
+10.82155 dB at ss_hot and nf 3.93221 dB at tt, both on the extraction (`signoff run
+signoff/lipsa_core.toml`, SIGNOFF PASS, and `signoff sim signoff/lipsa.toml noise --corner tt`,
+2026-12-25).
+
 ## Not yet in this datasheet
 - The production screen's full record (`make tester`: the mismatch run's correlation with IIP2
   and its score, the ladders, the enlarged set) on this circuit; a partial run is above.

@@ -170,8 +170,8 @@ bench deck at the named corner.
 - Seen (not failed): the tops of the 20 um-tall L = 4u mirror fingers sat 21.9 um from the p-tap
   row and still passed the kit's LU.b check, which flags only an N+ Activ that touches no tie
   within 20 um.
-- Fix: a common source bottom with p-tap strips between the bias mirror's units, so that no part
-  of any finger is more than 20 um from a tie.
+- Fix: a common source bottom with p-tap strips between the bias mirror's units. It left the
+  widest unit, at the row's end, with a strip on one side only (note 36).
 
 ## 18. Model: a negative output capacitance at ff_cold
 - Failed: the first fit of the model bench stopped at ff_cold: cout = -0.31 pF, out of the
@@ -405,3 +405,12 @@ bench deck at the named corner.
   gate g2s (held at vdd) joins it; a slow gate line for it removed the kick (2.1 mV at tt) but
   made the solver stop (note 34), so it is not in the design.
 
+## 36. LU.b: the top of the bias mirror's widest unit beyond 20 um of every tie
+- Failed: a 42 um stretch along the top edge of XMnbe, (436.3, 82.1) to (478.3, 83.0) in the
+  core, lay over 20 um from every substrate tie. signoff's drc passed the core.
+- Cause: XMnbe's 14 fingers made one 61.6 um unit at the end of the mirror row. Its top edge
+  stands 20.9 um over the p-tap row, and it had a p-tap strip on its inner side only.
+- Fix: XMnbe drawn as two units of 7 fingers in parallel, with a p-tap strip between them and
+  one at the row's outer end. Their drain bars are joined over the strip, where the vbp2 drop
+  leaves. The layout script refuses a unit with any part 19.5 um or more from a strip.
+  tests/test_latchup.py measures every part of the N+ Activ in the GDS against the ties.
