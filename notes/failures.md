@@ -412,5 +412,5 @@ bench deck at the named corner.
   stands 20.9 um over the p-tap row, and it had a p-tap strip on its inner side only.
 - Fix: XMnbe drawn as two units of 7 fingers in parallel, with a p-tap strip between them and
   one at the row's outer end. Their drain bars are joined over the strip, where the vbp2 drop
-  leaves. The layout script refuses a unit with any part 19.5 um or more from a strip.
+  leaves. The layout script refuses a unit with any part over 19.5 um (in x) from a strip.
   tests/test_latchup.py measures every part of the N+ Activ in the GDS against the ties.
