@@ -831,14 +831,11 @@ def draw_bias(layout, em=None):
     s.rect(GATPOLY, p_vbn.fingers[0].left, YP - Mos.GATE[1], p_vcn.fingers[-1].right, YP - Mos.GATE[0])
 
     # ---- drains, diodes, and the lines' tracks
+    # XMnbe's halves: the outer half's drain bar runs on over the strip to the inner half's, and the
+    # drop leaves from over the strip
     for m in devices:
-        m.drain_strap()
-    # XMnbe's halves: their drain bars joined over the strip between them, where its drop leaves
+        m.drain_strap(right=n_be_in.drains[0].left if m is n_be_out else None)
     x_be = (n_be_out.right + 0.07 + n_be_in.x) / 2
-    s.rect(METAL1, n_be_out.drains[-1].right, n_be_out.at(Mos.DRAIN[0]), n_be_in.drains[0].left,
-           n_be_out.at(Mos.DRAIN[1]))
-    s.em.wire("XMnbe drain bars' link (each half's current)", [("Metal1", Mos.DRAIN[1] - Mos.DRAIN[0])],
-              [("XMnbe", 0.5)])
     p_2r.strap_drains()     # its one drain column carries ~0.19 mA: 1.2 mA/um on the column's Metal1 alone
     diodes = (n_ref, p_ref, p_2r, p_5r, p_3r, p_1r, n_5r, n_3r, n_1r)
     for m in diodes:
